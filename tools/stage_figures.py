@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Figures of the stage bench from its wrdata table.
+
+Prints recon_error_lsb, settle_error_pct and vy_swing_mv as "name = value" lines.
+"""
+import argparse
+import os
+import sys
+
+FULL_SCALE = 1.6
+LSB = FULL_SCALE / 4096
+
+
+class DataError(Exception):
+    pass
+
+
+def read_table(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise DataError(f"cannot read {path}: {error}")
+    if len(lines) < 2:
+        raise DataError(f"{path} holds no samples")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise DataError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise DataError(f"{path}:{number}: not a number")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def column(columns, name):
+    for key in columns:
+        if key.lower() == name.lower():
+            return columns[key]
+    raise DataError(f"no column {name}")
+
+
+def at(time, values, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise DataError(f"time {instant:.4g} s lies outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = 0.0 if span == 0 else (instant - time[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def figures(columns, period, sample, end, conversions, settle_conversion, settle_final,
+            reference, supply, pairs=()):
+    time = column(columns, "time")
+    vinp, vinn = column(columns, "vinp"), column(columns, "vinn")
+    voutp, voutn = column(columns, "voutp"), column(columns, "voutn")
+    thermometer = [column(columns, f"t{index}") for index in range(6)]
+    vyp = column(columns, "v(xdut.xamp.vyp)")
+    vyn = column(columns, "v(xdut.xamp.vyn)")
+
+    errors, first_stage = [], []
+    rows = []
+    found = {}
+    for index in conversions:
+        sampled = index * period + sample
+        settled = index * period + end
+        vin = at(time, vinp, sampled) - at(time, vinn, sampled)
+        residue = at(time, voutp, settled) - at(time, voutn, settled)
+        code = sum(at(time, bit, settled) > supply / 2 for bit in thermometer) - 3
+        errors.append((residue + code * reference) / 4 - vin)
+        first_stage.append(at(time, vyp, settled) - at(time, vyn, settled))
+        rows.append((index, vin, code, residue))
+        found[index] = (vin, code, residue)
+
+    offset = sum(errors) / len(errors)
+    recon = max(abs(error - offset) for error in errors) / LSB
+    start = settle_conversion * period + end
+    settle = abs(at(time, voutp, settle_final) - at(time, voutn, settle_final)
+                 - at(time, voutp, start) + at(time, voutn, start)) / FULL_SCALE * 100
+    swing = (max(first_stage) - min(first_stage)) * 1000
+    results = {"recon_error_lsb": recon, "settle_error_pct": settle, "vy_swing_mv": swing}
+
+    # residue step across a threshold against 4 times the input step less the code step
+    steps = []
+    for above, below in pairs:
+        if above not in found or below not in found:
+            raise DataError(f"threshold pair {above}:{below} lies outside the conversions")
+        vin_above, code_above, residue_above = found[above]
+        vin_below, code_below, residue_below = found[below]
+        expected = 4 * (vin_above - vin_below) - (code_above - code_below) * reference
+        steps.append(abs(residue_above - residue_below - expected))
+    if steps:
+        results["step_error_mv"] = max(steps) * 1000
+    return rows, results
+
+
+def parse_pairs(text):
+    pairs = []
+    for item in text.split(","):
+        above, _, below = item.partition(":")
+        try:
+            pairs.append((int(above), int(below)))
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"bad conversion pair {item!r}")
+    return pairs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table")
+    parser.add_argument("--period", type=float, default=100e-9)
+    parser.add_argument("--sample", type=float, default=47e-9, help="input sample time in a cycle")
+    parser.add_argument("--end", type=float, default=96.5e-9, help="residue sample time in a cycle, on the 0.5 ns grid before p2 falls")
+    parser.add_argument("--first", type=int, default=1)
+    parser.add_argument("--last", type=int, default=14)
+    parser.add_argument("--settle-conversion", type=int, default=14)
+    parser.add_argument("--settle-final", type=float, default=1.69e-6)
+    parser.add_argument("--reference", type=float, default=0.8)
+    parser.add_argument("--pairs", type=parse_pairs, default=parse_pairs("1:3,4:2,5:7,8:6,9:11,12:10"),
+                        help="conversions either side of each threshold, the higher input first")
+    parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    args = parser.parse_args(argv)
+    table = args.table
+    if not os.path.isabs(table) and "SIGNOFF_DIR" in os.environ:
+        table = os.path.join(os.environ["SIGNOFF_DIR"], table)
+    try:
+        rows, results = figures(read_table(table), args.period, args.sample, args.end,
+                                range(args.first, args.last + 1), args.settle_conversion,
+                                args.settle_final, args.reference, args.supply, args.pairs)
+    except DataError as error:
+        print(f"stage_figures: {error}", file=sys.stderr)
+        return 1
+    for index, vin, code, residue in rows:
+        print(f"conversion {index}: input {vin * 1000:.2f} mV, code {code:+d}, residue {residue * 1000:.2f} mV")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,72 @@
+# pelmdac datasheet
+
+pelmdac is the first stage of a 12-bit, 10 MS/s pipeline ADC for an image-sensor readout chip on
+SKY130 (sky130A, 1.8 V devices). It samples a 1.6 Vppd differential input, resolves 2.5 bits with
+six comparators, and amplifies the residue by 4 in a flip-around MDAC. The amplifier uses
+replicated parallel gain enhancement (RPGE): a small switched-capacitor loop of gain 5 runs beside
+the main gain-4 loop and drives the output NMOS, so the first stage's output barely moves and the
+first stage can be double-cascoded within the 1.8 V supply ("Parallel Gain Enhancement Technique
+for Switched-Capacitor Circuits", section II).
+
+The residue is Vres = 4 Vin - D VR, with D = (comparators high) - 3 and VR = refp - refn.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V (1.71 to 1.89 V) and ground |
+| vinp, vinn | analog in | differential input, 0.9 V common mode, 1.6 Vppd full scale |
+| voutp, voutn | analog out | residue, valid at the end of p2 |
+| refp, refn | analog in | references, 1.3 V and 0.5 V |
+| vcm | analog in | output common mode, 0.9 V |
+| p1, p1e, p2 | digital in | non-overlapping clocks; p1e falls 0.5 ns before p1 and is the sampling instant |
+| trim0 to trim4 | digital in | static gain trim code, 16 is untrimmed, each LSB lowers the gain by about 0.05% |
+| t0 to t5 | digital out | latched comparator decisions, thresholds -5, -3, -1, +1, +3, +5 VR/8 |
+
+## Timing at 10 MS/s
+
+| time (ns) | event |
+|---|---|
+| 0 | p1 and p1e rise: bottom plates on vin, top plates on vcmi, every amplifier node on its reset level |
+| 47.5 | p1e falls: sampling instant, comparators decide |
+| 48 | p1 falls |
+| 49 | p2 rises: DAC plates to refp or refn, Cf and C2' to the outputs |
+| 97 | p2 falls: end of the amplify phase |
+
+## Blocks
+
+| cell | content |
+|---|---|
+| rpge_amp | double-cascoded telescopic first stage, push-pull second stage through level-shift capacitors Cls, Miller capacitors with nulling resistors, the resets of vy, the output PMOS gates and vx2, the parallel capacitor array, and the amplifier's own bias branches (vy_ref, vcmi, vbn_out, vbp_out, cascode gates) |
+| cmfb | reset-type switched-capacitor common-mode sense (reset to the bias level in p1 while the outputs sit at vcm) and a cascoded NMOS transconductor whose current sets, through a PMOS diode inside rpge_amp, the gates of a quarter of the stage-1 loads |
+| bias_gen | constant-gm reference with res_high_po and start-up, two 10 uA outputs |
+| comparator | strong-arm latch with two input pairs and a NAND SR latch |
+| ladder | 16 res_high_po segments from refp to refn |
+| clkbuf | true and complement drivers for p1, p1e and p2 |
+| mdac_array | 6 Cu of 125 fF, Cf of 2 Cu with its 2 fF slice, bridged 5-bit trim bank, one instance per unit |
+| sw_dac, sw_fb, sw_top, sw_trim | lvt transmission gates at L 0.35 um, local DAC gating |
+
+## Devices
+
+Device figures at gm/Id of 15 and |Vds| of 0.9 V, W 4 um, from `make char` (benches/devices.sp),
+given as typical / slow_cold / fast_hot. They replace the planning values of the plan.
+
+| device | L (um) | Vt (mV) | Vgs (mV) | Vdsat (mV) | gm/gds |
+|---|---|---|---|---|---|
+| nfet_01v8 | 0.35 | 641 / 701 / 572 | 727 / 787 / 656 | 103 / 98 / 105 | 89 / 92 / 86 |
+| nfet_01v8 | 0.5 | 629 / 689 / 559 | 713 / 775 / 639 | 104 / 100 / 106 | 136 / 146 / 124 |
+| nfet_01v8 | 1.0 | 594 / 652 / 528 | 682 / 741 / 612 | 108 / 105 / 108 | 171 / 170 / 169 |
+| nfet_01v8_lvt | 0.35 | 537 / 603 / 461 | 624 / 689 / 547 | 105 / 100 / 108 | 74 / 74 / 72 |
+| nfet_01v8_lvt | 0.5 | 518 / 583 / 444 | 608 / 672 / 533 | 108 / 103 / 111 | 92 / 90 / 92 |
+| nfet_01v8_lvt | 1.0 | 485 / 547 / 412 | 569 / 634 / 494 | 104 / 100 / 106 | 92 / 91 / 92 |
+| pfet_01v8 | 0.35 | 952 / 1052 / 832 | 978 / 1123 / 687 | 96 / 109 / 62 | 71 / 76 / 60 |
+| pfet_01v8 | 0.5 | 976 / 1071 / 863 | 1015 / 1147 / 797 | 100 / 111 / 74 | 134 / 141 / 125 |
+| pfet_01v8 | 1.0 | 1014 / 1098 / 913 | 1053 / 1175 / 861 | 100 / 111 / 77 | 481 / 491 / 453 |
+| pfet_01v8_lvt | 0.35 | 320 / 530 / 87 | 273 / 509 / 11 | 62 / 61 / 65 | 18 / 18 / 18 |
+| pfet_01v8_lvt | 0.5 | 400 / 602 / 175 | 377 / 610 / 121 | 68 / 71 / 69 | 26 / 26 / 25 |
+| pfet_01v8_lvt | 1.0 | 442 / 631 / 231 | 462 / 680 / 221 | 80 / 85 / 76 | 62 / 67 / 59 |
+
+Note that the plan's planning values were close for nfet_01v8 (0.5 V at typical, 0.65 V at
+slow_cold against 0.63 and 0.69 V here at L 0.5) and for pfet_01v8 (1.0 and 1.1 V). pfet_01v8_lvt
+at fast_hot has a threshold under 0.2 V and is in moderate inversion at zero Vgs, so an lvt PMOS
+switch that is off at fast_hot leaks, and lvt PMOS mirrors lose headroom margin there.

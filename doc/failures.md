@@ -1,0 +1,71 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Entries are grouped by block.
+
+## Amplifier core (rpge_amp, cmfb)
+
+**Common-mode loop read as positive feedback.** The loop gain at the vcmc break was about -32. The input common mode moves the tail current through the tail device's output conductance (0.15 mS with 34 mV of saturation margin), and that path is positive and much stronger than vy's own conductance. A break at vcmc leaves it closed inside. The loop is now broken at the outputs, where every common-mode path closes, and cmfb carries an inverting stage (row 10 of the design review).
+
+**Common-mode phase margin of 24 degrees.** vcmc carried the gates of half of every stage-1 load (about 0.8 pF) on a 10 uA diode. A quarter of the load is now on vcmc and cmfb runs at 30 uA.
+
+**Loop figures read at 1 Hz.** DC-only inductors of 1e12 H on the floating nodes were only about 40 times the impedance of a 1 pF node there. They are now 1e15 H and the loop gain is read at 1 kHz.
+
+**Parallel loop read as -11 dB at 1 MHz.** With only vx held, Cc and Cls closed a local loop. The bench now also holds the push-PMOS gates at their reset level.
+
+**Second NMOS cascode out of saturation at fast_hot (-95 mV).** Its gate bias came from a triode device tuned at typical. The cascode gates now come from diode-connected devices that track vy_ref and the tail node.
+
+**Stage 1 starved by its second NMOS cascode.** Its gate bias was too low, which limited the stack to about 69 uA a side and pushed the tail into triode. The triode device in the bias replica was lengthened.
+
+**Tail and bias mirrors gated by a dead node.** A stray bias device left them with no gate drive. They are gated from the iamp diode directly.
+
+**Load current short by channel-length modulation.** The lvt load halves at L 0.5 gave 92 uA against a 105 uA tail half, because their diode ran at a different Vsd. The loads are now L 1 and sized against the replica.
+
+**No model for nfet_01v8 at L 22.** The kit has no bin there. The triode device is W 0.68, L 15.
+
+**Inductor tied to a port name.** A test-network inductor on xcmfb.icm made a new floating node, because icm is a port. It now connects to the top-level net.
+
+**Floating trim bridge node in the loop benches.** vtb had no DC path in phase 2, so the operating point was singular. A DC-only inductor to vcmi holds it in the loop benches.
+
+**cmfb sense node with no DC path.** vcs was set only by charge and started near 0 V, so vcmc sat at vdd and stage 1 pulled vy down to 0.14 V in the whole stage (residue gain 3.61). vcs is now reset to the icm diode level in phase 1, while the outputs are held at vcm, and the refresh capacitors are gone.
+
+**Stage-1 loads short of the tail by about 13 uA.** The diode references ran at Vsd = Vsg while the loads ran at 0.25 V, and the model gives single-finger devices about 5% less current per finger than six-finger ones. Tail, load reference and CMFB sink now use the same 2.5 um finger with at least three fingers, and the references take their gate from a cascoded drain at the loads' Vsd.
+
+**vy_ref from a 5 uA diode.** It could not absorb the stage-1 imbalance through the phase-1 reset and fell to 0.15 V. It is now a 60 uA PMOS follower with 2 pF of MIM decoupling, its gate on the tail-replica node so that it tracks process and temperature.
+
+**vcmi kicked by 130 mV at the sampling edge.** Charge pumping shifted it by 30 to 60 mV and vy_ref followed. vcmi now has 2 pF of decoupling and a 15 uA replica.
+
+**Input pair at the triode edge at fast_hot.** The margin was -23 mV in phase 1. The replica tail was lowered.
+
+**Model bins that stop ngspice.** nfet_01v8 with 2 um fingers at nf 2 or 3, and nfet_01v8_lvt at W 5.14, nf 2, L 0.5, end the run with "Vsat / Dsub / Pclm not positive". Those sizes are avoided.
+
+**Loop benches with an ideal 10 uA bias.** bias_gen gives 7.7 to 13.9 uA over the corners, so the block benches did not match the stage. They now use bias_gen itself.
+
+## Sub-ADC, clocks and bias
+
+**Comparator offset depended on the timestep.** A 2/0.15 tail drove the input pairs into triode within 0.3 ns, before the latch engaged. The tail is 3/0.5, so the pairs integrate first.
+
+**Ladder tap kickback of 40 mV.** 200 fF a tap was too little against 100 ohm on the inputs. Each tap has 1 pF, which leaves about 10 mV and a -12 mV mean offset at +5VR/8 that the redundancy absorbs.
+
+**Offset sigma of 13.4 mV with lvt input pairs.** Ten-sample runs matched worse with lvt than with standard Vt at the same size. The input pairs are nfet_01v8 at 6/1.
+
+**Comparator kept its last decision.** The NAND latch loaded the two latch outputs unequally, depending on the held state. Equal inverters now buffer the latch outputs.
+
+**bias_gen stuck at 0.8 uA at slow_cold.** The start-up sense device could not pull its node low at vbn of 0.6 V. It is now a copy of the core's unit device.
+
+**Clock rise of 218 ps at slow_cold.** The PMOS to NMOS width ratio was raised from 3 to 3.5.
+
+## Benches
+
+**Residue read as the output moved.** The stage bench first read the residue at 96.8 ns on a 0.5 ns grid, so the reading was interpolated against the 97.0 ns point after p2 had begun to fall. It read 27 LSB of reconstruction error where the circuit had 0.2 LSB. The residue is now read at 96.5 ns.
+
+**Effective gain hidden by settling.** Read at the end of a 48 ns amplify phase, the summing-node difference held the settling tail and simulator tolerance, and gave 79 to 89 dB. The ramp bench now runs 300 ns conversions with tightened node tolerances.
+
+## Switches and capacitor arrays
+
+**Wire loads on a floating net.** The array's wire loads were tied to a local vss label, but mdac_array has no ground pin. Each load now sits in the switch cell that drives its net.
+
+**Wrong gate levels in the Ron bench.** The first run gave 34 ohm on refp and 72 kohm on refn, because p1_n was tied low and the input PMOS conducted in parallel. The static gate levels in the deck were corrected.
+
+**Slice below the smallest MIM.** The 2 fF slice is smaller than a 1 x 1 um cap_mim_m3_1 (2.64 fF). It is built behind the trim bridge as 16 unit caps, so it equals exactly 16 trim LSBs at every corner.
+
+**Cu off from the hand calculation.** The kit's area and perimeter constants gave Cu 0.3% high. W was set from simulation (7.755 um).
