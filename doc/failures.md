@@ -40,6 +40,10 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 
 **Loop benches with an ideal 10 uA bias.** bias_gen gives 7.7 to 13.9 uA over the corners, so the block benches did not match the stage. They now use bias_gen itself.
 
+**Effective DC gain of 89.4 dB at fast_hot.** The push PMOS at L 0.35 um had 157 uS of output conductance against 35 uS for the pull NMOS, so A2 was about 9 and the parallel loop's A3 beta' only 1.46 (delta about 0.63). The push PMOS and its 1/40 bias copy were lengthened to L 0.5 um at the same W/L, which halved that conductance, raised A3 beta' to 2.24 and the gain to 98.4 dB at fast_hot (112.3 dB at typical). This was the first attempt on the row.
+
+**Effective DC gain of 89.3 dB at fast_hot with a 1.71 V supply.** This crossing of the corners was run once outside CI (`signoff sim signoff/pelmdac.toml ramp --corner fast_hot --at vdd=1.71`). It is still open and listed in signoff/pending.
+
 ## Sub-ADC, clocks and bias
 
 **Comparator offset depended on the timestep.** A 2/0.15 tail drove the input pairs into triode within 0.3 ns, before the latch engaged. The tail is 3/0.5, so the pairs integrate first.
