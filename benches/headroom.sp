@@ -1,6 +1,6 @@
 headroom of the amplifier core at the phase-2 operating point
 
-.param vcm_out=0.9 vres=0 ron_fb=300
+.param vcm_out=0.9 vres=0
 .include ../spice/amp_phase2.spice
 
 .control

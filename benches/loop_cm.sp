@@ -2,7 +2,7 @@ common-mode loop gain of the amplifier and cmfb in phase 2
 
 * tian's method with equal injections at both outputs, between the amplifier and everything it drives.
 * every common-mode path (cmfb, the feedback caps into vx, c2' into vx2) closes through this break.
-.param vcm_out=0.9 vres=0 ron_fb=300
+.param vcm_out=0.9 vres=0
 .include ../spice/amp_phase2.spice
 
 .control

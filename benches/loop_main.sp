@@ -2,7 +2,7 @@ main loop gain of the amplifier in phase 2 with the parallel loop closed
 
 * tian's method: differential probe at vx between the array top plate and the amplifier input,
 * one run with voltage injection and one with current injection, combined exactly
-.param vcm_out=0.9 vres=0 ron_fb=300
+.param vcm_out=0.9 vres=0
 .include ../spice/amp_phase2.spice
 
 .control

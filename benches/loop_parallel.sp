@@ -4,7 +4,7 @@ parallel loop gain of the amplifier in phase 2 with the main loop opened
 * the main loop is opened by large capacitors from each amplifier input to vcmi and from each output pmos
 * gate to its reset level, so the push device is a plain current source and vy cannot act on vout
 * through cls. with vx free instead, cc and cls form a local loop that hides a3 above about 10 khz.
-.param vcm_out=0.9 vres=0 ron_fb=300
+.param vcm_out=0.9 vres=0
 .include ../spice/amp_phase2.spice
 copenp vxp vcmi 1
 copenn vxn vcmi 1

@@ -2,9 +2,21 @@
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vrefp refp 0 1.3
-vrefn refn 0 0.5
-vvcm vcm 0 0.9
+
+* references, common mode and a quiet input, as the stage bench drives them
+vrefp refp_src 0 1.3
+rrefp refp_src refp 10
+crefp refp 0 2n
+vrefn refn_src 0 0.5
+rrefn refn_src refn 10
+crefn refn 0 2n
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 10
+cvcm vcm 0 2n
+vinp_src inp_src 0 0.9
+rinp inp_src vinp 50
+vinn_src inn_src 0 0.9
+rinn inn_src vinn 50
 
 * clocks held in phase 2, each through 100 ohm
 vc1 c1 0 0
@@ -21,8 +33,9 @@ vc2n c2n 0 0
 rc2n c2n p2b_n 100
 
 * the real bias generator, so the block benches sit at the stage's bias at every corner
-* it has its own supply source, so i(vvdd) is the amplifier and cmfb alone
+* bias and switches have their own supply sources, so i(vvdd) is the amplifier and cmfb alone
 vvddb vddb 0 {vdd}
+vvdds vdds 0 {vdd}
 xbias vddb vss iamp icm bias_gen
 
 xamp vdd vss vxp vxn voutpa voutna bp1 bp2 bp3 bp4 bp5 bp6 bfpa bxp bn1 bn2 bn3 bn4 bn5 bn6 bfna bxn
@@ -43,57 +56,55 @@ vobrkn voutn voutna dc 0 ac 0
 iobrkp 0 voutp dc 0 ac 0
 iobrkn 0 voutn dc 0 ac 0
 
-* main array stand-in until mdac_array exists: six cu of 125 ff, flipping cf, slice and trim bridge
-xcup1 vap bp1 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1 m=1
-rdacp1 bp1 refp 200
-xcup2 vap bp2 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1 m=1
-rdacp2 bp2 refp 200
-xcup3 vap bp3 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1 m=1
-rdacp3 bp3 refp 200
-xcup4 vap bp4 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1 m=1
-rdacp4 bp4 refn 200
-xcup5 vap bp5 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1 m=1
-rdacp5 bp5 refn 200
-xcup6 vap bp6 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1 m=1
-rdacp6 bp6 refn 200
-xcfp vap bfp sky130_fd_pr__cap_mim_m3_1 W=10.95 L=10.95 MF=1 m=1
-rfbp bfp voutp {ron_fb}
-xcslicep vap bxp sky130_fd_pr__cap_mim_m3_1 W=1 L=0.7 MF=1 m=1
-rbxp bxp vcm 300
-xcbridgep vap vtbp sky130_fd_pr__cap_mim_m3_1 W=1.82 L=1.82 MF=1 m=1
-xctrimsetp vtbp tbsp sky130_fd_pr__cap_mim_m3_1 W=1.82 L=1.82 MF=1 m=1
-rtrimsetp tbsp voutp 1k
-xctrimclrp vtbp tbcp sky130_fd_pr__cap_mim_m3_1 W=1.76 L=1.76 MF=1 m=1
-rtrimclrp tbcp vcm 1k
-cw_vap vap 0 20f
-* next stage: sw_fb on-resistance and 0.5 pF
-rnextp voutp nxp {ron_fb}
-xcnextp nxp vss sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1 m=1
-xcun1 van bn1 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1 m=1
-rdacn1 bn1 refn 200
-xcun2 van bn2 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1 m=1
-rdacn2 bn2 refn 200
-xcun3 van bn3 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1 m=1
-rdacn3 bn3 refn 200
-xcun4 van bn4 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1 m=1
-rdacn4 bn4 refp 200
-xcun5 van bn5 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1 m=1
-rdacn5 bn5 refp 200
-xcun6 van bn6 sky130_fd_pr__cap_mim_m3_1 W=7.72 L=7.72 MF=1 m=1
-rdacn6 bn6 refp 200
-xcfn van bfn sky130_fd_pr__cap_mim_m3_1 W=10.95 L=10.95 MF=1 m=1
-rfbn bfn voutn {ron_fb}
-xcslicen van bxn sky130_fd_pr__cap_mim_m3_1 W=1 L=0.7 MF=1 m=1
-rbxn bxn vcm 300
-xcbridgen van vtbn sky130_fd_pr__cap_mim_m3_1 W=1.82 L=1.82 MF=1 m=1
-xctrimsetn vtbn tbsn sky130_fd_pr__cap_mim_m3_1 W=1.82 L=1.82 MF=1 m=1
-rtrimsetn tbsn voutn 1k
-xctrimclrn vtbn tbcn sky130_fd_pr__cap_mim_m3_1 W=1.76 L=1.76 MF=1 m=1
-rtrimclrn tbcn vcm 1k
-cw_van van 0 20f
-* next stage: sw_fb on-resistance and 0.5 pF
-rnextn voutn nxn {ron_fb}
-xcnextn nxn vss sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1 m=1
+* code d = 0: three dac plates at refp and three at refn, the n side opposite
+vs1 shi 0 {vdd}
+rs1 shi sel_hi 100
+vs0 slo 0 0
+rs0 slo sel_lo 100
+xdacp1 vdds vss vinp refp refn bp1 sel_hi p1b p1b_n p2b p2b_n sw_dac
+xdacp2 vdds vss vinp refp refn bp2 sel_hi p1b p1b_n p2b p2b_n sw_dac
+xdacp3 vdds vss vinp refp refn bp3 sel_hi p1b p1b_n p2b p2b_n sw_dac
+xdacp4 vdds vss vinp refp refn bp4 sel_lo p1b p1b_n p2b p2b_n sw_dac
+xdacp5 vdds vss vinp refp refn bp5 sel_lo p1b p1b_n p2b p2b_n sw_dac
+xdacp6 vdds vss vinp refp refn bp6 sel_lo p1b p1b_n p2b p2b_n sw_dac
+xdacn1 vdds vss vinn refp refn bn1 sel_lo p1b p1b_n p2b p2b_n sw_dac
+xdacn2 vdds vss vinn refp refn bn2 sel_lo p1b p1b_n p2b p2b_n sw_dac
+xdacn3 vdds vss vinn refp refn bn3 sel_lo p1b p1b_n p2b p2b_n sw_dac
+xdacn4 vdds vss vinn refp refn bn4 sel_hi p1b p1b_n p2b p2b_n sw_dac
+xdacn5 vdds vss vinn refp refn bn5 sel_hi p1b p1b_n p2b p2b_n sw_dac
+xdacn6 vdds vss vinn refp refn bn6 sel_hi p1b p1b_n p2b p2b_n sw_dac
+
+* feedback and slice plates
+xfbp vdds vss vinp voutp bfp p1b p1b_n p2b p2b_n sw_fb
+xfbn vdds vss vinn voutn bfn p1b p1b_n p2b p2b_n sw_fb
+xinp vdds vss vinp vcm bxp p1b p1b_n p2b p2b_n sw_fb
+xinn vdds vss vinn vcm bxn p1b p1b_n p2b p2b_n sw_fb
+
+* top-plate and output resets, open in phase 2
+xtopp vdds vss vap vcmi p1eb p1eb_n sw_top
+xtopn vdds vss van vcmi p1eb p1eb_n sw_top
+xrstp vdds vss voutp vcm p1b p1b_n sw_top
+xrstn vdds vss voutn vcm p1b p1b_n sw_top
+
+* gain trim at code 16
+vt4 t4 0 {vdd}
+rt4 t4 trim4 100
+vt0 t0 0 0
+rt0 t0 trim0 100
+rt1 t0 trim1 100
+rt2 t0 trim2 100
+rt3 t0 trim3 100
+xtrim vdds vss voutp voutn vcm vcmi trim0 trim1 trim2 trim3 trim4 p1eb p1eb_n vtbp vtbn
++ tbp0 tbp1 tbp2 tbp3 tbp4 tbn0 tbn1 tbn2 tbn3 tbn4 sw_trim
+
+xarray vap bp1 bp2 bp3 bp4 bp5 bp6 bfp bxp vtbp tbp0 tbp1 tbp2 tbp3 tbp4
++ van bn1 bn2 bn3 bn4 bn5 bn6 bfn bxn vtbn tbn0 tbn1 tbn2 tbn3 tbn4 mdac_array
+
+* next stage, 0.5 pf a side through its own switch held in phase 2
+xnextp vdds vss vcm voutp nextp p1b p1b_n p2b p2b_n sw_fb
+xnextn vdds vss vcm voutn nextn p1b p1b_n p2b p2b_n sw_fb
+xcnextp nextp vss sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
+xcnextn nextn vss sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
 
 * dc only: huge inductors stand for the phase-1 resets and hold every floating node at its reset level,
 * so the ac analysis sees the phase-2 loops closed around the settled state

@@ -24,7 +24,33 @@ first stage can be double-cascoded within a 1.8 V supply. doc/datasheet.md descr
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn yet) in the `signoff run`
+that `.ci/run` made of commit e6f0fc5 on a clean clone, on 2026-12-20. The worst corner or sample
+is given. That CI run took 982 s of wall time on 8 cores, and one trim sample at slow_cold took 303
+to 340 s on one thread while every core was busy.
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| settling_error | at most 0.05 % FS | 0.0027 % FS | slow_cold | met on the schematic; the core is not drawn or extracted yet |
+| gain_error_trimmed | at most 0.1 % | 0.028 % | slow_cold, 5 samples a corner | met on the schematic |
+| gain_error_untrimmed (printed) | none | 0.109 % | 5 samples a corner | printed |
+| dc_gain | at least 90 dB | 98.4 dB | fast_hot (113.9 dB at slow_cold) | met on the schematic |
+| vy_swing (stretch) | at most 5 mV | 97.6 mV | fast_hot (44 mV at slow_cold) | missed, stretch |
+| main_loop_pm | at least 55 deg | 67.7 deg | fast_hot | met on the schematic, with the schematic's load |
+| parallel_loop_pm | at least 45 deg | 109.1 deg | slow_cold | met on the schematic |
+| cmfb_loop_pm | at least 45 deg | 57.4 deg | fast_hot | met on the schematic |
+| bias_startup | at most 10 us | 1.71 us | slow_cold | met on the schematic |
+| comparator_offset | sigma at most 12 mV | 6.24 mV | slow_cold, 30 samples | met on the schematic |
+| power | at most 2.5 mW | 1.68 mW | typical | met on the schematic |
+| function_typical | at most 1 LSB | 0.20 LSB | typical | met on the schematic |
+| function_corners | at most 2 LSB | 0.73 LSB | slow_cold | met on the schematic |
+| sndr | at least 68 dB | none | | not built yet (model) |
+| model_agreement | at most 0.03 % | none | | not built yet (model) |
+| logic_failures, logic_unknowns | 0 | none | | not built yet (logic) |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | slack at least 0 ns, no violation | none | | not built yet (flow) |
+
+The planted fault bias_startup_dead (tests/faults/bias_startup_dead.patch) was caught by the
+bias_startup row in the same run. signoff/pending lists everything that is not met or not built.
 
 ## Commands
 

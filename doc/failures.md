@@ -64,6 +64,8 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 
 **Effective gain hidden by settling.** Read at the end of a 48 ns amplify phase, the summing-node difference held the settling tail and simulator tolerance, and gave 79 to 89 dB. The ramp bench now runs 300 ns conversions with tightened node tolerances.
 
+**Loop margins overstated by bench stand-ins.** The loop benches first held the phase-2 network with fixed resistors for the closed switches and loose MIM caps for the array. With the real sw_dac, sw_fb, sw_top, sw_trim and mdac_array cells, the main-loop margin fell by 5 to 8 degrees and the common-mode margin at fast_hot to 49.6 degrees. The cause is the junction capacitance of sw_fb's large phase-1 devices on its b node, which sits in the feedback path and on the next-stage load. The benches now use the real cells, and the common-mode margin at fast_hot is the one to watch.
+
 ## Switches and capacitor arrays
 
 **Wire loads on a floating net.** The array's wire loads were tied to a local vss label, but mdac_array has no ground pin. Each load now sits in the switch cell that drives its net.
