@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and saw only the
-specification, the plan and the locked limits. A second reading of the plan added two more cases
-(rows 10 and 11). Every finding below changed the plan or the circuit, and none eased a limit.
+The architecture ("pelmdac architecture") was reviewed before design work by readers who had no
+part in it and saw only the specification, the architecture and the locked limits. A second reading
+of the architecture added two more cases (rows 10 and 11). Every finding below changed the
+architecture or the circuit, and none eased a limit.
 The last column names the bench or run that covers the case.
 
 .. list-table::
@@ -102,3 +103,18 @@ The last column names the bench or run that covers the case.
        corner, starts every node at zero, and prints a failing time when the current does not
        end within 2% of that value.
      - startup, fast and slow ramps at every corner; the planted fault bias_startup_dead
+
+Changes after the review
+------------------------
+
+The first cut departs from the architecture in three places. These changes have not had an
+independent review yet.
+
+* bias_gen delivers two 10 uA currents only. vy_ref, vcmi, vbn_out, vbp_out and the cascode gates
+  are generated inside rpge_amp, next to the devices they replicate, and vy_ref is a 60 uA follower
+  with 2 pF of decoupling.
+* cmfb is a reset-type switched-capacitor sense without refresh capacitors, because the outputs
+  are held at vcm in phase 1. Its state is then defined every cycle, which the refresh type did not
+  achieve within the stage bench.
+* The output push PMOS is L 0.5 um instead of about 0.35 um, to keep the effective DC gain above
+  90 dB at fast_hot.

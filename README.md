@@ -25,9 +25,9 @@ first stage can be double-cascoded within a 1.8 V supply. doc/datasheet.md descr
 ## Results
 
 Every figure below comes from the schematic netlists (no layout is drawn yet) in the `signoff run`
-that `.ci/run` made of commit e6f0fc5 on a clean clone, on 2026-12-20. The worst corner or sample
-is given. That CI run took 982 s of wall time on 8 cores, and one trim sample at slow_cold took 303
-to 340 s on one thread while every core was busy.
+that `.ci/run` made of commit 8340863 on a clean clone, on 2026-12-20. The worst corner or sample
+is given. That CI run took 995 s of wall time on 8 cores, and one trim sample at slow_cold took 290
+to 297 s on one thread while every core was busy.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
@@ -36,9 +36,9 @@ to 340 s on one thread while every core was busy.
 | gain_error_untrimmed (printed) | none | 0.109 % | 5 samples a corner | printed |
 | dc_gain | at least 90 dB | 98.4 dB | fast_hot (113.9 dB at slow_cold) | met on the schematic |
 | vy_swing (stretch) | at most 5 mV | 97.6 mV | fast_hot (44 mV at slow_cold) | missed, stretch |
-| main_loop_pm | at least 55 deg | 67.7 deg | fast_hot | met on the schematic, with the schematic's load |
-| parallel_loop_pm | at least 45 deg | 109.1 deg | slow_cold | met on the schematic |
-| cmfb_loop_pm | at least 45 deg | 57.4 deg | fast_hot | met on the schematic |
+| main_loop_pm | at least 55 deg | 60.5 deg | fast_hot | met on the schematic, with the schematic's load |
+| parallel_loop_pm | at least 45 deg | 108.6 deg | slow_cold | met on the schematic |
+| cmfb_loop_pm | at least 45 deg | 49.6 deg | fast_hot | met on the schematic |
 | bias_startup | at most 10 us | 1.71 us | slow_cold | met on the schematic |
 | comparator_offset | sigma at most 12 mV | 6.24 mV | slow_cold, 30 samples | met on the schematic |
 | power | at most 2.5 mW | 1.68 mW | typical | met on the schematic |

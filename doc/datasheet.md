@@ -49,7 +49,7 @@ The residue is Vres = 4 Vin - D VR, with D = (comparators high) - 3 and VR = ref
 ## Devices
 
 Device figures at gm/Id of 15 and |Vds| of 0.9 V, W 4 um, from `make char` (benches/devices.sp),
-given as typical / slow_cold / fast_hot. They replace the planning values of the plan.
+given as typical / slow_cold / fast_hot, run at commit 41c4680. They replace the planning values of "pelmdac architecture" (section Budgets).
 
 | device | L (um) | Vt (mV) | Vgs (mV) | Vdsat (mV) | gm/gds |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ given as typical / slow_cold / fast_hot. They replace the planning values of the
 | pfet_01v8_lvt | 0.5 | 400 / 602 / 175 | 377 / 610 / 121 | 68 / 71 / 69 | 26 / 26 / 25 |
 | pfet_01v8_lvt | 1.0 | 442 / 631 / 231 | 462 / 680 / 221 | 80 / 85 / 76 | 62 / 67 / 59 |
 
-Note that the plan's planning values were close for nfet_01v8 (0.5 V at typical, 0.65 V at
+Note that the planning values were close for nfet_01v8 (0.5 V at typical, 0.65 V at
 slow_cold against 0.63 and 0.69 V here at L 0.5) and for pfet_01v8 (1.0 and 1.1 V). pfet_01v8_lvt
 at fast_hot has a threshold under 0.2 V and is in moderate inversion at zero Vgs, so an lvt PMOS
 switch that is off at fast_hot leaks, and lvt PMOS mirrors lose headroom margin there.
@@ -111,5 +111,5 @@ Worst on-resistance over 0.5 to 1.3 V (references at their own level), in ohms, 
 The input switches track a 1 MHz, 1.6 Vppd sine from 50 ohm with a third harmonic of -74.7, -76.7
 and -82.2 dBc and a delay of about 340 to 380 ps (benches/track.sp, same run). Most of the harmonic
 comes from the nonlinear channel capacitance of the switches against the source resistance, and it
-exceeds the plan's -78 dBc budget at typical and slow_cold. Smaller switches lower it at typical
+exceeds the -78 dBc of the SNDR budget ("pelmdac architecture", section Budgets) at typical and slow_cold. Smaller switches lower it at typical
 but not at slow_cold, where the 100 ohm on-resistance rule already binds.
