@@ -22,10 +22,12 @@ def main(argv=None):
     parser.add_argument("--out", default="doc")
     parser.add_argument("--label", required=True, help="the run that made the table")
     args = parser.parse_args(argv)
+    bench = stage_figures.build_parser().parse_args([args.table])
     try:
         columns = stage_figures.read_table(args.table)
-        rows, results = stage_figures.figures(columns, 100e-9, 47e-9, 96.5e-9, range(1, 15), 14, 1.69e-6,
-                                              0.8, 1.8)
+        rows, results = stage_figures.figures(columns, bench.period, bench.sample, bench.end,
+                                              range(bench.first, bench.last + 1), bench.settle_conversion,
+                                              bench.settle_final, bench.reference, bench.supply)
     except stage_figures.DataError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

@@ -115,7 +115,7 @@ def parse_pairs(text):
     return pairs
 
 
-def main(argv=None):
+def build_parser():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table")
     parser.add_argument("--period", type=float, default=100e-9)
@@ -129,7 +129,11 @@ def main(argv=None):
     parser.add_argument("--pairs", type=parse_pairs, default=parse_pairs("1:3,4:2,5:7,8:6,9:11,12:10"),
                         help="conversions either side of each threshold, the higher input first")
     parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    args = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
     table = args.table
     if not os.path.isabs(table) and "SIGNOFF_DIR" in os.environ:
         table = os.path.join(os.environ["SIGNOFF_DIR"], table)
