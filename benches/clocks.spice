@@ -28,14 +28,5 @@ xnextn vdd 0 vcm voutn nextn q1 q1_n q2 q2_n sw_fb
 xcnextp nextp 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcnextn nextn 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
-* references and common mode from a low-impedance source with decoupling
-vrefp refp_src 0 1.3
-rrefp refp_src refp 10
-crefp refp 0 2n
-vrefn refn_src 0 0.5
-rrefn refn_src refn 10
-crefn refn 0 2n
-vvcm vcm_src 0 0.9
-rvcm vcm_src vcm 10
-cvcm vcm 0 2n
+.include references.spice
 vsupply vdd 0 {vdd}

@@ -4,15 +4,7 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 
 * references, common mode and a quiet input, as the stage bench drives them
-vrefp refp_src 0 1.3
-rrefp refp_src refp 10
-crefp refp 0 2n
-vrefn refn_src 0 0.5
-rrefn refn_src refn 10
-crefn refn 0 2n
-vvcm vcm_src 0 0.9
-rvcm vcm_src vcm 10
-cvcm vcm 0 2n
+.include ../benches/references.spice
 vinp_src inp_src 0 0.9
 rinp inp_src vinp 50
 vinn_src inn_src 0 0.9

@@ -25,9 +25,7 @@ def main(argv=None):
     bench = stage_figures.build_parser().parse_args([args.table])
     try:
         columns = stage_figures.read_table(args.table)
-        rows, results = stage_figures.figures(columns, bench.period, bench.sample, bench.end,
-                                              range(bench.first, bench.last + 1), bench.settle_conversion,
-                                              bench.settle_final, bench.reference, bench.supply)
+        rows, results = stage_figures.figures_for(columns, bench)
     except stage_figures.DataError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

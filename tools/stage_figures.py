@@ -132,15 +132,18 @@ def build_parser():
     return parser
 
 
+def figures_for(columns, args):
+    return figures(columns, args.period, args.sample, args.end, range(args.first, args.last + 1),
+                   args.settle_conversion, args.settle_final, args.reference, args.supply, args.pairs)
+
+
 def main(argv=None):
     args = build_parser().parse_args(argv)
     table = args.table
     if not os.path.isabs(table) and "SIGNOFF_DIR" in os.environ:
         table = os.path.join(os.environ["SIGNOFF_DIR"], table)
     try:
-        rows, results = figures(read_table(table), args.period, args.sample, args.end,
-                                range(args.first, args.last + 1), args.settle_conversion,
-                                args.settle_final, args.reference, args.supply, args.pairs)
+        rows, results = figures_for(read_table(table), args)
     except DataError as error:
         print(f"stage_figures: {error}", file=sys.stderr)
         return 1
