@@ -75,7 +75,7 @@ let icmfb = @m.xcmfb.xmcs.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "cmfb_current_ua = $&icmfb"
 
 * levels to compare with the stage bench
-let vyref_mv = v(xamp.vy_ref)*1000
+let vyref_mv = v(vy_ref)*1000
 echo "vy_ref_mv = $&vyref_mv"
 let vcmc_mv = v(vcmc)*1000
 echo "vcmc_mv = $&vcmc_mv"

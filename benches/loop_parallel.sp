@@ -8,8 +8,8 @@ parallel loop gain of the amplifier in phase 2 with the main loop opened
 .include ../spice/amp_phase2.spice
 copenp vxp vcmi 1
 copenn vxn vcmi 1
-cgatep xamp.gpp xamp.vbp_out 1
-cgaten xamp.gpn xamp.vbp_out 1
+cgatep xamp.gpp vbp_out 1
+cgaten xamp.gpn vbp_out 1
 
 .control
 let pm_worst = 1000

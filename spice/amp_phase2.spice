@@ -31,7 +31,8 @@ vvdds vdds 0 {vdd}
 xbias vddb vss iamp icm bias_gen
 
 xamp vdd vss vxp vxn voutpa voutna bp1 bp2 bp3 bp4 bp5 bp6 bfpa bxp bn1 bn2 bn3 bn4 bn5 bn6 bfna bxn
-+ p1b p1b_n p1eb p1eb_n vcmi iamp vcmc rpge_amp
++ p1b p1b_n p1eb p1eb_n iamp vcmc vbpl vbnc1 vbnc2 vbpc1 vbpc2 vy_ref vbp_out vbn_out rpge_amp
+xampb vdd vss iamp vcmc vbpl vbnc1 vbnc2 vbpc1 vbpc2 vy_ref vbp_out vbn_out vcmi amp_bias
 xcmfb vdd vss voutp voutn vcm p1b p1b_n p2b p2b_n icm vcmc cmfb
 
 * loop breaks, each a zero-volt probe with a current injection (Tian); benches set the ac values
@@ -106,12 +107,12 @@ lvoutp voutp voutpdc 1e15
 lvoutn voutn voutndc 1e15
 vvoutp voutpdc 0 {vcm_out + vres/2}
 vvoutn voutndc 0 {vcm_out - vres/2}
-lvyp xamp.vyp xamp.vy_ref 1e15
-lvyn xamp.vyn xamp.vy_ref 1e15
-lgpp xamp.gpp xamp.vbp_out 1e15
-lgpn xamp.gpn xamp.vbp_out 1e15
-lx2p xamp.vx2p xamp.vbn_out 1e15
-lx2n xamp.vx2n xamp.vbn_out 1e15
+lvyp xamp.vyp vy_ref 1e15
+lvyn xamp.vyn vy_ref 1e15
+lgpp xamp.gpp vbp_out 1e15
+lgpn xamp.gpn vbp_out 1e15
+lx2p xamp.vx2p vbn_out 1e15
+lx2n xamp.vx2n vbn_out 1e15
 lcs xcmfb.vcs icm 1e15
 lvtbp vtbp vcmi 1e15
 lvtbn vtbn vcmi 1e15

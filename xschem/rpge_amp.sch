@@ -30,9 +30,16 @@ C {ipin.sym} -400 980 0 0 {name=p23 lab=p1b}
 C {ipin.sym} -400 1020 0 0 {name=p24 lab=p1b_n}
 C {ipin.sym} -400 1060 0 0 {name=p25 lab=p1eb}
 C {ipin.sym} -400 1100 0 0 {name=p26 lab=p1eb_n}
-C {opin.sym} -400 1140 0 0 {name=p27 lab=vcmi}
-C {ipin.sym} -400 1180 0 0 {name=p28 lab=iamp}
-C {ipin.sym} -400 1220 0 0 {name=p29 lab=vcmc}
+C {ipin.sym} -400 1140 0 0 {name=p27 lab=iamp}
+C {ipin.sym} -400 1180 0 0 {name=p28 lab=vcmc}
+C {ipin.sym} -400 1220 0 0 {name=p29 lab=vbpl}
+C {ipin.sym} -400 1260 0 0 {name=p30 lab=vbnc1}
+C {ipin.sym} -400 1300 0 0 {name=p31 lab=vbnc2}
+C {ipin.sym} -400 1340 0 0 {name=p32 lab=vbpc1}
+C {ipin.sym} -400 1380 0 0 {name=p33 lab=vbpc2}
+C {ipin.sym} -400 1420 0 0 {name=p34 lab=vy_ref}
+C {ipin.sym} -400 1460 0 0 {name=p35 lab=vbp_out}
+C {ipin.sym} -400 1500 0 0 {name=p36 lab=vbn_out}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=mtail L=1 W=105 nf=42 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 230 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -289,200 +296,33 @@ C {lab_pin.sym} 1900 2310 0 0 {name=l167 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1900 2250 0 0 {name=l168 sig_type=std_logic lab=vbn_out}
 C {lab_pin.sym} 1860 2280 2 0 {name=l169 sig_type=std_logic lab=p1eb_n}
 C {lab_pin.sym} 1900 2280 0 0 {name=l170 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 2280 0 0 {name=mbd L=1 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 2250 0 0 {name=l171 sig_type=std_logic lab=iamp}
-C {lab_pin.sym} 2320 2310 0 0 {name=l172 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2280 2280 2 0 {name=l173 sig_type=std_logic lab=iamp}
-C {lab_pin.sym} 2320 2280 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {iamp diode, 10 ua} 2350 2320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2540 0 0 {name=mbl L=1 W=7.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2510 0 0 {name=l175 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 220 2570 0 0 {name=l176 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 180 2540 2 0 {name=l177 sig_type=std_logic lab=iamp}
-C {lab_pin.sym} 220 2540 0 0 {name=l178 sig_type=std_logic lab=vss}
-T {1/14 of mtail, same finger, so the loads track the tail} 250 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2540 0 0 {name=mblc L=0.5 W=5.14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 2510 0 0 {name=l179 sig_type=std_logic lab=vbpl}
-C {lab_pin.sym} 640 2570 0 0 {name=l180 sig_type=std_logic lab=bl}
-C {lab_pin.sym} 600 2540 2 0 {name=l181 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 640 2540 0 0 {name=l182 sig_type=std_logic lab=vss}
-T {input density, holds mbl at the tail level} 670 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2540 0 0 {name=mpld L=1 W=17.13 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 2570 0 0 {name=l183 sig_type=std_logic lab=rl4}
-C {lab_pin.sym} 1060 2510 0 0 {name=l184 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 2540 2 0 {name=l185 sig_type=std_logic lab=vbpl}
-C {lab_pin.sym} 1060 2540 0 0 {name=l186 sig_type=std_logic lab=vdd}
-T {three load units, 1/21 of a side each} 1090 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 2540 0 0 {name=mxld L=0.5 W=8.57 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1480 2570 0 0 {name=l187 sig_type=std_logic lab=vbpl}
-C {lab_pin.sym} 1480 2510 0 0 {name=l188 sig_type=std_logic lab=rl4}
-C {lab_pin.sym} 1440 2540 2 0 {name=l189 sig_type=std_logic lab=vbpc1}
-C {lab_pin.sym} 1480 2540 0 0 {name=l190 sig_type=std_logic lab=vdd}
-T {gate on the cascode drain, so mpld sees the vsd of mpl} 1510 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 2540 0 0 {name=mcmd L=1 W=34.26 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1900 2570 0 0 {name=l191 sig_type=std_logic lab=cm4}
-C {lab_pin.sym} 1900 2510 0 0 {name=l192 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1860 2540 2 0 {name=l193 sig_type=std_logic lab=vcmc}
-C {lab_pin.sym} 1900 2540 0 0 {name=l194 sig_type=std_logic lab=vdd}
-T {six load units for the 30 ua of mcs} 1930 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 2540 0 0 {name=mcmx L=0.5 W=17.14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2320 2570 0 0 {name=l195 sig_type=std_logic lab=vcmc}
-C {lab_pin.sym} 2320 2510 0 0 {name=l196 sig_type=std_logic lab=cm4}
-C {lab_pin.sym} 2280 2540 2 0 {name=l197 sig_type=std_logic lab=vbpc1}
-C {lab_pin.sym} 2320 2540 0 0 {name=l198 sig_type=std_logic lab=vdd}
-T {same cascode trick as mpld} 2350 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2800 0 0 {name=msc1 L=1 W=5.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 2830 0 0 {name=l199 sig_type=std_logic lab=vbnc1}
-C {lab_pin.sym} 220 2770 0 0 {name=l200 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 2800 2 0 {name=l201 sig_type=std_logic lab=vbpl}
-C {lab_pin.sym} 220 2800 0 0 {name=l202 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2800 0 0 {name=mxc1 L=0.5 W=2.29 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 2770 0 0 {name=l203 sig_type=std_logic lab=vbnc1}
-C {lab_pin.sym} 640 2830 0 0 {name=l204 sig_type=std_logic lab=sc1}
-C {lab_pin.sym} 600 2800 2 0 {name=l205 sig_type=std_logic lab=vbnc1}
-C {lab_pin.sym} 640 2800 0 0 {name=l206 sig_type=std_logic lab=vss}
-T {cascode density} 670 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2800 0 0 {name=myc1 L=1 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 2770 0 0 {name=l207 sig_type=std_logic lab=sc1}
-C {lab_pin.sym} 1060 2830 0 0 {name=l208 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 2800 2 0 {name=l209 sig_type=std_logic lab=sc1}
-C {lab_pin.sym} 1060 2800 0 0 {name=l210 sig_type=std_logic lab=vss}
-T {diode near threshold, sets n1 near 0.54 v} 1090 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 2800 0 0 {name=msc2 L=1 W=5.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1480 2830 0 0 {name=l211 sig_type=std_logic lab=vbnc2}
-C {lab_pin.sym} 1480 2770 0 0 {name=l212 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1440 2800 2 0 {name=l213 sig_type=std_logic lab=vbpl}
-C {lab_pin.sym} 1480 2800 0 0 {name=l214 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 2800 0 0 {name=mxc2 L=0.5 W=2.29 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 2770 0 0 {name=l215 sig_type=std_logic lab=vbnc2}
-C {lab_pin.sym} 1900 2830 0 0 {name=l216 sig_type=std_logic lab=sc2}
-C {lab_pin.sym} 1860 2800 2 0 {name=l217 sig_type=std_logic lab=vbnc2}
-C {lab_pin.sym} 1900 2800 0 0 {name=l218 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 2800 0 0 {name=myc2 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 2770 0 0 {name=l219 sig_type=std_logic lab=sc2}
-C {lab_pin.sym} 2320 2830 0 0 {name=l220 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2280 2800 2 0 {name=l221 sig_type=std_logic lab=sc2}
-C {lab_pin.sym} 2320 2800 0 0 {name=l222 sig_type=std_logic lab=vss}
-T {diode, holds n2 near 0.72 v at every corner} 2350 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 3060 0 0 {name=msp1 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 3030 0 0 {name=l223 sig_type=std_logic lab=vbpc1}
-C {lab_pin.sym} 220 3090 0 0 {name=l224 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 180 3060 2 0 {name=l225 sig_type=std_logic lab=iamp}
-C {lab_pin.sym} 220 3060 0 0 {name=l226 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 3060 0 0 {name=mxp1 L=0.5 W=2.86 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 640 3090 0 0 {name=l227 sig_type=std_logic lab=vbpc1}
-C {lab_pin.sym} 640 3030 0 0 {name=l228 sig_type=std_logic lab=sp1}
-C {lab_pin.sym} 600 3060 2 0 {name=l229 sig_type=std_logic lab=vbpc1}
-C {lab_pin.sym} 640 3060 0 0 {name=l230 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 3060 0 0 {name=myp1 L=1.1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 3090 0 0 {name=l231 sig_type=std_logic lab=sp1}
-C {lab_pin.sym} 1060 3030 0 0 {name=l232 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 3060 2 0 {name=l233 sig_type=std_logic lab=vbpc1}
-C {lab_pin.sym} 1060 3060 0 0 {name=l234 sig_type=std_logic lab=vdd}
-T {triode, sets n4 near vdd - 0.25 v} 1090 3100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 3060 0 0 {name=msp2 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 3030 0 0 {name=l235 sig_type=std_logic lab=vbpc2}
-C {lab_pin.sym} 1480 3090 0 0 {name=l236 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1440 3060 2 0 {name=l237 sig_type=std_logic lab=iamp}
-C {lab_pin.sym} 1480 3060 0 0 {name=l238 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 3060 0 0 {name=mxp2 L=0.5 W=2.86 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1900 3090 0 0 {name=l239 sig_type=std_logic lab=vbpc2}
-C {lab_pin.sym} 1900 3030 0 0 {name=l240 sig_type=std_logic lab=sp2}
-C {lab_pin.sym} 1860 3060 2 0 {name=l241 sig_type=std_logic lab=vbpc2}
-C {lab_pin.sym} 1900 3060 0 0 {name=l242 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 3060 0 0 {name=myp2 L=3.2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2320 3090 0 0 {name=l243 sig_type=std_logic lab=sp2}
-C {lab_pin.sym} 2320 3030 0 0 {name=l244 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2280 3060 2 0 {name=l245 sig_type=std_logic lab=vbpc2}
-C {lab_pin.sym} 2320 3060 0 0 {name=l246 sig_type=std_logic lab=vdd}
-T {triode, sets n3 near vdd - 0.45 v} 2350 3100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3320 0 0 {name=msci L=1 W=17.13 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 3350 0 0 {name=l247 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 220 3290 0 0 {name=l248 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 3320 2 0 {name=l249 sig_type=std_logic lab=vbpl}
-C {lab_pin.sym} 220 3320 0 0 {name=l250 sig_type=std_logic lab=vdd}
-T {15 ua, stiffer against the top-plate charge} 250 3360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 3320 0 0 {name=mxci L=0.5 W=5.14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 3290 0 0 {name=l251 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 640 3350 0 0 {name=l252 sig_type=std_logic lab=sci}
-C {lab_pin.sym} 600 3320 2 0 {name=l253 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 640 3320 0 0 {name=l254 sig_type=std_logic lab=vss}
-T {input pair replica} 670 3360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 3320 0 0 {name=myci L=3.0 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 3290 0 0 {name=l255 sig_type=std_logic lab=sci}
-C {lab_pin.sym} 1060 3350 0 0 {name=l256 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 3320 2 0 {name=l257 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 1060 3320 0 0 {name=l258 sig_type=std_logic lab=vss}
-T {triode, tail drain near 0.25 v} 1090 3360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 3320 0 0 {name=mfs L=1 W=68.52 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1480 3350 0 0 {name=l259 sig_type=std_logic lab=vy_ref}
-C {lab_pin.sym} 1480 3290 0 0 {name=l260 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1440 3320 2 0 {name=l261 sig_type=std_logic lab=vbpl}
-C {lab_pin.sym} 1480 3320 0 0 {name=l262 sig_type=std_logic lab=vdd}
-T {60 ua, about 2 kohm at vy_ref} 1510 3360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 3320 0 0 {name=mfp L=0.5 W=13 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1900 3350 0 0 {name=l263 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1900 3290 0 0 {name=l264 sig_type=std_logic lab=vy_ref}
-C {lab_pin.sym} 1860 3320 2 0 {name=l265 sig_type=std_logic lab=sci}
-C {lab_pin.sym} 1900 3320 0 0 {name=l266 sig_type=std_logic lab=vy_ref}
-T {own well, vsg on the tail replica puts vy_ref mid-window} 1930 3360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 3320 0 0 {name=cvy model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2300 3290 0 0 {name=l267 sig_type=std_logic lab=vy_ref}
-C {lab_pin.sym} 2300 3350 0 0 {name=l268 sig_type=std_logic lab=vss}
-T {decoupling for the vy resets} 2330 3360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3580 0 0 {name=cvcmi model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 3550 0 0 {name=l269 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 200 3610 0 0 {name=l270 sig_type=std_logic lab=vss}
-T {holds vcmi against the top-plate switch kicks} 230 3620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 3580 0 0 {name=mson L=1 W=5.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 640 3610 0 0 {name=l271 sig_type=std_logic lab=vbn_out}
-C {lab_pin.sym} 640 3550 0 0 {name=l272 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 3580 2 0 {name=l273 sig_type=std_logic lab=vbpl}
-C {lab_pin.sym} 640 3580 0 0 {name=l274 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 3580 0 0 {name=mdon L=0.35 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 3550 0 0 {name=l275 sig_type=std_logic lab=vbn_out}
-C {lab_pin.sym} 1060 3610 0 0 {name=l276 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 3580 2 0 {name=l277 sig_type=std_logic lab=vbn_out}
-C {lab_pin.sym} 1060 3580 0 0 {name=l278 sig_type=std_logic lab=vss}
-T {mon at 1/40} 1090 3620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 3580 0 0 {name=msop L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 3550 0 0 {name=l279 sig_type=std_logic lab=vbp_out}
-C {lab_pin.sym} 1480 3610 0 0 {name=l280 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1440 3580 2 0 {name=l281 sig_type=std_logic lab=iamp}
-C {lab_pin.sym} 1480 3580 0 0 {name=l282 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 3580 0 0 {name=mdop L=0.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1900 3610 0 0 {name=l283 sig_type=std_logic lab=vbp_out}
-C {lab_pin.sym} 1900 3550 0 0 {name=l284 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1860 3580 2 0 {name=l285 sig_type=std_logic lab=vbp_out}
-C {lab_pin.sym} 1900 3580 0 0 {name=l286 sig_type=std_logic lab=vdd}
-T {mop at 1/40} 1930 3620 0 0 0.2 0.2 {}
-C {capa.sym} 2300 3580 0 0 {name=cw_vxp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2300 3550 0 0 {name=l287 sig_type=std_logic lab=vxp}
-C {lab_pin.sym} 2300 3610 0 0 {name=l288 sig_type=std_logic lab=vss}
-C {capa.sym} 200 3840 0 0 {name=cw_vxn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 3810 0 0 {name=l289 sig_type=std_logic lab=vxn}
-C {lab_pin.sym} 200 3870 0 0 {name=l290 sig_type=std_logic lab=vss}
-C {capa.sym} 620 3840 0 0 {name=cw_vyp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 620 3810 0 0 {name=l291 sig_type=std_logic lab=vyp}
-C {lab_pin.sym} 620 3870 0 0 {name=l292 sig_type=std_logic lab=vss}
-C {capa.sym} 1040 3840 0 0 {name=cw_vyn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 3810 0 0 {name=l293 sig_type=std_logic lab=vyn}
-C {lab_pin.sym} 1040 3870 0 0 {name=l294 sig_type=std_logic lab=vss}
-C {capa.sym} 1460 3840 0 0 {name=cw_gpp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1460 3810 0 0 {name=l295 sig_type=std_logic lab=gpp}
-C {lab_pin.sym} 1460 3870 0 0 {name=l296 sig_type=std_logic lab=vss}
-C {capa.sym} 1880 3840 0 0 {name=cw_gpn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1880 3810 0 0 {name=l297 sig_type=std_logic lab=gpn}
-C {lab_pin.sym} 1880 3870 0 0 {name=l298 sig_type=std_logic lab=vss}
-C {capa.sym} 2300 3840 0 0 {name=cw_voutp m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2300 3810 0 0 {name=l299 sig_type=std_logic lab=voutp}
-C {lab_pin.sym} 2300 3870 0 0 {name=l300 sig_type=std_logic lab=vss}
-C {capa.sym} 200 4100 0 0 {name=cw_voutn m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 4070 0 0 {name=l301 sig_type=std_logic lab=voutn}
-C {lab_pin.sym} 200 4130 0 0 {name=l302 sig_type=std_logic lab=vss}
-C {capa.sym} 620 4100 0 0 {name=cw_vx2p m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 620 4070 0 0 {name=l303 sig_type=std_logic lab=vx2p}
-C {lab_pin.sym} 620 4130 0 0 {name=l304 sig_type=std_logic lab=vss}
-C {capa.sym} 1040 4100 0 0 {name=cw_vx2n m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 4070 0 0 {name=l305 sig_type=std_logic lab=vx2n}
-C {lab_pin.sym} 1040 4130 0 0 {name=l306 sig_type=std_logic lab=vss}
+C {capa.sym} 2300 2280 0 0 {name=cw_vxp m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2300 2250 0 0 {name=l287 sig_type=std_logic lab=vxp}
+C {lab_pin.sym} 2300 2310 0 0 {name=l288 sig_type=std_logic lab=vss}
+C {capa.sym} 200 2540 0 0 {name=cw_vxn m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 2510 0 0 {name=l289 sig_type=std_logic lab=vxn}
+C {lab_pin.sym} 200 2570 0 0 {name=l290 sig_type=std_logic lab=vss}
+C {capa.sym} 620 2540 0 0 {name=cw_vyp m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 2510 0 0 {name=l291 sig_type=std_logic lab=vyp}
+C {lab_pin.sym} 620 2570 0 0 {name=l292 sig_type=std_logic lab=vss}
+C {capa.sym} 1040 2540 0 0 {name=cw_vyn m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 2510 0 0 {name=l293 sig_type=std_logic lab=vyn}
+C {lab_pin.sym} 1040 2570 0 0 {name=l294 sig_type=std_logic lab=vss}
+C {capa.sym} 1460 2540 0 0 {name=cw_gpp m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1460 2510 0 0 {name=l295 sig_type=std_logic lab=gpp}
+C {lab_pin.sym} 1460 2570 0 0 {name=l296 sig_type=std_logic lab=vss}
+C {capa.sym} 1880 2540 0 0 {name=cw_gpn m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1880 2510 0 0 {name=l297 sig_type=std_logic lab=gpn}
+C {lab_pin.sym} 1880 2570 0 0 {name=l298 sig_type=std_logic lab=vss}
+C {capa.sym} 2300 2540 0 0 {name=cw_voutp m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2300 2510 0 0 {name=l299 sig_type=std_logic lab=voutp}
+C {lab_pin.sym} 2300 2570 0 0 {name=l300 sig_type=std_logic lab=vss}
+C {capa.sym} 200 2800 0 0 {name=cw_voutn m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 2770 0 0 {name=l301 sig_type=std_logic lab=voutn}
+C {lab_pin.sym} 200 2830 0 0 {name=l302 sig_type=std_logic lab=vss}
+C {capa.sym} 620 2800 0 0 {name=cw_vx2p m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 2770 0 0 {name=l303 sig_type=std_logic lab=vx2p}
+C {lab_pin.sym} 620 2830 0 0 {name=l304 sig_type=std_logic lab=vss}
+C {capa.sym} 1040 2800 0 0 {name=cw_vx2n m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 2770 0 0 {name=l305 sig_type=std_logic lab=vx2n}
+C {lab_pin.sym} 1040 2830 0 0 {name=l306 sig_type=std_logic lab=vss}
