@@ -6,7 +6,7 @@ CONFIG := signoff/pelmdac.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists stage unit test trim char reports clean
+.PHONY: all netlists stage unit test trim char reports crossings clean
 
 all: netlists stage
 
@@ -50,4 +50,20 @@ reports: netlists
 	  for corner in typical slow_cold fast_hot; do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --schematic; \
 	  done; \
+	done
+
+# crossings of the specification's ranges, on the schematic and outside CI
+# one worker a bench, so no two runs share a run folder
+CROSSINGS := ss_hot ff_cold ff_hot_1v71 ss_cold_1v89 ss_passives_low ff_passives_high
+CROSSING_BENCHES := stage ramp loop_main loop_parallel loop_cm startup comp_offset ron headroom
+
+crossings: netlists
+	@mkdir -p build/crossings
+	$(MAKE) -j $(words $(CROSSING_BENCHES)) $(patsubst %,crossing-%,$(CROSSING_BENCHES))
+	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
+
+crossing-%:
+	@for corner in $(CROSSINGS); do \
+	  signoff sim crossings/pelmdac.toml $* --corner $$corner --schematic \
+	    > build/crossings/$*.$$corner.log 2>&1 || echo "exit $$?" >> build/crossings/$*.$$corner.log; \
 	done
