@@ -6,7 +6,9 @@ CONFIG := signoff/pelmdac.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists stage unit test trim char reports crossings clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all netlists layout stage unit test trim char reports crossings clean
 
 all: netlists stage
 
@@ -21,13 +23,20 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 build/xschem:
 	mkdir -p $@
 
+layout: build/layout/rpge_amp.gds
+
+build/layout/rpge_amp.gds: layout/rpge_amp.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "magic wrote no layout for $<"; exit 1; }
+
 stage: netlists
 	signoff sim $(CONFIG) stage --corner typical
 
 unit:
 	$(PYTHON) -m pytest -q tools/tests
 
-test: netlists unit
+test: netlists layout unit
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; signoff run $$config; \

@@ -296,33 +296,3 @@ C {lab_pin.sym} 1900 2310 0 0 {name=l167 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1900 2250 0 0 {name=l168 sig_type=std_logic lab=vbn_out}
 C {lab_pin.sym} 1860 2280 2 0 {name=l169 sig_type=std_logic lab=p1eb_n}
 C {lab_pin.sym} 1900 2280 0 0 {name=l170 sig_type=std_logic lab=vdd}
-C {capa.sym} 2300 2280 0 0 {name=cw_vxp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2300 2250 0 0 {name=l287 sig_type=std_logic lab=vxp}
-C {lab_pin.sym} 2300 2310 0 0 {name=l288 sig_type=std_logic lab=vss}
-C {capa.sym} 200 2540 0 0 {name=cw_vxn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 2510 0 0 {name=l289 sig_type=std_logic lab=vxn}
-C {lab_pin.sym} 200 2570 0 0 {name=l290 sig_type=std_logic lab=vss}
-C {capa.sym} 620 2540 0 0 {name=cw_vyp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 620 2510 0 0 {name=l291 sig_type=std_logic lab=vyp}
-C {lab_pin.sym} 620 2570 0 0 {name=l292 sig_type=std_logic lab=vss}
-C {capa.sym} 1040 2540 0 0 {name=cw_vyn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 2510 0 0 {name=l293 sig_type=std_logic lab=vyn}
-C {lab_pin.sym} 1040 2570 0 0 {name=l294 sig_type=std_logic lab=vss}
-C {capa.sym} 1460 2540 0 0 {name=cw_gpp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1460 2510 0 0 {name=l295 sig_type=std_logic lab=gpp}
-C {lab_pin.sym} 1460 2570 0 0 {name=l296 sig_type=std_logic lab=vss}
-C {capa.sym} 1880 2540 0 0 {name=cw_gpn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1880 2510 0 0 {name=l297 sig_type=std_logic lab=gpn}
-C {lab_pin.sym} 1880 2570 0 0 {name=l298 sig_type=std_logic lab=vss}
-C {capa.sym} 2300 2540 0 0 {name=cw_voutp m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2300 2510 0 0 {name=l299 sig_type=std_logic lab=voutp}
-C {lab_pin.sym} 2300 2570 0 0 {name=l300 sig_type=std_logic lab=vss}
-C {capa.sym} 200 2800 0 0 {name=cw_voutn m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 2770 0 0 {name=l301 sig_type=std_logic lab=voutn}
-C {lab_pin.sym} 200 2830 0 0 {name=l302 sig_type=std_logic lab=vss}
-C {capa.sym} 620 2800 0 0 {name=cw_vx2p m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 620 2770 0 0 {name=l303 sig_type=std_logic lab=vx2p}
-C {lab_pin.sym} 620 2830 0 0 {name=l304 sig_type=std_logic lab=vss}
-C {capa.sym} 1040 2800 0 0 {name=cw_vx2n m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 2770 0 0 {name=l305 sig_type=std_logic lab=vx2n}
-C {lab_pin.sym} 1040 2830 0 0 {name=l306 sig_type=std_logic lab=vss}

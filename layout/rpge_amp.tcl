@@ -1,0 +1,516 @@
+crashbackups stop
+drc off
+snap internal
+
+proc sn {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc um {v} { return "[format %.3f [sn $v]]um" }
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    paint $layer
+}
+proc hw {layer y x1 x2 {w 0.3}} { rect $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}] }
+proc vw {layer x y1 y2 {w 0.3}} { rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2 }
+proc cbox {x y s} { box values [um [expr {$x - $s/2}]] [um [expr {$y - $s/2}]] [um [expr {$x + $s/2}]] [um [expr {$y + $s/2}]] }
+proc v1 {x y} { cbox $x $y 0.26; sky130::via1_draw }
+proc v2 {x y} { cbox $x $y 0.28; sky130::via2_draw }
+proc v3 {x y} { cbox $x $y 0.32; sky130::via3_draw }
+proc lab {net layer x y} { box values [um $x] [um $y] [um $x] [um $y]; label $net c $layer }
+
+# device cells, one per size
+proc unit {name dev params} {
+    global info
+    load $name
+    box values 0 0 0 0
+    set p [dict merge [sky130::${dev}_defaults] {guard 0} $params]
+    sky130::${dev}_draw $p
+    set l [dict get $p l]
+    set info($name) [dict create nf [dict get $p nf] w [dict get $p w] fp [expr {$l + 0.29}] \
+        pad [expr {[string match *pfet* $dev] ? 0.32 : 0.275}] l $l]
+}
+proc put {cell x y {orient 0}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell $orient child 0 0
+}
+
+unit tail sky130_fd_pr__nfet_01v8 {w 2.5 l 1 nf 21 topc 1 botc 0}
+unit inp sky130_fd_pr__nfet_01v8 {w 9 l 0.5 nf 2 topc 1 botc 1}
+unit ncas sky130_fd_pr__nfet_01v8 {w 12 l 0.5 nf 2 topc 0 botc 1}
+unit pcas sky130_fd_pr__pfet_01v8_lvt {w 10 l 0.5 nf 2 topc 0 botc 1}
+unit pload sky130_fd_pr__pfet_01v8_lvt {w 5.71 l 1 nf 4 topc 0 botc 1}
+unit pcm sky130_fd_pr__pfet_01v8_lvt {w 5.71 l 1 nf 1 topc 0 botc 1}
+unit pout sky130_fd_pr__pfet_01v8_lvt {w 15 l 0.5 nf 4 topc 0 botc 1}
+unit nout sky130_fd_pr__nfet_01v8 {w 5.5 l 0.35 nf 4 topc 1 botc 0}
+unit nsw sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.35 nf 1 topc 1 botc 0}
+unit psw sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 1 topc 1 botc 0}
+unit rz sky130_fd_pr__res_high_po_1p41 {l 1.0 nf 1 guard 0}
+foreach {name w l} {cls 15.62 15.62 cc 18.52 18.52 c2 4.56 4.56 cd 3.77 3.77 cx 2.32 2.32 dside 2 3.77 drow 3.77 2 dcorner 2 2} {
+    unit $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nf 1]
+}
+
+load rpge_amp
+box values 0 0 0 0
+
+# a row of units centred on x = 0, as {x letter} pairs
+proc row {cell pattern pitch y {orient 0}} {
+    set n [string length $pattern]
+    set units {}
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {($i - ($n - 1) / 2.0) * $pitch}]
+        put $cell $x $y $orient
+        lappend units [list $x [string index $pattern $i]]
+    }
+    return $units
+}
+
+# tap strip with li and metal1
+proc tap {kind xa ya xb yb {inset 0.12}} {
+    lassign [list [expr {min($xa,$xb)}] [expr {min($ya,$yb)}] [expr {max($xa,$xb)}] [expr {max($ya,$yb)}]] x1 y1 x2 y2
+    rect ${kind}sd $x1 $y1 $x2 $y2
+    set c [expr {max($inset, 0.2)}]
+    if {abs($x2 - $x1) > abs($y2 - $y1)} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+        rect ${kind}sc [expr {$x1 + $inset}] [expr {$y - 0.085}] [expr {$x2 - $inset}] [expr {$y + 0.085}]
+        rect mcon [expr {$x1 + $c}] [expr {$y - 0.085}] [expr {$x2 - $c}] [expr {$y + 0.085}]
+        rect m1 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    } else {
+        set x [expr {($x1 + $x2) / 2.0}]
+        rect li [expr {$x - 0.085}] [expr {$y1 + 0.04}] [expr {$x + 0.085}] [expr {$y2 - 0.04}]
+        rect ${kind}sc [expr {$x - 0.085}] [expr {$y1 + $inset}] [expr {$x + 0.085}] [expr {$y2 - $inset}]
+        rect mcon [expr {$x - 0.085}] [expr {$y1 + $c}] [expr {$x + 0.085}] [expr {$y2 - $c}]
+        rect m1 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
+    }
+}
+proc rail {kind y x1 x2} { tap $kind $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}] }
+
+# first stage rows, bottom up; A units belong to the left half, B units to the right
+set yr0 0.0
+set yt1 2.1
+set yt2 5.925
+set yr1 8.025
+set yin 13.615
+set yc1 25.465
+set yc2 38.265
+set yrm 45.6
+set ynw 46.5
+set yp1 54.22
+set yp2 65.32
+set yp3 74.615
+set yr2 78.32
+set yp4 82.025
+set yp5 89.175
+set yr3 92.88
+set xs 15.9
+
+set t1 [row tail T 0 $yt1]
+set t2 [row tail T 0 $yt2 v]
+set in [row inp DABBAD 2.37 $yin]
+set c1 [row ncas ABBA 2.37 $yc1]
+set c2 [row ncas ABBA 2.37 $yc2 v]
+set p1 [row pcas ABABAB 2.37 $yp1]
+set p2 [row pcas ABABAB 2.37 $yp2 v]
+set p3 [row pload ABBA 5.95 $yp3]
+set p4 [row pload BAAB 5.95 $yp4 v]
+set p5 [row pcm ABBAABBAAB 2.08 $yp5]
+
+rail p $yr0 -$xs $xs
+rail p $yr1 -$xs $xs
+rail p $yrm -$xs $xs
+rail n $yr2 -$xs $xs
+rail n $yr3 -$xs $xs
+rect nwell [expr {-$xs - 0.4}] $ynw [expr {$xs + 0.4}] [expr {$yr3 + 0.6}]
+
+# source and drain strips (parity 0 holds the outer ones) and gate fingers
+proc strips {units cell which parity} {
+    global info
+    set nf [dict get $info($cell) nf]
+    set fp [dict get $info($cell) fp]
+    set xs {}
+    foreach u $units {
+        lassign $u x letter
+        if {![string match $which $letter]} continue
+        for {set k $parity} {$k <= $nf} {incr k 2} { lappend xs [expr {$x + ($k - $nf / 2.0) * $fp}] }
+    }
+    return $xs
+}
+proc fingers {units cell which} {
+    global info
+    set nf [dict get $info($cell) nf]
+    set fp [dict get $info($cell) fp]
+    set xs {}
+    foreach u $units {
+        lassign $u x letter
+        if {![string match $which $letter]} continue
+        for {set f 0} {$f < $nf} {incr f} { lappend xs [expr {$x + ($f + 0.5 - $nf / 2.0) * $fp}] }
+    }
+    return $xs
+}
+proc padrow {cell y side} {
+    global info
+    set h [expr {[dict get $info($cell) w] / 2.0 + [dict get $info($cell) pad]}]
+    return [expr {$side eq "top" ? $y + $h : $y - $h}]
+}
+proc lmin {xs} { return [tcl::mathfunc::min {*}$xs] }
+proc lmax {xs} { return [tcl::mathfunc::max {*}$xs] }
+
+# metal2 strap over strips
+proc strap {y xs to} {
+    hw m2 $y [expr {min($to, [lmin $xs]) - 0.13}] [expr {max($to, [lmax $xs]) + 0.13}]
+    foreach x $xs { v1 $x $y }
+}
+# gate bar over contact pads
+proc gatebar {cell xs y} {
+    global info
+    set half [expr {([dict get $info($cell) fp] - 0.29 - 0.04) / 2.0}]
+    rect m1 [expr {[lmin $xs] - $half}] [expr {$y - 0.115}] [expr {[lmax $xs] + $half}] [expr {$y + 0.115}]
+}
+# metal3 trunk between straps
+proc trunk {x y1 y2} {
+    v2 $x $y1
+    v2 $x $y2
+    vw m3 $x [expr {min($y1,$y2) - 0.19}] [expr {max($y1,$y2) + 0.19}] 0.4
+}
+# cascode row: each half's lower net below the centre, its upper net above
+proc straps4 {units cell y d1 d2 lower} {
+    global xt
+    set upper [expr {1 - $lower}]
+    strap [expr {$y - $d1}] [strips $units $cell A $lower] -$xt
+    strap [expr {$y - $d2}] [strips $units $cell B $lower] $xt
+    strap [expr {$y + $d2}] [strips $units $cell A $upper] -$xt
+    strap [expr {$y + $d1}] [strips $units $cell B $upper] $xt
+}
+# gate net out to its label
+proc gateout {net xbar y xend} {
+    v1 $xbar $y
+    hw m2 $y $xbar $xend
+    lab $net m2 $xend $y
+}
+
+set xt 14.6
+set xg 16.1
+
+# tail
+foreach x [strips $t1 tail * 1] { vw m1 $x $yr0 [expr {$yt1 - 1.0}] 0.23 }
+foreach x [strips $t2 tail * 1] { vw m1 $x [expr {$yt2 + 1.0}] $yr1 0.23 }
+strap $yt1 [strips $t1 tail * 0] -$xt
+strap $yt2 [strips $t2 tail * 0] -$xt
+hw m2 $yt1 0 $xt
+hw m2 $yt2 0 $xt
+set tf [fingers $t1 tail *]
+rect m1 [expr {[lmin $tf] - 0.48}] [expr {[padrow tail $yt1 top] - 0.115}] [expr {[lmax $tf] + 0.48}] [expr {[padrow tail $yt2 bottom] + 0.115}]
+gateout iamp [expr {[lmin $tf]}] [expr {([padrow tail $yt1 top] + [padrow tail $yt2 bottom]) / 2}] -$xg
+
+# input pair: A is minp, B minn, D dummies on vss
+set ytop [padrow inp $yin top]
+set ybot [padrow inp $yin bottom]
+strap [expr {$yin - 3.0}] [strips $in inp {[AB]} 1] -$xt
+hw m2 [expr {$yin - 3.0}] 0 $xt
+strap [expr {$yin + 1.0}] [strips $in inp A 0] -$xt
+strap [expr {$yin + 3.0}] [strips $in inp B 0] $xt
+foreach u $in {
+    lassign $u x letter
+    switch $letter {
+        A { gatebar inp [fingers [list $u] inp A] $ytop; v1 $x $ytop }
+        B { gatebar inp [fingers [list $u] inp B] $ybot; v1 $x $ybot }
+        D { rect m1 [expr {$x - 0.905}] $yr1 [expr {$x + 0.905}] [expr {$yin - 4.4}] }
+    }
+}
+set xa [lmin [strips $in inp A 1]]
+set xb [lmax [strips $in inp B 1]]
+hw m2 $ytop $xa [lmax [strips $in inp A 1]]
+hw m2 $ybot [lmin [strips $in inp B 1]] $xb
+gateout vxp $xa $ytop -$xg
+gateout vxn $xb $ybot $xg
+
+# nmos cascodes, vy on inner strips only
+set y [padrow ncas $yc1 bottom]
+gatebar ncas [fingers $c1 ncas *] $y
+gateout vbnc1 [expr {[lmin [fingers $c1 ncas *]]}] $y -$xg
+straps4 $c1 ncas $yc1 4.5 3.0 1
+set y [padrow ncas $yc2 top]
+gatebar ncas [fingers $c2 ncas *] $y
+gateout vbnc2 [lmin [fingers $c2 ncas *]] $y -$xg
+straps4 $c2 ncas $yc2 4.5 3.0 0
+
+# pmos cascodes
+set y [padrow pcas $yp1 bottom]
+gatebar pcas [fingers $p1 pcas *] $y
+gateout vbpc2 [lmin [fingers $p1 pcas *]] $y -$xg
+straps4 $p1 pcas $yp1 3.5 2.0 1
+set y [padrow pcas $yp2 top]
+gatebar pcas [fingers $p2 pcas *] $y
+gateout vbpc1 [lmin [fingers $p2 pcas *]] $y -$xg
+straps4 $p2 pcas $yp2 3.5 2.0 0
+
+# loads, sources to the vdd rails
+foreach x [strips $p3 pload * 0] { vw m1 $x [expr {$yp3 + 2.0}] $yr2 0.23 }
+foreach x [strips $p4 pload * 0] { vw m1 $x $yr2 [expr {$yp4 - 2.0}] 0.23 }
+foreach x [strips $p5 pcm * 1] { vw m1 $x [expr {$yp5 + 2.0}] $yr3 0.23 }
+set y3 [padrow pload $yp3 bottom]
+set y4 [padrow pload $yp4 top]
+gatebar pload [fingers $p3 pload *] $y3
+gatebar pload [fingers $p4 pload *] $y4
+v1 [lmin [fingers $p4 pload *]] $y4
+hw m2 $y4 [lmin [fingers $p4 pload *]] -$xg
+vw m2 -$xg $y3 $y4
+gateout vbpl [lmin [fingers $p3 pload *]] $y3 -$xg
+set y [padrow pcm $yp5 bottom]
+gatebar pcm [fingers $p5 pcm *] $y
+gateout vcmc [lmin [fingers $p5 pcm *]] $y -$xg
+strap [expr {$yp3 - 1.0}] [strips $p3 pload A 1] -$xt
+strap [expr {$yp3 + 1.0}] [strips $p3 pload B 1] $xt
+strap [expr {$yp4 - 1.0}] [strips $p4 pload A 1] -$xt
+strap [expr {$yp4 + 1.0}] [strips $p4 pload B 1] $xt
+strap [expr {$yp5 - 1.0}] [strips $p5 pcm A 0] -$xt
+strap [expr {$yp5 + 1.0}] [strips $p5 pcm B 0] $xt
+
+# trunks: left carries tail, n1p, n2p, vyn, n3p, n4p upwards; right the n side
+foreach side {-1 1} {
+    set x [expr {$side * $xt}]
+    trunk $x $yt1 [expr {$yin - 3.0}]
+    trunk $x $yt2 [expr {$yin - 3.0}]
+}
+trunk -$xt [expr {$yin + 1.0}] [expr {$yc1 - 4.5}]
+trunk -$xt [expr {$yc1 + 3.0}] [expr {$yc2 - 4.5}]
+trunk -$xt [expr {$yc2 + 3.0}] [expr {$yp1 - 3.5}]
+trunk -$xt [expr {$yp1 + 2.0}] [expr {$yp2 - 3.5}]
+trunk -$xt [expr {$yp2 + 2.0}] [expr {$yp5 - 1.0}]
+foreach y [list [expr {$yp3 - 1.0}] [expr {$yp4 - 1.0}]] { v2 -$xt $y }
+trunk $xt [expr {$yin + 3.0}] [expr {$yc1 - 3.0}]
+trunk $xt [expr {$yc1 + 4.5}] [expr {$yc2 - 3.0}]
+trunk $xt [expr {$yc2 + 3.0}] [expr {$yp1 - 2.0}]
+v2 $xt [expr {$yc2 + 4.5}]
+trunk $xt [expr {$yp1 + 3.5}] [expr {$yp2 - 2.0}]
+trunk $xt [expr {$yp2 + 3.5}] [expr {$yp5 + 1.0}]
+foreach y [list [expr {$yp3 + 1.0}] [expr {$yp4 + 1.0}]] { v2 $xt $y }
+
+lab tail m2 0 $yt1
+lab vyn m3 -$xt [expr {$yc2 + 6.0}]
+lab vyp m3 $xt [expr {$yc2 + 6.0}]
+lab vss m1 0 $yr0
+lab vdd m1 0 $yr3
+
+# outer columns, in u = distance from the axis
+proc X {u} { global s; return [expr {$s * $u}] }
+proc ur {layer u1 y1 u2 y2} { rect $layer [X $u1] $y1 [X $u2] $y2 }
+proc uh {layer y u1 u2 {w 0.3}} { hw $layer $y [X $u1] [X $u2] $w }
+proc uv {layer u y1 y2 {w 0.3}} { vw $layer [X $u] $y1 $y2 $w }
+proc uput {cell u y {orient 0}} { put $cell [X $u] $y $orient }
+proc ulab {net layer u y} { lab $net $layer [X $u] $y }
+# mim cap by its plate centre, contact strip inward
+proc cap {cell uc yc} {
+    global s
+    uput $cell [expr {$uc - 0.73}] $yc [expr {$s < 0 ? 0 : "h"}]
+}
+# metal4 down to metal2
+proc island {u y} {
+    ur m3 [expr {$u - 0.25}] [expr {$y - 0.25}] [expr {$u + 0.25}] [expr {$y + 0.25}]
+    v2 [X $u] $y
+    v3 [X $u] $y
+}
+# switch strip to a metal3 line
+proc swtap {u y um} {
+    v1 [X $u] $y
+    uh m2 $y $u $um
+    v2 [X $um] $y
+}
+
+set ybus {45.2 45.7 46.2 46.7 47.2 47.7 48.2}
+set busnets {p1b p1eb vy_ref vbp_out vbn_out p1eb_n p1b_n}
+proc busy {net} { global ybus busnets; return [lindex $ybus [lsearch $busnets $net]] }
+
+proc side {sign vy gp vout z vx2 b} {
+    global s yc2 yr0 xt
+    set s $sign
+
+    # reset switches across the bus
+    set yn 43.3
+    set yp 50.0
+    set k 0
+    foreach {u ref ngate pgate} {18.0 vy_ref p1b p1b_n 20.4 vbp_out p1b p1b_n 22.8 vbn_out p1eb p1eb_n} {
+        uput nsw $u $yn
+        uput psw $u $yp v
+        foreach y [list $yn $yp] {
+            swtap [expr {$u + 0.32}] $y [expr {$u + 0.8}]
+            swtap [expr {$u - 0.32}] $y [expr {$u - 0.8}]
+        }
+        uv m3 [expr {$u - 0.8}] [expr {$yn - 0.2}] [expr {$yp + 0.2}]
+        uv m3 [expr {$u + 0.8}] [expr {$yn - 0.2}] [expr {$yp + 0.2}]
+        v2 [X [expr {$u - 0.8}]] [busy $ref]
+        uv m1 $u [expr {$yn + 0.66}] [busy $ngate] 0.26
+        v1 [X $u] [busy $ngate]
+        uv m1 $u [busy $pgate] [expr {$yp - 1.205}] 0.26
+        v1 [X $u] [busy $pgate]
+        set sigu([incr k]) [expr {$u + 0.8}]
+    }
+    set usy $sigu(1)
+    set usg $sigu(2)
+    set usx $sigu(3)
+    set uout 24.4
+
+    # push pmos
+    set ym 60.32
+    uput pout 19.5 $ym
+    set yg [expr {$ym - 7.82}]
+    ur m1 18.085 [expr {$yg - 0.115}] 20.915 [expr {$yg + 0.115}]
+    foreach k {0 2 4} { uv m1 [expr {19.5 + ($k - 2) * 0.79}] [expr {$ym + 7.0}] 68.9 0.23 }
+    tap n [X 14.0] 68.65 [X 22.2] 69.15 0.35
+    ur nwell 16.0 46.5 25.2 69.7
+    set yd 62.0
+    foreach k {1 3} { v1 [X [expr {19.5 + ($k - 2) * 0.79}]] $yd }
+    uh m2 $yd 18.5 26.6
+    v2 [X $uout] $yd
+    v1 [X 20.685] $yg
+    uh m2 $yg 20.5 26.6
+    v2 [X $usg] $yg
+    uv m3 $usg [expr {$yp - 0.2}] [expr {$yg + 0.2}]
+
+    # pull nmos
+    set yo 32.5
+    uput nout 19.5 $yo
+    set ygo [expr {$yo + 2.75 + 0.275}]
+    ur m1 18.385 [expr {$ygo - 0.115}] 20.615 [expr {$ygo + 0.115}]
+    foreach k {0 2 4} { uv m1 [expr {19.5 + ($k - 2) * 0.64}] 28.6 [expr {$yo - 2.0}] 0.23 }
+    tap p [X 14.0] 28.35 [X 21.6] 28.85 0.35
+    foreach k {1 3} { v1 [X [expr {19.5 + ($k - 2) * 0.64}]] $yo }
+    uh m2 $yo 18.7 $uout
+    v2 [X $uout] $yo
+    uv m3 $uout [expr {$yo - 0.2}] [expr {$yd + 0.2}]
+    v1 [X 20.46] $ygo
+    uh m2 $ygo 20.3 $usx
+    v2 [X $usx] $ygo
+    ulab $vout m3 $uout 50.0
+
+    # vy to switch, Rz and Cls
+    set yv [expr {$yc2 + 3.0}]
+    uh m2 $yv $xt 31.3
+    v2 [X $usy] $yv
+    uv m3 $usy [expr {$yv - 0.2}] [expr {$yn + 0.2}]
+    uput rz 27.5 39.2 90
+    uv m1 26.0 39.5 [expr {$yv + 0.2}] 0.3
+    v1 [X 26.0] $yv
+
+    # Cls and Cc
+    set ucls [expr {25.4 + 1.66 + 7.81}]
+    set ycls [expr {42.9 + 7.81}]
+    cap cls $ucls $ycls
+    island 31.0 $yv
+    uv m4 31.0 [expr {$yv - 0.16}] 43.3 0.5
+    v2 [X 26.3] $yg
+    ulab $gp m2 26.3 $yg
+    ulab $vy m2 30.0 $yv
+    set ucc [expr {25.4 + 1.66 + 9.26}]
+    set ycc [expr {61.0 + 9.26}]
+    cap cc $ucc $ycc
+    v2 [X 26.3] $yd
+    island 47.2 $yd
+    uh m4 $yd 45.2 47.3 0.5
+    uv m2 47.2 39.2 $yd
+    uh m2 39.2 29.5 47.3
+    v1 [X 29.5] 39.2
+    ulab $z m2 40.0 39.2
+
+    # parallel array, three by three
+    set pxx 6.9
+    set pyy 6.1
+    set u0 25.6
+    set y0 6.65
+    set grid {
+        0 0 cd 4 -3.3   1 0 cd 5 -2.4   2 0 cd 6 -3.3
+        0 1 cx x -2.3   1 1 c2 f -3.6   2 1 cx d -2.3
+        0 2 cd 1 -2.9   1 2 cd 2 -3.0   2 2 cd 3 -2.9
+    }
+    set ylow 1.0
+    foreach {i j cell port off} $grid {
+        set uc [expr {$u0 + $i * $pxx}]
+        set yc [expr {$y0 + $j * $pyy}]
+        cap $cell $uc $yc
+        set ul [expr {$uc + $off}]
+        v2 [X $ul] [expr {$yc - 0.5}]
+        uv m2 $ul $ylow [expr {$yc - 0.3}] 0.2
+        if {$port eq "d"} {
+            uh m4 $yc [expr {$uc - 2.56}] $uc 0.5
+            v1 [X $ul] $yr0
+            uv m2 $ul $yr0 $ylow 0.2
+        } else {
+            set net [expr {$port eq "x" ? "bx$b" : $port eq "f" ? "bf$b" : "b$b$port"}]
+            ulab $net m2 $ul $ylow
+        }
+    }
+    # top plates joined on metal4
+    foreach i {0 1} { uv m4 [expr {$u0 + $i * $pxx}] $y0 [expr {$y0 + 2 * $pyy}] 0.5 }
+    set g01 [expr {$y0 + $pyy / 2}]
+    set g12 [expr {$y0 + 1.5 * $pyy}]
+    uh m4 $g01 $u0 [expr {$u0 + 2 * $pxx}] 0.5
+    uh m4 $g12 [expr {$u0 + $pxx}] [expr {$u0 + 2 * $pxx}] 0.5
+    uv m4 [expr {$u0 + 2 * $pxx}] $y0 $g01 0.5
+    uv m4 [expr {$u0 + 2 * $pxx}] $g12 [expr {$y0 + 2 * $pyy}] 0.5
+
+    # dummy ring on vss
+    set ui [expr {$u0 - 5.9}]
+    set uo [expr {$u0 + 2 * $pxx + 5.9}]
+    set yb [expr {$y0 - 4.45}]
+    set yt [expr {$y0 + 2 * $pyy + 4.45}]
+    foreach i {0 1 2} {
+        cap drow [expr {$u0 + $i * $pxx}] $yb
+        cap drow [expr {$u0 + $i * $pxx}] $yt
+    }
+    foreach j {0 1 2} {
+        foreach u [list $ui $uo] {
+            cap dside $u [expr {$y0 + $j * $pyy}]
+            uh m4 [expr {$y0 + $j * $pyy}] [expr {$u - 2.75}] $u 0.5
+        }
+    }
+    foreach u [list $ui $uo] { foreach y [list $yb $yt] { cap dcorner $u $y } }
+    uh m4 $yb [expr {$ui - 2.75}] $uo 0.5
+    set ux [expr {$u0 - 4.1}]
+    uh m4 $yt [expr {$ui - 2.75}] [expr {$ux - 0.6}] 0.5
+    uh m4 $yt [expr {$ux + 0.6}] $uo 0.5
+
+    # vx2 out through the ring
+    set ygap [expr {$y0 + 2 * $pyy + 2.67}]
+    set yx [expr {$yt + 1.0 + 1.34 + 0.25}]
+    uv m4 $u0 [expr {$y0 + 2 * $pyy}] $ygap 0.5
+    uh m4 $ygap $ux $u0 0.5
+    uv m4 $ux $ygap $yx 0.5
+    island $ux $yx
+    uh m2 $yx $ux $usx
+    v2 [X $usx] $yx
+    uv m3 $usx [expr {$yx - 0.2}] [expr {$yp + 0.2}]
+    uv m4 $ui $yb $yt 0.5
+    uv m4 $uo $yb $yt 0.5
+    ulab $vx2 m3 $usx 40.0
+    set ug [expr {$ui - 2.4}]
+    v2 [X $ug] $yb
+    uv m2 $ug $yr0 $yb 0.3
+    v1 [X $ug] $yr0
+}
+
+rail p $yr0 -47.5 47.5
+side -1 vyn gpn voutn zn vx2n n
+side 1 vyp gpp voutp zp vx2p p
+foreach net $busnets y $ybus {
+    hw m2 $y -23.9 23.9
+    lab $net m2 -23.9 $y
+}
+
+# supply columns
+set xc 14.0
+foreach side {-1 1} {
+    set x [expr {$side * 15.3}]
+    tap p [expr {$x - 0.25}] $yr0 [expr {$x + 0.25}] $yr1 0.5
+    set x [expr {$side * $xc}]
+    tap p [expr {$x - 0.25}] $yr1 [expr {$x + 0.25}] $yrm 0.5
+    tap n [expr {$x - 0.25}] [expr {$ynw + 1.0}] [expr {$x + 0.25}] $yr3 0.5
+}
+
+# quick look with magic's own rules
+select top cell
+drc check
+drc catchup
+set errors 0
+foreach {why boxes} [drc listall why] { incr errors [llength $boxes]; puts "magic drc: $why" }
+puts "magic drc: $errors errors"
+file mkdir build/layout
+gds write build/layout/rpge_amp.gds
+quit -noprompt
