@@ -121,7 +121,7 @@ rail n $yr3 -$xs $xs
 rect nwell [expr {-$xs - 0.4}] $ynw [expr {$xs + 0.4}] [expr {$yr3 + 0.6}]
 
 # source and drain strips (parity 0 holds the outer ones) and gate fingers
-proc strips {units cell which parity} {
+proc columns {units cell which first last step} {
     global info
     set nf [dict get $info($cell) nf]
     set fp [dict get $info($cell) fp]
@@ -129,22 +129,12 @@ proc strips {units cell which parity} {
     foreach u $units {
         lassign $u x letter
         if {![string match $which $letter]} continue
-        for {set k $parity} {$k <= $nf} {incr k 2} { lappend xs [expr {$x + ($k - $nf / 2.0) * $fp}] }
+        for {set k $first} {$k <= $nf + $last} {set k [expr {$k + $step}]} { lappend xs [expr {$x + ($k - $nf / 2.0) * $fp}] }
     }
     return $xs
 }
-proc fingers {units cell which} {
-    global info
-    set nf [dict get $info($cell) nf]
-    set fp [dict get $info($cell) fp]
-    set xs {}
-    foreach u $units {
-        lassign $u x letter
-        if {![string match $which $letter]} continue
-        for {set f 0} {$f < $nf} {incr f} { lappend xs [expr {$x + ($f + 0.5 - $nf / 2.0) * $fp}] }
-    }
-    return $xs
-}
+proc strips {units cell which parity} { columns $units $cell $which $parity 0 2 }
+proc fingers {units cell which} { columns $units $cell $which 0.5 -0.5 1 }
 proc padrow {cell y side} {
     global info
     set h [expr {[dict get $info($cell) w] / 2.0 + [dict get $info($cell) pad]}]
