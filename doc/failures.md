@@ -75,3 +75,11 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 **Slice below the smallest MIM.** The 2 fF slice is smaller than a 1 x 1 um cap_mim_m3_1 (2.64 fF). It is built behind the trim bridge as 16 unit caps, so it equals exactly 16 trim LSBs at every corner.
 
 **Cu off from the hand calculation.** The kit's area and perimeter constants gave Cu 0.3% high. W was set from simulation (7.755 um).
+
+## Drawn core (rpge_amp layout)
+
+**Latch-up tap distance.** The supply tap columns at 15.3 um either side of the axis left the middle of the cascode rows just over 15 um from a tap (LU.2, LU.3). The columns above the tail rows moved in to 14.0 um beside the narrower rows.
+
+**vyp open at the first LVS.** The right side's vy line met its trunk below the start of the vyp segment. The segment now reaches down to the line.
+
+**vyp coupled to vyn.** With vy on the outer strips, the interdigitated A and B units put vyp beside vyn (8.3 fF). vy now takes the inner strips of mnc2 and mpc2, which also lowers its drain capacitance.
