@@ -1,87 +1,113 @@
-headroom of the amplifier core at the phase-2 operating point
+headroom of the amplifier stacks at the end of phase 2, residues of +0.8 V and -0.8 V
+.include ../spice/pelmdac.spice
+.include ../trim/typical.spice
 
-.param vcm_out=0.9 vres=0
-.include ../spice/amp_phase2.spice
+.param period=100n cycles=3 hold=47.8n
+.include clocks.spice
+
+* +0.8 V for conversions 0 and 1, -0.8 V for conversions 2 and 3 (codes +3 and -3)
+vinp_src inp_src 0 pwl(0 1.3 250n 1.3 251n 0.5)
+rinp inp_src vinp 50
+vinn_src inn_src 0 pwl(0 0.5 250n 0.5 251n 1.3)
+rinn inn_src vinn 50
+
+xdut vdd 0 vinp vinn voutp voutn refp refn vcm p1 p1e p2 trim0 trim1 trim2 trim3 trim4
++ t0 t1 t2 t3 t4 t5 pelmdac
 
 .control
-op
+set nmos = ( xmtail xminp xminn xmnc1p xmnc1n xmnc2p xmnc2n xmonp xmonn )
+set pmos = ( xmpc2p xmpc2n xmpc1p xmpc1n xmplp xmpln xmpmp xmpmn xmopp xmopn )
+set switches = ( xrstp xrstn )
+
+save voutp voutn xdut.vxp xdut.vxn xdut.vcmi t0 t5
+foreach dev $nmos
+  save @m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+end
+foreach dev $pmos
+  save @m.xdut.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+end
+foreach sw $switches
+  save @m.xdut.{$sw}.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.{$sw}.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+end
+
+tran 0.5n 400n 0 0.25n
+let last = length(time) - 1
+if time[last] < 399e-9
+  echo "headroom: transient stopped at $&time[last] s"
+  quit 1
+end
+
+* 0.4 ns before p2 falls in conversions 1 and 3, and late in their phase 1
+* each index is the last sample at or before its time
+let reads = vector(2)
+let reads[0] = 196.5e-9
+let reads[1] = 396.5e-9
+let phase1 = vector(2)
+let phase1[0] = 146e-9
+let phase1[1] = 346e-9
+let at = vector(2)
+let at1 = vector(2)
+let at[0] = mean(time le reads[0]) * length(time) - 1
+let at[1] = mean(time le reads[1]) * length(time) - 1
+let at1[0] = mean(time le phase1[0]) * length(time) - 1
+let at1[1] = mean(time le phase1[1]) * length(time) - 1
+
+* residues at the read times
+let k = at[0]
+let res_pos = v(voutp)[k] - v(voutn)[k]
+let k = at[1]
+let res_neg = v(voutp)[k] - v(voutn)[k]
+echo "residue_pos_v = $&res_pos"
+echo "residue_neg_v = $&res_neg"
+
+* vds - vdsat of every stack device, the worse of the two residues
 let margin_min = 1e6
-let h = (abs(@m.xamp.xmtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.xmtail.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo mtail margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xminp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.xminp.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo minp margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xmnc1p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.xmnc1p.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo mnc1p margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xmnc2p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.xmnc2p.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo mnc2p margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xmonp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.xmonp.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo monp margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xminn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.xminn.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo minn margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xmnc1n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.xmnc1n.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo mnc1n margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xmnc2n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.xmnc2n.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo mnc2n margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xmonn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.xmonn.msky130_fd_pr__nfet_01v8[vdsat]))*1000
-echo monn margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xmpc2p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xmpc2p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
-echo mpc2p margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xmpc1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xmpc1p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
-echo mpc1p margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xmplp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xmplp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
-echo mplp margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xmpmp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xmpmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
-echo mpmp margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xmopp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xmopp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
-echo mopp margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xmpc2n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xmpc2n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
-echo mpc2n margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xmpc1n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xmpc1n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
-echo mpc1n margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xmpln.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xmpln.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
-echo mpln margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xmpmn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xmpmn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
-echo mpmn margin $&h mv
-let margin_min = min(margin_min, h)
-let h = (abs(@m.xamp.xmopn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xmopn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
-echo mopn margin $&h mv
-let margin_min = min(margin_min, h)
-
+foreach dev $nmos
+  let vds = abs(@m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vds])
+  let vdsat = abs(@m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+  let k = at[0]
+  let h_pos = (vds[k] - vdsat[k]) * 1000
+  let k = at[1]
+  let h_neg = (vds[k] - vdsat[k]) * 1000
+  let h = min(h_pos, h_neg)
+  echo "$dev margin $&h mv (+0.8 V $&h_pos, -0.8 V $&h_neg)"
+  let margin_min = min(margin_min, h)
+end
+foreach dev $pmos
+  let vds = abs(@m.xdut.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds])
+  let vdsat = abs(@m.xdut.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let k = at[0]
+  let h_pos = (vds[k] - vdsat[k]) * 1000
+  let k = at[1]
+  let h_neg = (vds[k] - vdsat[k]) * 1000
+  let h = min(h_pos, h_neg)
+  echo "$dev margin $&h mv (+0.8 V $&h_pos, -0.8 V $&h_neg)"
+  let margin_min = min(margin_min, h)
+end
 echo "headroom_min_mv = $&margin_min"
-let isupply = -i(vvdd)*1e6
-echo "supply_current_ua = $&isupply"
-let itail = @m.xamp.xmtail.msky130_fd_pr__nfet_01v8[id]*1e6
-echo "tail_current_ua = $&itail"
-let iout = @m.xamp.xmonp.msky130_fd_pr__nfet_01v8[id]*1e6
-echo "output_current_ua = $&iout"
-let icmfb = @m.xcmfb.xmcs.msky130_fd_pr__nfet_01v8[id]*1e6
-echo "cmfb_current_ua = $&icmfb"
 
-* levels to compare with the stage bench
-let vyref_mv = v(vy_ref)*1000
-echo "vy_ref_mv = $&vyref_mv"
-let vcmc_mv = v(vcmc)*1000
-echo "vcmc_mv = $&vcmc_mv"
-let vcmi_mv = v(vcmi)*1000
-echo "vcmi_mv = $&vcmi_mv"
-let tail_mv = v(xamp.tail)*1000
-echo "tail_mv = $&tail_mv"
+* phase-1 current from vcm through both output resets, the larger of the two reads
+let reset_max = 0
+let i_p = @m.xdut.xrstp.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xrstp.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_n = @m.xdut.xrstn.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xrstn.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_reset = (abs(i_p) + abs(i_n)) * 1e6
+foreach n 0 1
+  let k = at1[$n]
+  let reset_max = max(reset_max, i_reset[k])
+end
+echo "reset_current_ua = $&reset_max"
+
+* input common mode at the read times against vcmi at the end of phase 1
+let vx_cm = (v(xdut.vxp) + v(xdut.vxn)) / 2
+let cm_shift = 0
+foreach n 0 1
+  let k = at[$n]
+  let k1 = at1[$n]
+  let shift = (vx_cm[k] - v(xdut.vcmi)[k1]) * 1000
+  if abs(shift) > abs(cm_shift)
+    let cm_shift = shift
+  end
+end
+echo "input_cm_shift_mv = $&cm_shift"
 .endc
 .end

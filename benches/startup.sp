@@ -1,64 +1,108 @@
-bias generator start-up on fast and slow supply ramps
+whole-stage start-up on fast and slow supply ramps, clocks held in phase 1
+.include ../spice/pelmdac.spice
+.include startup_stage.spice
 
-* running reference on a steady supply
-vref vddref 0 {vdd}
-xref vddref 0 ampref cmref bias_gen
-vmref ampref ampref_d 0
-xnref ampref_d ampref_d 0 0 sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcref cmref cmref 0 0 sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.nodeset v(xref.vbn)=0.7 v(xref.vbp)=0.6
+* running values: a copy on a steady supply
+vref refsrc 0 {vdd}
+rref refsrc vddref 1
+xref vddref startup_stage start=1
+.nodeset v(xref.xdut.xbias.vbn)=0.7 v(xref.xdut.xbias.vbp)=0.6
 
 * 1 us ramp
 vfast fastsrc 0 pwl(0 0 1u {vdd})
 rfast fastsrc vddfast 1
-xfast vddfast 0 ampfast cmfast bias_gen
-vmfast ampfast ampfast_d 0
-xnfast ampfast_d ampfast_d 0 0 sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcfast cmfast cmfast 0 0 sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfast vddfast startup_stage ramp=1u
 
 * 100 us ramp
 vslow slowsrc 0 pwl(0 0 100u {vdd})
 rslow slowsrc vddslow 1
-xslow vddslow 0 ampslow cmslow bias_gen
-vmslow ampslow ampslow_d 0
-xnslow ampslow_d ampslow_d 0 0 sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcslow cmslow cmslow 0 0 sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xslow vddslow startup_stage ramp=100u
 
 .control
-save i(vmref) i(vmfast) i(vmslow)
+* bias nodes of every self-biased loop, and the device currents of bias_gen's outputs and the tail copy
+set nodes = ( iamp icm vcmi vy_ref vcmc vbpl vbpc1 vbpc2 vbnc1 vbnc2 vbp_out vbn_out )
+set devices = ( xampb.xmbd xcmfb.xmcd xampb.xmbl )
+
+foreach c xref xfast xslow
+  foreach n $nodes
+    save v({$c}.xdut.{$n})
+  end
+  foreach d $devices
+    save @m.{$c}.xdut.{$d}.msky130_fd_pr__nfet_01v8[id]
+  end
+end
+
+* running values from the steady copy, in list order: nodes, then devices
 op
-let iref = i(vmref)
-if iref < 1e-6
-  let iref = 1e-6
+set running = $curplot
+let i_bias = @m.xref.xdut.xampb.xmbd.msky130_fd_pr__nfet_01v8[id]
+echo "running iamp current $&i_bias A"
+let running_ok = (i_bias gt 3e-6) * (i_bias lt 30e-6)
+let refs = vector(15)
+let k = 0
+foreach n $nodes
+  let refs[k] = v(xref.xdut.{$n})
+  let k = k + 1
 end
-set irefval = "$&iref"
-echo "running reference $&iref A"
+foreach d $devices
+  let refs[k] = @m.xref.xdut.{$d}.msky130_fd_pr__nfet_01v8[id]
+  let k = k + 1
+end
 
-tran 20n 130u uic
-let iref = $irefval
+* the steady copy is switched off for the transient, where it would only repeat a step power-up
+alter vref dc=0
+tran 100n 130u uic
+let refs = {$running}.refs
+let running_ok = {$running}.running_ok
 let tstop = 130
-
-* the slow ramp is timed from the moment the supply reaches its final value
-let badfast = abs(i(vmfast) - iref) / iref gt 0.02
-let badslow = abs(i(vmslow) - iref) / iref gt 0.02
-let fast = vecmax(badfast * time) * 1e6
-let slow = vecmax(badslow * time) * 1e6 - 100
-if slow < 0
-  let slow = 0
-end
 let last = length(time) - 1
-if badfast[last] > 0
-  let fast = tstop
+if time[last] < 129.9e-6
+  echo "startup: transient stopped at $&time[last] s"
+  let running_ok = 0
 end
-if badslow[last] > 0
-  let slow = tstop
+
+* a quantity is settled once it stays within 5 mV (voltages) or 2% (currents) of its running value
+* each time is the last moment it was outside, from t = 0 for the fast ramp and from the end of the slow one
+let worst = vector(2) * 0
+let ci = 0
+foreach c xfast xslow
+  let start = ci * 100
+  let k = 0
+  foreach n $nodes
+    let q = v({$c}.xdut.{$n})
+    let bad = abs(q - refs[k]) gt 5e-3
+    let t = max(vecmax(bad * time) * 1e6 - start, 0)
+    if bad[last] > 0
+      let t = tstop
+    end
+    let worst[ci] = max(worst[ci], t)
+    echo "$c $n settles at $&t us"
+    let k = k + 1
+  end
+  foreach d $devices
+    let q = @m.{$c}.xdut.{$d}.msky130_fd_pr__nfet_01v8[id]
+    let bad = abs(q - refs[k]) gt 0.02 * abs(refs[k])
+    let t = max(vecmax(bad * time) * 1e6 - start, 0)
+    if bad[last] > 0
+      let t = tstop
+    end
+    let worst[ci] = max(worst[ci], t)
+    echo "$c $d current settles at $&t us"
+    let k = k + 1
+  end
+  let ci = ci + 1
 end
+
+if running_ok = 0
+  echo "startup: the steady copy is not running, so no running value exists"
+  let worst[0] = tstop
+  let worst[1] = tstop
+end
+let fast = worst[0]
+let slow = worst[1]
 echo "fast_us = $&fast"
 echo "slow_us = $&slow"
-let settle = fast
-if slow > fast
-  let settle = slow
-end
+let settle = max(fast, slow)
 echo "settle_us = $&settle"
 .endc
 .end

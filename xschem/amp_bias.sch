@@ -86,101 +86,116 @@ C {lab_pin.sym} 2320 430 0 0 {name=l215 sig_type=std_logic lab=vbnc2}
 C {lab_pin.sym} 2320 490 0 0 {name=l216 sig_type=std_logic lab=sc2}
 C {lab_pin.sym} 2280 460 2 0 {name=l217 sig_type=std_logic lab=vbnc2}
 C {lab_pin.sym} 2320 460 0 0 {name=l218 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 720 0 0 {name=myc2 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 720 0 0 {name=myc2 L=1 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 690 0 0 {name=l219 sig_type=std_logic lab=sc2}
 C {lab_pin.sym} 220 750 0 0 {name=l220 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 720 2 0 {name=l221 sig_type=std_logic lab=sc2}
 C {lab_pin.sym} 220 720 0 0 {name=l222 sig_type=std_logic lab=vss}
-T {diode, holds n2 near 0.72 v at every corner} 250 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 720 0 0 {name=msp1 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 690 0 0 {name=l223 sig_type=std_logic lab=vbpc1}
+T {diode, holds n2 near 0.68 v at every corner} 250 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 720 0 0 {name=mnci L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 690 0 0 {name=l223 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 640 750 0 0 {name=l224 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 600 720 2 0 {name=l225 sig_type=std_logic lab=iamp}
 C {lab_pin.sym} 640 720 0 0 {name=l226 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 720 0 0 {name=mxp1 L=0.5 W=2.86 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 750 0 0 {name=l227 sig_type=std_logic lab=vbpc1}
-C {lab_pin.sym} 1060 690 0 0 {name=l228 sig_type=std_logic lab=sp1}
-C {lab_pin.sym} 1020 720 2 0 {name=l229 sig_type=std_logic lab=vbpc1}
+T {iamp copy feeds the vcmi, vy_ref and n3 replica sources, so none of them waits for vbpl} 670 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 720 0 0 {name=mpci L=1 W=6.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 750 0 0 {name=l227 sig_type=std_logic lab=ncp}
+C {lab_pin.sym} 1060 690 0 0 {name=l228 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 720 2 0 {name=l229 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1060 720 0 0 {name=l230 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 720 0 0 {name=myp1 L=1.1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1480 750 0 0 {name=l231 sig_type=std_logic lab=sp1}
+T {wider than a unit, trims the vcmi and vy_ref currents over the corners} 1090 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 720 0 0 {name=msci L=1 W=17.13 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 750 0 0 {name=l231 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1480 690 0 0 {name=l232 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1440 720 2 0 {name=l233 sig_type=std_logic lab=vbpc1}
+C {lab_pin.sym} 1440 720 2 0 {name=l233 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1480 720 0 0 {name=l234 sig_type=std_logic lab=vdd}
-T {triode, sets n4 near vdd - 0.25 v} 1510 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 720 0 0 {name=msp2 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 690 0 0 {name=l235 sig_type=std_logic lab=vbpc2}
-C {lab_pin.sym} 1900 750 0 0 {name=l236 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1860 720 2 0 {name=l237 sig_type=std_logic lab=iamp}
+T {15 ua, stiffer against the top-plate charge} 1510 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 720 0 0 {name=mxci L=0.5 W=5.14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 690 0 0 {name=l235 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 1900 750 0 0 {name=l236 sig_type=std_logic lab=sci}
+C {lab_pin.sym} 1860 720 2 0 {name=l237 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1900 720 0 0 {name=l238 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 720 0 0 {name=mxp2 L=0.5 W=2.86 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2320 750 0 0 {name=l239 sig_type=std_logic lab=vbpc2}
-C {lab_pin.sym} 2320 690 0 0 {name=l240 sig_type=std_logic lab=sp2}
-C {lab_pin.sym} 2280 720 2 0 {name=l241 sig_type=std_logic lab=vbpc2}
-C {lab_pin.sym} 2320 720 0 0 {name=l242 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 980 0 0 {name=myp2 L=3.2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 1010 0 0 {name=l243 sig_type=std_logic lab=sp2}
+T {input pair replica} 1930 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 720 0 0 {name=myci L=3.0 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 690 0 0 {name=l239 sig_type=std_logic lab=sci}
+C {lab_pin.sym} 2320 750 0 0 {name=l240 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2280 720 2 0 {name=l241 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 2320 720 0 0 {name=l242 sig_type=std_logic lab=vss}
+T {triode, tail drain near 0.25 v} 2350 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 980 0 0 {name=mfs L=1 W=76 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1010 0 0 {name=l243 sig_type=std_logic lab=vy_ref}
 C {lab_pin.sym} 220 950 0 0 {name=l244 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 980 2 0 {name=l245 sig_type=std_logic lab=vbpc2}
+C {lab_pin.sym} 180 980 2 0 {name=l245 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 220 980 0 0 {name=l246 sig_type=std_logic lab=vdd}
-T {triode, sets n3 near vdd - 0.45 v} 250 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 980 0 0 {name=msci L=1 W=17.13 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 640 1010 0 0 {name=l247 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 640 950 0 0 {name=l248 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 980 2 0 {name=l249 sig_type=std_logic lab=vbpl}
-C {lab_pin.sym} 640 980 0 0 {name=l250 sig_type=std_logic lab=vdd}
-T {15 ua, stiffer against the top-plate charge} 670 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=mxci L=0.5 W=5.14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 950 0 0 {name=l251 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 1060 1010 0 0 {name=l252 sig_type=std_logic lab=sci}
-C {lab_pin.sym} 1020 980 2 0 {name=l253 sig_type=std_logic lab=vcmi}
+T {66 ua, about 2 kohm at vy_ref} 250 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 980 0 0 {name=mfp L=0.5 W=13 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 640 1010 0 0 {name=l247 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 950 0 0 {name=l248 sig_type=std_logic lab=vy_ref}
+C {lab_pin.sym} 600 980 2 0 {name=l249 sig_type=std_logic lab=sci}
+C {lab_pin.sym} 640 980 0 0 {name=l250 sig_type=std_logic lab=vy_ref}
+T {own well, vsg on the tail replica puts vy_ref mid-window} 670 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=msp2 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 950 0 0 {name=l251 sig_type=std_logic lab=vbpc2}
+C {lab_pin.sym} 1060 1010 0 0 {name=l252 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 980 2 0 {name=l253 sig_type=std_logic lab=iamp}
 C {lab_pin.sym} 1060 980 0 0 {name=l254 sig_type=std_logic lab=vss}
-T {input pair replica} 1090 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 980 0 0 {name=myci L=3.0 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 950 0 0 {name=l255 sig_type=std_logic lab=sci}
-C {lab_pin.sym} 1480 1010 0 0 {name=l256 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1440 980 2 0 {name=l257 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 1480 980 0 0 {name=l258 sig_type=std_logic lab=vss}
-T {triode, tail drain near 0.25 v} 1510 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 980 0 0 {name=mfs L=1 W=68.52 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1900 1010 0 0 {name=l259 sig_type=std_logic lab=vy_ref}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 980 0 0 {name=mdc2 L=0.5 W=16.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 1010 0 0 {name=l255 sig_type=std_logic lab=vbpc2}
+C {lab_pin.sym} 1480 950 0 0 {name=l256 sig_type=std_logic lab=vy_ref}
+C {lab_pin.sym} 1440 980 2 0 {name=l257 sig_type=std_logic lab=vbpc2}
+C {lab_pin.sym} 1480 980 0 0 {name=l258 sig_type=std_logic lab=vy_ref}
+T {own well and weak inversion, so vbpc2 sits about a threshold below vy_ref and n3 stays vdsat plus margin above vy} 1510 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 980 0 0 {name=mrs L=1 W=11.42 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1900 1010 0 0 {name=l259 sig_type=std_logic lab=rn3}
 C {lab_pin.sym} 1900 950 0 0 {name=l260 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1860 980 2 0 {name=l261 sig_type=std_logic lab=vbpl}
+C {lab_pin.sym} 1860 980 2 0 {name=l261 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1900 980 0 0 {name=l262 sig_type=std_logic lab=vdd}
-T {60 ua, about 2 kohm at vy_ref} 1930 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 980 0 0 {name=mfp L=0.5 W=13 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2320 1010 0 0 {name=l263 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2320 950 0 0 {name=l264 sig_type=std_logic lab=vy_ref}
-C {lab_pin.sym} 2280 980 2 0 {name=l265 sig_type=std_logic lab=sci}
-C {lab_pin.sym} 2320 980 0 0 {name=l266 sig_type=std_logic lab=vy_ref}
-T {own well, vsg on the tail replica puts vy_ref mid-window} 2350 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1240 0 0 {name=cvy model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 1210 0 0 {name=l267 sig_type=std_logic lab=vy_ref}
-C {lab_pin.sym} 200 1270 0 0 {name=l268 sig_type=std_logic lab=vss}
-T {decoupling for the vy resets} 230 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1240 0 0 {name=cvcmi model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
-C {lab_pin.sym} 620 1210 0 0 {name=l269 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 620 1270 0 0 {name=l270 sig_type=std_logic lab=vss}
-T {holds vcmi against the top-plate switch kicks} 650 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1240 0 0 {name=mson L=1 W=5.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 1270 0 0 {name=l271 sig_type=std_logic lab=vbn_out}
-C {lab_pin.sym} 1060 1210 0 0 {name=l272 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 1240 2 0 {name=l273 sig_type=std_logic lab=vbpl}
-C {lab_pin.sym} 1060 1240 0 0 {name=l274 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1240 0 0 {name=mdon L=0.35 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1210 0 0 {name=l275 sig_type=std_logic lab=vbn_out}
-C {lab_pin.sym} 1480 1270 0 0 {name=l276 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1440 1240 2 0 {name=l277 sig_type=std_logic lab=vbn_out}
-C {lab_pin.sym} 1480 1240 0 0 {name=l278 sig_type=std_logic lab=vss}
-T {mon at 1/40} 1510 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1240 0 0 {name=msop L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 1210 0 0 {name=l279 sig_type=std_logic lab=vbp_out}
-C {lab_pin.sym} 1900 1270 0 0 {name=l280 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1860 1240 2 0 {name=l281 sig_type=std_logic lab=iamp}
-C {lab_pin.sym} 1900 1240 0 0 {name=l282 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1240 0 0 {name=mdop L=0.5 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2320 1270 0 0 {name=l283 sig_type=std_logic lab=vbp_out}
-C {lab_pin.sym} 2320 1210 0 0 {name=l284 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2280 1240 2 0 {name=l285 sig_type=std_logic lab=vbp_out}
-C {lab_pin.sym} 2320 1240 0 0 {name=l286 sig_type=std_logic lab=vdd}
-T {mop at 1/40} 2350 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 980 0 0 {name=mrc2 L=0.5 W=2.86 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 1010 0 0 {name=l263 sig_type=std_logic lab=vy_ref}
+C {lab_pin.sym} 2320 950 0 0 {name=l264 sig_type=std_logic lab=rn3}
+C {lab_pin.sym} 2280 980 2 0 {name=l265 sig_type=std_logic lab=vbpc2}
+C {lab_pin.sym} 2320 980 0 0 {name=l266 sig_type=std_logic lab=vdd}
+T {mpc2 density with its drain on vy_ref, so rn3 copies n3} 2350 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1240 0 0 {name=msp1 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1210 0 0 {name=l267 sig_type=std_logic lab=vbpc1}
+C {lab_pin.sym} 220 1270 0 0 {name=l268 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 1240 2 0 {name=l269 sig_type=std_logic lab=iamp}
+C {lab_pin.sym} 220 1240 0 0 {name=l270 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1240 0 0 {name=mdc1 L=0.5 W=50 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 640 1270 0 0 {name=l271 sig_type=std_logic lab=vbpc1}
+C {lab_pin.sym} 640 1210 0 0 {name=l272 sig_type=std_logic lab=rn3}
+C {lab_pin.sym} 600 1240 2 0 {name=l273 sig_type=std_logic lab=vbpc1}
+C {lab_pin.sym} 640 1240 0 0 {name=l274 sig_type=std_logic lab=rn3}
+T {own well and weak inversion, holds n4 vdsat plus margin above n3} 670 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1240 0 0 {name=mdon L=0.35 W=5.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1210 0 0 {name=l275 sig_type=std_logic lab=vbn_out}
+C {lab_pin.sym} 1060 1270 0 0 {name=l276 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1240 2 0 {name=l277 sig_type=std_logic lab=vbn_out}
+C {lab_pin.sym} 1060 1240 0 0 {name=l278 sig_type=std_logic lab=vss}
+T {one finger of mon at a quarter of its current} 1090 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1240 0 0 {name=msop L=1 W=22.5 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1210 0 0 {name=l279 sig_type=std_logic lab=vbp_out}
+C {lab_pin.sym} 1480 1270 0 0 {name=l280 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 1240 2 0 {name=l281 sig_type=std_logic lab=iamp}
+C {lab_pin.sym} 1480 1240 0 0 {name=l282 sig_type=std_logic lab=vss}
+T {nine iamp units, 45 ua, so mop carries about 200 ua at typical} 1510 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1240 0 0 {name=mdop L=0.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1900 1270 0 0 {name=l283 sig_type=std_logic lab=vbp_out}
+C {lab_pin.sym} 1900 1210 0 0 {name=l284 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1860 1240 2 0 {name=l285 sig_type=std_logic lab=vbp_out}
+C {lab_pin.sym} 1900 1240 0 0 {name=l286 sig_type=std_logic lab=vdd}
+T {one finger of mop at a quarter of its current} 1930 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1240 0 0 {name=mrop L=0.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 1270 0 0 {name=l287 sig_type=std_logic lab=vbn_out}
+C {lab_pin.sym} 2320 1210 0 0 {name=l288 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2280 1240 2 0 {name=l289 sig_type=std_logic lab=vbp_out}
+C {lab_pin.sym} 2320 1240 0 0 {name=l290 sig_type=std_logic lab=vdd}
+T {one finger of mop feeds mdon, so mon copies the current of mop at the reset level} 2350 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1500 0 0 {name=cvy model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 1470 0 0 {name=l291 sig_type=std_logic lab=vy_ref}
+C {lab_pin.sym} 200 1530 0 0 {name=l292 sig_type=std_logic lab=vss}
+T {decoupling for the vy resets} 230 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1500 0 0 {name=cvcmi model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 0 {name=l293 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 620 1530 0 0 {name=l294 sig_type=std_logic lab=vss}
+T {holds vcmi against the top-plate switch kicks} 650 1540 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ C {iopin.sym} -400 -510 0 0 {name=p4 lab=vref}
 C {ipin.sym} -400 -480 0 0 {name=p5 lab=clk}
 C {ipin.sym} -400 -450 0 0 {name=p6 lab=clk_n}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -600 0 0 {name=M1
-W=16
+W=20
 L=0.35
 nf=2
 mult=1
@@ -29,9 +29,9 @@ C {lab_pin.sym} 20 -570 0 1 {name=l2 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 -600 0 0 {name=l3 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -480 0 0 {name=M2
-W=48
+W=30
 L=0.35
-nf=6
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,11 +46,12 @@ C {lab_pin.sym} 20 -450 0 1 {name=l5 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 -510 0 1 {name=l6 sig_type=std_logic lab=vref}
 C {lab_pin.sym} -20 -480 0 0 {name=l7 sig_type=std_logic lab=clk_n}
 C {lab_pin.sym} 20 -480 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {303 ohm worst at slow_cold, 0.3 ns with the
+T {424 ohm worst at slow_cold, 0.5 ns with the
 1 pF array. vref is fixed, so its ron adds a
-linear delay only. no dummies: the charge is
-the same on both sides and lands as common
-mode, and dummies would add junction cap to vx} 110 -500 0 0 0.2 0.2 {}
+linear delay only. 20/30 balances the channel
+and overlap charge at vcmi, so the sampling edge
+moves the input common mode by 11 mV at most.
+no dummies, they would add junction cap to vx} 110 -500 0 0 0.2 0.2 {}
 C {capa.sym} 600 -600 0 0 {name=cw_x m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 600 -630 0 0 {name=l9 sig_type=std_logic lab=x}
 C {lab_pin.sym} 600 -570 0 0 {name=l10 sig_type=std_logic lab=vss}
