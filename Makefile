@@ -63,7 +63,7 @@ reports: netlists
 
 # crossings of the specification's ranges, on the schematic and outside CI
 # one worker a bench, so no two runs share a run folder
-CROSSINGS := ss_hot ff_cold ff_hot_1v71 ss_cold_1v89 ss_passives_low ff_passives_high
+CROSSINGS := ss_hot ff_cold ff_hot_1v71 ss_cold_1v89 ss_passives_low ss_hot_passives_low ff_passives_high
 CROSSING_BENCHES := stage ramp loop_main loop_parallel loop_cm startup comp_offset ron headroom
 
 crossings: netlists

@@ -107,14 +107,104 @@ The last column names the bench or run that covers the case.
 Changes after the review
 ------------------------
 
-The first cut departs from the architecture in three places. These changes have not had an
-independent review yet.
+The first cut departs from the architecture in three places.
 
 * bias_gen delivers two 10 uA currents only. vy_ref, vcmi, vbn_out, vbp_out and the cascode gates
-  are generated inside rpge_amp, next to the devices they replicate, and vy_ref is a 60 uA follower
-  with 2 pF of decoupling.
+  are generated next to the amplifier, in the cell amp_bias, and vy_ref is a 60 uA follower with
+  2 pF of decoupling.
 * cmfb is a reset-type switched-capacitor sense without refresh capacitors, because the outputs
   are held at vcm in phase 1. Its state is then defined every cycle, which the refresh type did not
   achieve within the stage bench.
 * The output push PMOS is L 0.5 um instead of about 0.35 um, to keep the effective DC gain above
   90 dB at fast_hot.
+
+These changes and the repairs below had one independent reading (rows 17 to 19), by a reader who
+saw only the specification, the architecture, this review and the netlists of amp_bias, rpge_amp,
+cmfb and sw_top, and who ran no simulation.
+
+Review of the first cut
+-----------------------
+
+A reading of the first cut with its operating points found five faults. Rows 17 to 19 come from
+the independent reading of the changed cells. Figures are from the schematic unless marked
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The ramp bench read residues of +-0.2 V only (codes 0 and +1), and divided by 0.8 to 5 uV
+       of summing-node change, below the simulator's tolerance on a 0.9 V node.
+     - flatters dc_gain at every corner
+     - ROW12_FIX
+     - ROW12_RUN
+   * - 13
+     - At fast_hot with a 1.71 V supply the upper PMOS cascode mpc2 sat 58 mV in triode and the
+       effective gain read 89.3 dB, because vbpc2 followed vdd while vy_ref is set from ground.
+     - blocks dc_gain at that crossing
+     - vbpc2 comes from a weak-inversion PMOS diode in its own well hung from vy_ref, and vbpc1
+       from a second one on a replica of n3, so n3 and n4 sit a fixed Vdsat plus margin above vy.
+       Every stack device is now saturated there at +-0.8 V of residue (28.7 mV least margin, on
+       mnc2), but the effective gain at full residue is still below 90 dB, because the three
+       PMOS devices share about 110 mV of margin at 1.71 V.
+     - headroom and ramp at fast_hot with vdd 1.71 V; the row dc_gain_fast_hot_1v71 of
+       signoff/pelmdac.toml, which stands in signoff/pending with its figure
+   * - 14
+     - The loop through vbpl and vcmi had no start-up. After a 100 us supply ramp with the clocks
+       in phase 1, vcmi sat at 0.40 V at slow_cold. The startup bench ramped bias_gen alone.
+     - blocks every row after a slow power-up
+     - The loop is broken: a PMOS copy of iamp feeds the vcmi, vy_ref and n3 replica sources, so
+       no bias node in amp_bias feeds its own source. The startup bench powers up the whole stage
+       from zero on 1 us and 100 us ramps with the clocks held in phase 1, and times 12 bias nodes
+       and three bias currents against a running copy. The old amp_bias reads 26.9 us there at
+       slow_cold.
+     - startup at every corner (1.39 to 2.12 us); bias_startup_dead still fails the row at all
+       three corners
+   * - 15
+     - The headroom bench read the phase-1 reset state. The 1/40 output bias copies made the vcm
+       source supply up to 146 uA in phase 1, and sw_top's charge moved the input common mode by
+       25 to 50 mV.
+     - flatters the headroom table
+     - mdop and mdon are one finger of mop and of mon, and mdon is fed by a one-finger copy of
+       mop, so mon copies mop's current at the reset level. sw_top is 20/30 um for charge balance
+       at vcmi. The headroom bench is a transient of the whole stage, read 0.4 ns before p2 falls
+       at +0.8 and -0.8 V of residue.
+     - headroom at every corner: least margin 61.4, 57.3 and 45.4 mV at typical, slow_cold and
+       fast_hot, phase-1 reset current 19 to 23 uA, input common-mode shift -6.6 to +4.1 mV
+   * - 16
+     - The +-1 mV threshold pairs did not straddle the outer comparators' trip points, which sit
+       about 12 mV early, so step_error_mv compared 4 delta vin only. VR was taken as 0.8 V.
+     - flatters step_error_mv
+     - ROW16_FIX
+     - ROW16_RUN
+   * - 17
+     - vy_ref is the Vsg of an lvt PMOS above the replica tail, and the PMOS stack above vy cancels
+       every PMOS threshold, so the 0.19 V spread of the lvt PMOS threshold between ss and ff
+       moves straight into the PMOS margins. At ss, 85 C, 1.71 V with res and cap low the reading
+       predicted -83 mV in total; the headroom bench reads -231 mV there, and the CMFB loop's
+       phase margin 43.6 degrees.
+     - blocks dc_gain, cmfb_loop_pm and the headroom requirement at that crossing
+     - Not fixed in this cut. vy_ref must lose the PMOS threshold, for example as the midpoint
+       of an NMOS-floor replica and a PMOS-ceiling replica. The case is a crossing of make
+       crossings (ss_hot_passives_low) and stands in signoff/pending.
+     - make crossings, doc/crossings.md
+   * - 18
+     - mpci is 6.3 um against the 5.71 um unit, so every copy of it runs 9.4% low while its
+       comments claimed 15 and 66 uA and a trim over the corners.
+     - erodes margin
+     - Kept, because with the unit width the loads lose about 30 mV at fast_hot and 1.71 V
+       (-1.5 mV least margin against 28.7 mV). The comments now state 13.6 and 60 uA and the
+       reason.
+     - headroom at fast_hot with vdd 1.71 V, both widths
+   * - 19
+     - sw_top's comment bounded the common-mode shift at 11 mV, but it moves about -37 mV per
+       volt of supply, so slow_cold at 1.89 V gives about -13 mV.
+     - cosmetic
+     - The comment states the range over the corners and the supply slope.
+     - headroom at ss_cold_1v89 in make crossings (-10.7 mV)

@@ -15,6 +15,7 @@ CORNERS = [
     ("ff_hot_1v71", "ff, 1.71 V, 85 C, res and cap low"),
     ("ss_cold_1v89", "ss, 1.89 V, -20 C, res and cap high"),
     ("ss_passives_low", "ss, 1.71 V, -20 C, res and cap low"),
+    ("ss_hot_passives_low", "ss, 1.71 V, 85 C, res and cap low"),
     ("ff_passives_high", "ff, 1.89 V, 85 C, res and cap high"),
 ]
 

@@ -103,13 +103,13 @@ C {lab_pin.sym} 1060 750 0 0 {name=l227 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1060 690 0 0 {name=l228 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 720 2 0 {name=l229 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1060 720 0 0 {name=l230 sig_type=std_logic lab=vdd}
-T {wider than a unit, trims the vcmi and vy_ref currents over the corners} 1090 760 0 0 0.2 0.2 {}
+T {1.1 load units, so every copy below runs 9% under its unit count. this lowers vy_ref and leaves mrc2 4 ua, which gives the loads about 30 mv more at fast_hot and 1.71 v} 1090 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 720 0 0 {name=msci L=1 W=17.13 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 750 0 0 {name=l231 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1480 690 0 0 {name=l232 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1440 720 2 0 {name=l233 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1480 720 0 0 {name=l234 sig_type=std_logic lab=vdd}
-T {15 ua, stiffer against the top-plate charge} 1510 760 0 0 0.2 0.2 {}
+T {13.6 ua, stiffer against the top-plate charge} 1510 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 720 0 0 {name=mxci L=0.5 W=5.14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 690 0 0 {name=l235 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1900 750 0 0 {name=l236 sig_type=std_logic lab=sci}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 220 1010 0 0 {name=l243 sig_type=std_logic lab=vy_ref}
 C {lab_pin.sym} 220 950 0 0 {name=l244 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 980 2 0 {name=l245 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 220 980 0 0 {name=l246 sig_type=std_logic lab=vdd}
-T {66 ua, about 2 kohm at vy_ref} 250 1020 0 0 0.2 0.2 {}
+T {60 ua, about 2 kohm at vy_ref} 250 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 980 0 0 {name=mfp L=0.5 W=13 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 1010 0 0 {name=l247 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 950 0 0 {name=l248 sig_type=std_logic lab=vy_ref}

@@ -49,8 +49,9 @@ C {lab_pin.sym} 20 -480 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {424 ohm worst at slow_cold, 0.5 ns with the
 1 pF array. vref is fixed, so its ron adds a
 linear delay only. 20/30 balances the channel
-and overlap charge at vcmi, so the sampling edge
-moves the input common mode by 11 mV at most.
+and overlap charge at vcmi. the sampling edge still
+moves the input common mode by -7 to +11 mV over the
+corners, about -37 mV per volt of supply.
 no dummies, they would add junction cap to vx} 110 -500 0 0 0.2 0.2 {}
 C {capa.sym} 600 -600 0 0 {name=cw_x m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 600 -630 0 0 {name=l9 sig_type=std_logic lab=x}

@@ -44,6 +44,20 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 
 **Effective DC gain of 89.3 dB at fast_hot with a 1.71 V supply.** This crossing of the corners was run once outside CI (`signoff sim signoff/pelmdac.toml ramp --corner fast_hot --at vdd=1.71`). It is still open and listed in signoff/pending.
 
+**PMOS cascode bias tied to the supply.** vbpc2 came from a triode-plus-diode replica hung from vdd, while vy_ref is set from ground, so mpc2 sat 58 mV in triode at fast_hot with a 1.71 V supply. vbpc2 now comes from a weak-inversion diode in its own well below vy_ref, and vbpc1 from a second one on a replica of n3. The stack is saturated there, but the effective gain at full residue is still below 90 dB (row 13 of the design review).
+
+**Second operating state in the cascode repair.** With the vy_ref and n3-replica sources gated by vbpl, the operating point settled with vbpl at 30 mV and vy_ref at 1.53 V, and vbpc1 cut off the load reference's cascode. These sources now take their current from an iamp copy.
+
+**No start-up in the vbpl and vcmi loop.** msci took its gate from vbpl, and vbpl was pulled down only through mblc on vcmi. On the whole-stage start-up bench that design settled in 26.9 us at slow_cold. msci now takes its current from an iamp copy, so no bias node in amp_bias feeds its own source.
+
+**Output bias copies not the output devices' finger.** The 1/40 copies made the vcm source supply 45 to 146 uA in phase 1. One-finger diodes alone still left 36 to 63 uA, from channel-length modulation of mop at 0.55 V in the diode against 0.99 V at the output. mdon is now fed by a one-finger copy of mop, and 19 to 24 uA remain.
+
+**Top-plate switch charge.** The 16/48 um sw_top left the input common mode 25.6 mV high in phase 2 at fast_hot, which cut the input pair's margin to 34 mV. At 20/30 um the shift is -6.6 to +10.7 mV.
+
+**Start-up judged on the total supply current.** The comparator latches sit metastable in the operating point and after a symmetric ramp, drawing 0.39 mA of shoot-through, so the total current never matched the running copy. A latch state is not a bias, and the bench watches bias nodes and currents only.
+
+**PMOS stack in triode at ss, 85 C, 1.71 V with res and cap low.** vy_ref is the Vsg of an lvt PMOS, and the PMOS stack above it cancels every PMOS threshold, so the lvt threshold spread of about 0.19 V between ss and ff moves into the PMOS margins. The headroom bench reads -231 mV there and the CMFB loop 43.6 degrees. It is not fixed yet and stands in signoff/pending (row 17 of the design review).
+
 ## Sub-ADC, clocks and bias
 
 **Comparator offset depended on the timestep.** A 2/0.15 tail drove the input pairs into triode within 0.3 ns, before the latch engaged. The tail is 3/0.5, so the pairs integrate first.
