@@ -62,17 +62,18 @@ reports: netlists
 	done
 
 # crossings of the specification's ranges, on the schematic and outside CI
-# one worker a bench, so no two runs share a run folder
+# every run has its own folder and one core, so runs of one bench go in parallel
 CROSSINGS := ss_hot ff_cold ff_hot_1v71 ss_cold_1v89 ss_passives_low ss_hot_passives_low ff_passives_high
 CROSSING_BENCHES := stage ramp loop_main loop_parallel loop_cm startup comp_offset ron headroom
+CROSSING_JOBS ?= 8
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
 
 crossings: netlists
-	@mkdir -p build/crossings
-	$(MAKE) -j $(words $(CROSSING_BENCHES)) $(patsubst %,crossing-%,$(CROSSING_BENCHES))
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	$(MAKE) -j $(CROSSING_JOBS) $(CROSSING_RUNS)
 	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
 
-crossing-%:
-	@for corner in $(CROSSINGS); do \
-	  signoff sim crossings/pelmdac.toml $* --corner $$corner --schematic \
-	    > build/crossings/$*.$$corner.log 2>&1 || echo "exit $$?" >> build/crossings/$*.$$corner.log; \
-	done
+build/crossings/%.log:
+	signoff sim crossings/pelmdac.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --schematic -j 1 --out build/crossings/$* > $@ 2>&1 || echo "exit $$?" >> $@

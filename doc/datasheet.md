@@ -37,8 +37,9 @@ The residue is Vres = 4 Vin - D VR, with D = (comparators high) - 3 and VR = ref
 
 | cell | content |
 |---|---|
-| rpge_amp | double-cascoded telescopic first stage, push-pull second stage through level-shift capacitors Cls, Miller capacitors with nulling resistors, the resets of vy, the output PMOS gates and vx2, the parallel capacitor array, and the amplifier's own bias branches (vy_ref, vcmi, vbn_out, vbp_out, cascode gates) |
-| cmfb | reset-type switched-capacitor common-mode sense (reset to the bias level in p1 while the outputs sit at vcm) and a cascoded NMOS transconductor whose current sets, through a PMOS diode inside rpge_amp, the gates of a quarter of the stage-1 loads |
+| rpge_amp | drawn core: double-cascoded telescopic first stage, push-pull second stage through level-shift capacitors Cls, Miller capacitors with nulling resistors, the resets of vy, the output PMOS gates and vx2, and the parallel capacitor array |
+| amp_bias | the amplifier's bias branches beside the core: vy_ref, vcmi, vbn_out, vbp_out, the cascode gates (the PMOS ones referenced to vy_ref) and the CMFB's PMOS diode, all fed forward from iamp |
+| cmfb | reset-type switched-capacitor common-mode sense (reset to the bias level in p1 while the outputs sit at vcm) and a cascoded NMOS transconductor whose current sets, through a PMOS diode in amp_bias, the gates of a quarter of the stage-1 loads |
 | bias_gen | constant-gm reference with res_high_po and start-up, two 10 uA outputs |
 | comparator | strong-arm latch with two input pairs and a NAND SR latch |
 | ladder | 16 res_high_po segments from refp to refn |
@@ -71,10 +72,24 @@ slow_cold against 0.63 and 0.69 V here at L 0.5) and for pfet_01v8 (1.0 and 1.1 
 at fast_hot has a threshold under 0.2 V and is in moderate inversion at zero Vgs, so an lvt PMOS
 switch that is off at fast_hot leaks, and lvt PMOS mirrors lose headroom margin there.
 
+## Layout
+
+The core rpge_amp is drawn by layout/rpge_amp.tcl with the kit's device generators and measures
+95.25 by 93.86 um (8940 um2, `signoff run signoff/rpge_amp.toml`). The input pair is a
+common-centroid row with dummies, the cascodes and loads are interdigitated or common-centroid,
+and each side's parallel array is a 3 by 3 common-centroid grid with C2' in the centre and a ring of
+dummies. Cls, Cc, Rz, the output devices and the resets are mirrored about the pair's axis. No metal
+runs under a MIM capacitor. Every other cell is simulated from its schematic.
+
+![layout of the drawn core](rpge_amp_layout.png)
+
+The picture is written by tools/plot_layout.py from build/layout/rpge_amp.gds.
+
 ## Performance
 
-The specification rows, with the run that made each figure, are tabled in the README. Every figure
-in this section comes from the schematic netlists. The core is not drawn yet.
+The specification rows, with the run that made each figure, are tabled in the README. Rows on
+benches that hold rpge_amp use its extraction (capacitance only). The plots below are from the
+schematic netlists before the core was drawn.
 
 ![residue and first-stage output over the stage bench](stage_transient.png)
 
@@ -104,7 +119,8 @@ Worst on-resistance over 0.5 to 1.3 V (references at their own level), in ohms, 
 | sw_dac and sw_fb, b to vin | 54 / 95 / 43 |
 | sw_dac, b to refp | 138 / 146 / 135 |
 | sw_dac, b to refn | 139 / 139 / 146 |
-| sw_fb, b to vout, and sw_top | 175 / 303 / 140 |
+| sw_fb, b to vout | 175 / 303 / 140 |
+| sw_top, after its resize to 20/30 um (ron bench at commit 7a77307) | 261 / 424 / 211 |
 | sw_trim, bit to vout or vcm | 1456 / 2618 / 1136 |
 | sw_trim, bridge reset | 3126 / 5558 / 2409 |
 
