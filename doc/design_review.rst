@@ -142,8 +142,14 @@ extracted.
      - The ramp bench read residues of +-0.2 V only (codes 0 and +1), and divided by 0.8 to 5 uV
        of summing-node change, below the simulator's tolerance on a 0.9 V node.
      - flatters dc_gain at every corner
-     - ROW12_FIX
-     - ROW12_RUN
+     - The ramp bench reads one chord in every code region, code +-3 included with residues from
+       0.4 to 0.8 V, at trim code 16, and dc_gain_db is the worst chord. vx is read through a probe
+       that scales it by 1000 onto a node of its own, so the convergence test holds it to 1e-4 of
+       its own size. The deck bounds the read error by converting the same two levels after
+       different histories, and voids the figure when that error moves the worst chord by more
+       than 0.5 dB.
+     - ramp at every corner: 105.7, 112.3 and 91.8 dB at typical, slow_cold and fast_hot, with a
+       read error of 0.001 to 0.03 uV against chords of 0.7 uV or more
    * - 13
      - At fast_hot with a 1.71 V supply the upper PMOS cascode mpc2 sat 58 mV in triode and the
        effective gain read 89.3 dB, because vbpc2 followed vdd while vy_ref is set from ground.
@@ -181,8 +187,12 @@ extracted.
      - The +-1 mV threshold pairs did not straddle the outer comparators' trip points, which sit
        about 12 mV early, so step_error_mv compared 4 delta vin only. VR was taken as 0.8 V.
      - flatters step_error_mv
-     - ROW16_FIX
-     - ROW16_RUN
+     - The pairs sit 50 mV either side of each threshold, so they straddle any trip point within
+       50 mV of its threshold and stay 150 mV clear of the next. stage_figures fails unless the
+       two codes of every pair are exactly one apart, and takes VR from v(refp) - v(refn) at the
+       fall of p1e (799.84 mV at typical).
+     - stage at every corner and at the crossings of make crossings; tools/tests covers a pair in
+       one code and a swapped reference
    * - 17
      - vy_ref is the Vsg of an lvt PMOS above the replica tail, and the PMOS stack above vy cancels
        every PMOS threshold, so the 0.19 V spread of the lvt PMOS threshold between ss and ff

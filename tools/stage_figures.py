@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Figures of the stage bench from its wrdata table.
 
-Prints recon_error_lsb, settle_error_pct and vy_swing_mv as "name = value" lines.
+Prints recon_error_lsb, settle_error_pct, vy_swing_mv and step_error_mv as "name = value" lines.
+Fails unless the two conversions of every threshold pair are exactly one code apart.
 """
 import argparse
 import os
@@ -59,11 +60,12 @@ def at(time, values, instant):
     return values[low] + share * (values[high] - values[low])
 
 
-def figures(columns, period, sample, end, conversions, settle_conversion, settle_final,
-            reference, supply, pairs=()):
+def figures(columns, period, sample, reference_time, end, conversions, settle_conversion, settle_final,
+            supply, pairs=()):
     time = column(columns, "time")
     vinp, vinn = column(columns, "vinp"), column(columns, "vinn")
     voutp, voutn = column(columns, "voutp"), column(columns, "voutn")
+    refp, refn = column(columns, "refp"), column(columns, "refn")
     thermometer = [column(columns, f"t{index}") for index in range(6)]
     vyp = column(columns, "v(xdut.xamp.vyp)")
     vyn = column(columns, "v(xdut.xamp.vyn)")
@@ -74,13 +76,33 @@ def figures(columns, period, sample, end, conversions, settle_conversion, settle
     for index in conversions:
         sampled = index * period + sample
         settled = index * period + end
+        referenced = index * period + reference_time
         vin = at(time, vinp, sampled) - at(time, vinn, sampled)
+        reference = at(time, refp, referenced) - at(time, refn, referenced)
+        if reference <= 0:
+            raise DataError(f"conversion {index}: reference v(refp) - v(refn) is {reference:.4g} V, not positive")
         residue = at(time, voutp, settled) - at(time, voutn, settled)
         code = sum(at(time, bit, settled) > supply / 2 for bit in thermometer) - 3
         errors.append((residue + code * reference) / 4 - vin)
         first_stage.append(at(time, vyp, settled) - at(time, vyn, settled))
-        rows.append((index, vin, code, residue))
-        found[index] = (vin, code, residue)
+        rows.append((index, vin, code, residue, reference))
+        found[index] = (vin, code, residue, reference)
+
+    # residue step across a threshold against 4 times the input step less the code step
+    steps = []
+    for above, below in pairs:
+        if above not in found or below not in found:
+            raise DataError(f"threshold pair {above}:{below} lies outside the conversions")
+        vin_above, code_above, residue_above, reference_above = found[above]
+        vin_below, code_below, residue_below, reference_below = found[below]
+        if vin_above <= vin_below:
+            raise DataError(f"threshold pair {above}:{below}: input {vin_above * 1000:.2f} mV "
+                            f"is not above {vin_below * 1000:.2f} mV")
+        if code_above - code_below != 1:
+            raise DataError(f"threshold pair {above}:{below}: codes {code_above:+d} and {code_below:+d} "
+                            "are not one apart, so the pair does not straddle one threshold")
+        expected = 4 * (vin_above - vin_below) - (code_above * reference_above - code_below * reference_below)
+        steps.append(abs(residue_above - residue_below - expected))
 
     offset = sum(errors) / len(errors)
     recon = max(abs(error - offset) for error in errors) / LSB
@@ -89,16 +111,6 @@ def figures(columns, period, sample, end, conversions, settle_conversion, settle
                  - at(time, voutp, start) + at(time, voutn, start)) / FULL_SCALE * 100
     swing = (max(first_stage) - min(first_stage)) * 1000
     results = {"recon_error_lsb": recon, "settle_error_pct": settle, "vy_swing_mv": swing}
-
-    # residue step across a threshold against 4 times the input step less the code step
-    steps = []
-    for above, below in pairs:
-        if above not in found or below not in found:
-            raise DataError(f"threshold pair {above}:{below} lies outside the conversions")
-        vin_above, code_above, residue_above = found[above]
-        vin_below, code_below, residue_below = found[below]
-        expected = 4 * (vin_above - vin_below) - (code_above - code_below) * reference
-        steps.append(abs(residue_above - residue_below - expected))
     if steps:
         results["step_error_mv"] = max(steps) * 1000
     return rows, results
@@ -120,12 +132,13 @@ def build_parser():
     parser.add_argument("table")
     parser.add_argument("--period", type=float, default=100e-9)
     parser.add_argument("--sample", type=float, default=47e-9, help="input sample time in a cycle")
+    parser.add_argument("--reference-time", type=float, default=47.5e-9,
+                        help="reference sample time in a cycle, the falling edge of p1e")
     parser.add_argument("--end", type=float, default=96.5e-9, help="residue sample time in a cycle, on the 0.5 ns grid before p2 falls")
     parser.add_argument("--first", type=int, default=1)
-    parser.add_argument("--last", type=int, default=14)
-    parser.add_argument("--settle-conversion", type=int, default=14)
-    parser.add_argument("--settle-final", type=float, default=1.69e-6)
-    parser.add_argument("--reference", type=float, default=0.8)
+    parser.add_argument("--last", type=int, default=16)
+    parser.add_argument("--settle-conversion", type=int, default=16)
+    parser.add_argument("--settle-final", type=float, default=1.89e-6)
     parser.add_argument("--pairs", type=parse_pairs, default=parse_pairs("1:3,4:2,5:7,8:6,9:11,12:10"),
                         help="conversions either side of each threshold, the higher input first")
     parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
@@ -133,8 +146,9 @@ def build_parser():
 
 
 def figures_for(columns, args):
-    return figures(columns, args.period, args.sample, args.end, range(args.first, args.last + 1),
-                   args.settle_conversion, args.settle_final, args.reference, args.supply, args.pairs)
+    return figures(columns, args.period, args.sample, args.reference_time, args.end,
+                   range(args.first, args.last + 1), args.settle_conversion, args.settle_final,
+                   args.supply, args.pairs)
 
 
 def main(argv=None):
@@ -147,8 +161,12 @@ def main(argv=None):
     except DataError as error:
         print(f"stage_figures: {error}", file=sys.stderr)
         return 1
-    for index, vin, code, residue in rows:
-        print(f"conversion {index}: input {vin * 1000:.2f} mV, code {code:+d}, residue {residue * 1000:.2f} mV")
+    for index, vin, code, residue, reference in rows:
+        print(f"conversion {index}: input {vin * 1000:.2f} mV, code {code:+d}, residue {residue * 1000:.2f} mV, "
+              f"reference {reference * 1000:.2f} mV")
+    codes = {row[0]: row[2] for row in rows}
+    for above, below in args.pairs:
+        print(f"threshold pair {above}:{below}: codes {codes[above]:+d} and {codes[below]:+d}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -7,28 +7,39 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 import stage_figures  # noqa: E402
 
 PERIOD = 100e-9
-INPUTS = [-0.8, 0.501, -0.501, 0.299, -0.101, 0.099, 0.8]
+INPUTS = [-0.8, 0.55, -0.55, 0.45, -0.45, 0.8]
+PAIRS = "1:3,4:2"
 THRESHOLDS = [-0.5, -0.3, -0.1, 0.1, 0.3, 0.5]
 
 
-def write_table(path, residue_error=lambda index, ideal: 0.0, final_shift=0.0, columns=None):
-    """Piecewise-constant stage: input held per cycle, residue valid from 60 ns."""
-    names = ["time", "vinp", "vinn", "voutp", "voutn"] + [f"t{i}" for i in range(6)] + [
+def write_table(path, residue_error=lambda index, ideal: 0.0, final_shift=0.0, columns=None,
+                thresholds=THRESHOLDS, reference=0.8, late_reference=None, swap_references=False):
+    """Piecewise-constant stage: input held per cycle, residue valid from 60 ns.
+
+    The references hold `reference` up to the sampling instant at 47.5 ns and
+    `late_reference` after it, when given.
+    """
+    names = ["time", "vinp", "vinn", "voutp", "voutn", "refp", "refn"] + [f"t{i}" for i in range(6)] + [
         "v(xdut.xamp.vyp)", "v(xdut.xamp.vyn)"]
     rows = []
     last = len(INPUTS) - 1
     for index, vin in enumerate(INPUTS):
-        bits = [vin > threshold for threshold in THRESHOLDS]
+        bits = [vin > threshold for threshold in thresholds]
         code = sum(bits) - 3
-        ideal = 4 * vin - code * 0.8
+        ideal = 4 * vin - code * reference
         residue = ideal + residue_error(index, ideal)
-        for offset in (0.0, 50e-9, 60e-9, 97e-9, 99e-9):
+        for offset in (0.0, 47.5e-9, 50e-9, 60e-9, 97e-9, 99e-9):
             out = residue if offset >= 60e-9 else 0.0
             if index == last and offset == 99e-9:
                 out = residue + final_shift
             vy = 1e-3 * out
+            span = reference if late_reference is None or offset <= 47.5e-9 else late_reference
+            refp, refn = 0.9 + span / 2, 0.9 - span / 2
+            if swap_references:
+                refp, refn = refn, refp
             rows.append([index * PERIOD + offset, 0.9 + vin / 2, 0.9 - vin / 2, 0.9 + out / 2,
-                         0.9 - out / 2] + [1.8 if bit else 0.0 for bit in bits] + [0.9 + vy / 2, 0.9 - vy / 2])
+                         0.9 - out / 2, refp, refn] + [1.8 if bit else 0.0 for bit in bits] +
+                        [0.9 + vy / 2, 0.9 - vy / 2])
     if columns is not None:
         keep = [names.index(name) for name in columns]
         names = columns
@@ -39,23 +50,23 @@ def write_table(path, residue_error=lambda index, ideal: 0.0, final_shift=0.0, c
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def run(path, capsys):
+def run(path, capsys, pairs=PAIRS):
     args = [str(path), "--first", "1", "--last", str(len(INPUTS) - 1), "--settle-conversion",
             str(len(INPUTS) - 1), "--settle-final", str((len(INPUTS) - 1) * PERIOD + 99e-9),
-            "--end", "96.8e-9", "--supply", "1.8", "--pairs", "1:4,5:3"]
+            "--end", "96.8e-9", "--supply", "1.8", "--pairs", pairs]
     code = stage_figures.main(args)
-    out = capsys.readouterr().out
+    captured = capsys.readouterr()
     values = {}
-    for line in out.splitlines():
+    for line in captured.out.splitlines():
         if " = " in line:
             name, value = line.split(" = ")
             values[name] = float(value)
-    return code, values
+    return code, values, captured.err
 
 
 def test_ideal_stage_has_no_error(tmp_path, capsys):
     write_table(tmp_path / "s.txt")
-    code, values = run(tmp_path / "s.txt", capsys)
+    code, values, message = run(tmp_path / "s.txt", capsys)
     assert code == 0
     assert values["recon_error_lsb"] == pytest.approx(0, abs=1e-6)
     assert values["settle_error_pct"] == pytest.approx(0, abs=1e-9)
@@ -66,7 +77,7 @@ def test_one_bad_conversion_in_either_place(tmp_path, capsys):
     count = len(INPUTS) - 1
     for bad in (1, count):
         write_table(tmp_path / "s.txt", lambda index, ideal: 8 * lsb if index == bad else 0.0)
-        code, values = run(tmp_path / "s.txt", capsys)
+        code, values, message = run(tmp_path / "s.txt", capsys)
         assert code == 0
         # a residue error of 8 LSB is 2 LSB at the input, less its share of the removed offset
         assert values["recon_error_lsb"] == pytest.approx(2 - 2 / count, rel=1e-4)
@@ -74,7 +85,7 @@ def test_one_bad_conversion_in_either_place(tmp_path, capsys):
 
 def test_gain_error_is_seen_through_the_residue(tmp_path, capsys):
     write_table(tmp_path / "s.txt", lambda index, ideal: 0.01 * ideal)
-    code, values = run(tmp_path / "s.txt", capsys)
+    code, values, message = run(tmp_path / "s.txt", capsys)
     residues = []
     for vin in INPUTS[1:]:
         code_value = sum(vin > threshold for threshold in THRESHOLDS) - 3
@@ -86,19 +97,19 @@ def test_gain_error_is_seen_through_the_residue(tmp_path, capsys):
 
 def test_swapped_residue_sign_is_large(tmp_path, capsys):
     write_table(tmp_path / "s.txt", lambda index, ideal: -2 * ideal)
-    code, values = run(tmp_path / "s.txt", capsys)
+    code, values, message = run(tmp_path / "s.txt", capsys)
     assert values["recon_error_lsb"] > 100
 
 
 def test_settling_error_against_final_value(tmp_path, capsys):
     write_table(tmp_path / "s.txt", final_shift=0.8e-3)
-    code, values = run(tmp_path / "s.txt", capsys)
+    code, values, message = run(tmp_path / "s.txt", capsys)
     assert values["settle_error_pct"] == pytest.approx(0.05, rel=1e-4)
 
 
 def test_vy_swing_in_millivolts(tmp_path, capsys):
     write_table(tmp_path / "s.txt")
-    code, values = run(tmp_path / "s.txt", capsys)
+    code, values, message = run(tmp_path / "s.txt", capsys)
     residues = []
     for vin in INPUTS[1:]:
         code_value = sum(vin > threshold for threshold in THRESHOLDS) - 3
@@ -108,7 +119,7 @@ def test_vy_swing_in_millivolts(tmp_path, capsys):
 
 def test_missing_column_fails(tmp_path, capsys):
     write_table(tmp_path / "s.txt", columns=["time", "vinp", "vinn", "voutp", "voutn"])
-    code, values = run(tmp_path / "s.txt", capsys)
+    code, values, message = run(tmp_path / "s.txt", capsys)
     assert code == 1 and not values
 
 
@@ -116,29 +127,83 @@ def test_garbled_table_fails(tmp_path, capsys):
     write_table(tmp_path / "s.txt")
     with open(tmp_path / "s.txt", "a") as handle:
         handle.write("1e-6 0.9 oops\n")
-    code, values = run(tmp_path / "s.txt", capsys)
+    code, values, message = run(tmp_path / "s.txt", capsys)
     assert code == 1 and not values
 
 
 def test_missing_file_fails(tmp_path, capsys):
-    code, values = run(tmp_path / "absent.txt", capsys)
+    code, values, message = run(tmp_path / "absent.txt", capsys)
     assert code == 1 and not values
 
 
 def test_step_error_at_a_threshold(tmp_path, capsys):
     lsb = 1.6 / 4096
     write_table(tmp_path / "s.txt")
-    code, values = run(tmp_path / "s.txt", capsys)
+    code, values, message = run(tmp_path / "s.txt", capsys)
     assert values["step_error_mv"] == pytest.approx(0, abs=1e-9)
     # a short DAC weight at code +3 only shifts that residue by 25 mV
     write_table(tmp_path / "s.txt", lambda index, ideal: 0.025 if index == 1 else 0.0)
-    code, values = run(tmp_path / "s.txt", capsys)
+    code, values, message = run(tmp_path / "s.txt", capsys)
     assert values["step_error_mv"] == pytest.approx(25, rel=1e-4)
     assert values["recon_error_lsb"] > 10
 
 
 def test_pair_outside_the_run_fails(tmp_path, capsys):
     write_table(tmp_path / "s.txt")
-    code = stage_figures.main([str(tmp_path / "s.txt"), "--last", "6", "--settle-conversion", "6",
-                               "--settle-final", "699e-9", "--pairs", "1:9"])
+    code = stage_figures.main([str(tmp_path / "s.txt"), "--last", "5", "--settle-conversion", "5",
+                               "--settle-final", "599e-9", "--end", "96.8e-9", "--pairs", "1:9"])
     assert code == 1
+    assert "outside" in capsys.readouterr().err
+
+
+def test_pair_in_one_code_fails(tmp_path, capsys):
+    # outer comparators tripping 60 mV early put both conversions of each outer pair in one code
+    early = [-0.44, -0.3, -0.1, 0.1, 0.3, 0.44]
+    write_table(tmp_path / "s.txt", thresholds=early)
+    code, values, message = run(tmp_path / "s.txt", capsys)
+    assert code == 1 and not values
+    assert "not one apart" in message
+
+
+def test_pair_two_codes_apart_fails(tmp_path, capsys):
+    write_table(tmp_path / "s.txt")
+    code, values, message = run(tmp_path / "s.txt", capsys, pairs="1:4")
+    assert code == 1 and not values
+
+
+def test_pair_with_the_lower_input_first_fails(tmp_path, capsys):
+    write_table(tmp_path / "s.txt")
+    code, values, message = run(tmp_path / "s.txt", capsys, pairs="3:1")
+    assert code == 1 and not values
+
+
+def test_reference_comes_from_the_table(tmp_path, capsys):
+    # a stage built on 0.78 V is exact against its own reference and 15 mV off at code 3 against 0.8 V
+    write_table(tmp_path / "s.txt", reference=0.78)
+    code, values, message = run(tmp_path / "s.txt", capsys)
+    assert code == 0
+    assert values["recon_error_lsb"] == pytest.approx(0, abs=1e-6)
+    assert values["step_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_reference_is_read_at_the_sampling_instant(tmp_path, capsys):
+    write_table(tmp_path / "s.txt", late_reference=0.7)
+    code, values, message = run(tmp_path / "s.txt", capsys)
+    assert code == 0
+    assert values["recon_error_lsb"] == pytest.approx(0, abs=1e-6)
+    assert values["step_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_swapped_references_fail(tmp_path, capsys):
+    write_table(tmp_path / "s.txt", swap_references=True)
+    code, values, message = run(tmp_path / "s.txt", capsys)
+    assert code == 1 and not values
+    assert "not positive" in message
+
+
+def test_missing_reference_column_fails(tmp_path, capsys):
+    names = ["time", "vinp", "vinn", "voutp", "voutn", "refp"] + [f"t{i}" for i in range(6)] + [
+        "v(xdut.xamp.vyp)", "v(xdut.xamp.vyn)"]
+    write_table(tmp_path / "s.txt", columns=names)
+    code, values, message = run(tmp_path / "s.txt", capsys)
+    assert code == 1 and not values
