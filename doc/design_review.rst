@@ -41,8 +41,8 @@ The last column names the bench or run that covers the case.
      - Every capacitor that samples vin is a DAC unit or part of Cf, 8 Cu in total. The +0.8%
        offset is a slice of Cf that goes to vcm in phase 2. Trim capacitors are pure feedback
        capacitors with no charge at the start of phase 2.
-     - stage bench, which converts 1 mV either side of each threshold and prints the largest
-       residue step error (step_error_mv) at the trimmed code
+     - stage bench, which converts 50 mV either side of each threshold (row 16) and prints the
+       largest residue step error (step_error_mv) at the trimmed code
    * - 4
      - One trim LSB of 0.17 fF on Cf is 0.068%, not 0.05%, so the range is lopsided and code 16
        is not the untrimmed setting.

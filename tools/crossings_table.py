@@ -9,6 +9,9 @@ FIGURES = re.compile(r"^(?P<bench>[a-z_0-9]+) (?P<corner>[a-z_0-9]+)(?: mismatch
 ROW = re.compile(r"^row (?P<row>[a-z_0-9]+), (?P<status>met|missed)\b[^:]*: (?P<value>\S+)")
 LOG_NAME = re.compile(r"^(?P<bench>[a-z_0-9]+)\.(?P<corner>[a-z_0-9]+)\.log$")
 
+# per-conversion reads of the ramp deck, kept in the logs and left out of the table
+HIDDEN = re.compile(r"^(read_[a-z]+|res_c\d|in_c\d|x_c\d)$")
+
 CORNERS = [
     ("ss_hot", "ss, 1.71 V, 85 C, res and cap high"),
     ("ff_cold", "ff, 1.89 V, -20 C, res and cap low"),
@@ -97,7 +100,7 @@ def render(results, revision):
             else:
                 figures, rows = result
                 verdicts = "<br>".join(f"{row} {status} ({value})" for row, status, value in rows) or "none"
-                printed = ", ".join(f"{name} = {value}" for name, value in figures)
+                printed = ", ".join(f"{name} = {value}" for name, value in figures if not HIDDEN.match(name))
                 lines.append(f"| {corner} | {verdicts} | {printed} |")
     return "\n".join(lines) + "\n"
 

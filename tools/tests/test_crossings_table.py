@@ -59,3 +59,15 @@ def test_failed_run_is_written_as_failed_and_ends_non_zero(tmp_path, monkeypatch
 def test_empty_folder_fails(tmp_path):
     assert crossings_table.main(["crossings_table.py", str(tmp_path), str(tmp_path / "out.md")]) == 1
     assert not (tmp_path / "out.md").exists()
+
+
+def test_per_conversion_reads_are_left_out_of_the_table(tmp_path, monkeypatch):
+    (tmp_path / "ramp.ss_hot.log").write_text(
+        "ramp ss_hot: read_res=-0.8..0.8, res_c1=0.2, dc_gain_db=104.86, x_c4=1e-06\n"
+        "row dc_gain, met on the schematic: 104.862 dB (at least 90) at ss_hot\n")
+    output = tmp_path / "crossings.md"
+    monkeypatch.setattr(crossings_table, "commit", lambda: "abc1234")
+    assert crossings_table.main(["crossings_table.py", str(tmp_path), str(output)]) == 0
+    text = output.read_text()
+    assert "| ss_hot | dc_gain met (104.862) | dc_gain_db = 104.86 |" in text
+    assert "read_res" not in text and "x_c4" not in text

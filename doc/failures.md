@@ -80,6 +80,18 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 
 **Loop margins overstated by bench stand-ins.** The loop benches first held the phase-2 network with fixed resistors for the closed switches and loose MIM caps for the array. With the real sw_dac, sw_fb, sw_top, sw_trim and mdac_array cells, the main-loop margin fell by 5 to 8 degrees and the common-mode margin at fast_hot to 49.6 degrees. The cause is the junction capacitance of sw_fb's large phase-1 devices on its b node, which sits in the feedback path and on the next-stage load. The benches now use the real cells, and the common-mode margin at fast_hot is the one to watch.
 
+**Threshold pairs that did not straddle the trip points.** The outer comparators trip about 12 mV early inside the stage, although the same ladder, comparators and clock buffer simulated alone trip within 2 mV of every threshold. The cause inside the stage is not traced yet. Both inputs of a pair then decided one code, and step_error_mv could not fail. The pairs now sit 50 mV either side, stage_figures fails unless each pair is one code apart, and VR is read from the references.
+
+**vx read below the simulator's tolerance.** With tightened options alone, a repeated conversion read 40 nV off the same input against chord steps of 1 uV. vx is now read through a probe that scales it by 1000 onto its own node.
+
+**vx read wrong in a conversion with no input change.** The last conversion of a run read vx up to 0.5 uV off and still drifting by 60 to 200 nV in its last 50 ns. The cause is not traced. Every conversion that a chord reads now has an input breakpoint 50 ns in, and a repeat then matches the original to 0.03 nV.
+
+**vx memory at slow_cold.** The settled vx moves by about 2.2 uV per volt of the previous conversion's residue at slow_cold (about 20 nV/V at typical). Chords between plain consecutive conversions read 107.6 to 140.7 dB, and one chord's vx step changed sign. The chords are now read after a held level, and a repeated conversion bounds what remains (32.6 nV). The effect on the residue is a few microvolts, about 0.005 LSB at the input. Its source in the amplifier is not traced yet.
+
+**Effective gain of 81.5 dB at fast_hot with a 1.71 V supply on the chord bench.** The worst chords are at +-0.8 V of residue and the inner ones read 85 dB. The cascode repair took the old bench from 89.3 to 89.95 dB, the second attempt on this crossing after the L 0.5 um push PMOS. The row dc_gain_fast_hot_1v71 stands in signoff/pending.
+
+**Ramp figure voided where the gain is highest.** At ss, -20 C and 1.71 V on the schematic the smallest chord moves vx by 0.08 uV and the read error is 0.02 uV, so the deck voids dc_gain_db (prints 0) although its own bound reads 127 dB. The extracted core at slow_cold reads 0.7 uV chords and passes. Reporting the bound, a lower limit of the gain, in place of a void would remove this. It is recorded in doc/crossings.md.
+
 ## Switches and capacitor arrays
 
 **Wire loads on a floating net.** The array's wire loads were tied to a local vss label, but mdac_array has no ground pin. Each load now sits in the switch cell that drives its net.
