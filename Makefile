@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout stage unit test trim char reports crossings clean
+.PHONY: all netlists layout stage unit test trim char reports crossings model logic flow plots clean
 
 all: netlists stage
 
@@ -50,6 +50,35 @@ char: netlists
 	signoff sim $(CONFIG) devices --corner typical
 	signoff sim $(CONFIG) devices --corner slow_cold
 	signoff sim $(CONFIG) devices --corner fast_hot
+
+# model parameters at each corner without mismatch, from the same block decks as model_sndr
+model: netlists layout
+	@set -e; for corner in typical slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) model_sndr --corner $$corner --samples 0 --out build/model/$$corner; \
+	  cp build/model/$$corner/spec/model_sndr/$$corner/model_corner.params build/model/$$corner.params; \
+	done
+
+logic:
+	bash tb/run_logic.sh
+
+flow:
+	bash flow/run.sh
+
+# datasheet plots from fresh runs; the label names the commit
+LABEL = commit $(shell git rev-parse --short HEAD)
+plots: netlists layout
+	signoff sim $(CONFIG) stage --corner typical,slow_cold
+	signoff sim $(CONFIG) loop_main --corner slow_cold,fast_hot
+	signoff sim $(CONFIG) model_sndr --corner fast_hot --out build/plots/model_sndr
+	$(PYTHON) tools/plot_datasheet.py build/signoff/pelmdac.sim.stage/spec/stage/typical/stage.txt \
+	  --plot transfer --label "typical, extracted core, $(LABEL)"
+	$(PYTHON) tools/plot_datasheet.py build/signoff/pelmdac.sim.stage/spec/stage/slow_cold/stage.txt \
+	  --plot transient --label "slow_cold, extracted core, $(LABEL)"
+	$(PYTHON) tools/plot_loop.py build/signoff/pelmdac.sim.loop_main/spec/loop_main/slow_cold \
+	  build/signoff/pelmdac.sim.loop_main/spec/loop_main/fast_hot --label "extracted core, $(LABEL)"
+	$(PYTHON) tools/plot_spectrum.py build/plots/model_sndr/spec/model_sndr/fast_hot_sample_5/record.txt \
+	  --label "fast_hot sample 5, model, $(LABEL)"
+	$(PYTHON) tools/plot_layout.py build/layout/rpge_amp.gds doc/rpge_amp_layout.png
 
 clean:
 	rm -rf build

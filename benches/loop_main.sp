@@ -32,6 +32,9 @@ foreach level 0 0.4
   let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
   let tph = cph(t)*180/pi
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_gain_{$level}.txt tdb tph
 
   * crossover by interpolation, low-frequency gain at 1 khz and beta at 1 mhz
   let f = frequency

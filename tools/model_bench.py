@@ -1,0 +1,299 @@
+#!/usr/bin/env python3
+"""Real-number model of the stage, fed by block simulations of one corner and mismatch sample.
+
+model_sndr: the block decks give the model's parameters, the trim code is searched on the model
+at test conditions, and a coherent sine runs through the model and an ideal back end.
+model_agree: the model's residue gain against the ramp bench's on the transistors, same code.
+Runs under signoff as a command bench; every figure it prints is the model's, except
+transistor_gain in model_agree.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import sndr  # noqa: E402
+import trim_bench  # noqa: E402
+import trim_search  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL_SOURCES = [os.path.join(ROOT, "model", "pelmdac_model.sv")]
+PLATES = [f"b{k}" for k in range(1, 7)] + ["bf", "bx"] + [f"tb{k}" for k in range(5)]
+SINE_SAMPLES = 4096
+SINE_CYCLES = 409
+FULL_SCALE = 0.8
+UNTRIMMED_CODE = 16
+
+# the track deck's sine: 0.4 V a side, 1 MHz
+TRACK_AMPLITUDE = 0.8
+TRACK_FREQUENCY = 1e6
+
+# the ramp deck's conversions are 300 ns long
+RAMP_PERIOD_NS = 300
+
+
+class BenchError(Exception):
+    pass
+
+
+def compose(deck, header, netlist):
+    """A bench deck with the corner's header and netlist, its includes made absolute."""
+    path = os.path.join(ROOT, "benches", deck)
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        match = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
+        if match and not os.path.isabs(match.group(1)):
+            line = f".include {os.path.normpath(os.path.join(ROOT, 'benches', match.group(1)))}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def simulate(folder, name, text):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0 or re.search(r"(?mi)^\s*error", output):
+        raise BenchError(f"ngspice failed on {name}; see {name}.log")
+    return output
+
+
+def figure(figures, name, deck):
+    value = figures.get(name)
+    if value is None or value != value or abs(value) > 1e20:
+        raise BenchError(f"{deck}: no figure {name}")
+    return value
+
+
+def capacitances(output, deck):
+    """Couplings of every plate to x and the bridge node b of each side, from the ac currents."""
+    rows = {}
+    for match in re.finditer(r"(?m)^coupling (\S+) px (\S+) pb (\S+) nx (\S+) nb (\S+)\s*$", output):
+        try:
+            rows[match.group(1)] = [float(value) for value in match.group(2, 3, 4, 5)]
+        except ValueError:
+            raise BenchError(f"{deck}: unreadable coupling line for {match.group(1)}")
+    params = {}
+    for index, side in enumerate("pn"):
+        other = 2 - 2 * index
+        for node in ["x", "b"] + PLATES:
+            row = rows.get(f"v{side}{node}")
+            if row is None:
+                raise BenchError(f"{deck}: no coupling line for plate {node} of side {side}")
+            if max(abs(row[other]), abs(row[other + 1])) > 1e-18:
+                raise BenchError(f"{deck}: plate {node} of side {side} couples to the other side")
+            coupling_x, coupling_b = row[2 * index], row[2 * index + 1]
+            if node == "x":
+                params[f"cap_{side}_x_total"] = -coupling_x
+                params[f"cap_{side}_xb"] = coupling_b
+            elif node == "b":
+                params[f"cap_{side}_b_total"] = -coupling_b
+            else:
+                params[f"cap_{side}_x_{node}"] = coupling_x
+                params[f"cap_{side}_b_{node}"] = coupling_b
+        if params[f"cap_{side}_x_total"] <= 0 or params[f"cap_{side}_b_total"] <= 0:
+            raise BenchError(f"{deck}: no total capacitance on side {side}")
+    return params
+
+
+def chord_table(output):
+    """Amplifier gain against output level from the ramp deck's chord lines, lowest gain at a shared level."""
+    found = re.findall(r"residue (\S+) to (\S+) V, vx step \S+ uV, residue gain \S+, amplifier gain (\S+) dB",
+                       output)
+    chords = []
+    for level, gain_db in sorted(((float(first) + float(second)) / 2, float(gain)) for first, second, gain in found):
+        # chords of the inner codes share a level
+        if chords and level - chords[-1][0] < 0.05:
+            chords[-1] = (chords[-1][0], min(chords[-1][1], gain_db))
+        else:
+            chords.append((level, gain_db))
+    if len(chords) < 3:
+        raise BenchError("ramp: fewer than three chord levels")
+    return chords
+
+
+def block_parameters(folder, header, netlist, temperature):
+    """Every parameter of the model from the block decks at this corner and sample."""
+    params = capacitances(simulate(folder, "caps", compose("model_caps.sp", header, netlist)), "model_caps")
+
+    chords = trim_search.read_figures(simulate(folder, "chords", compose("model_chords.sp", header, netlist)))
+    params["amp_points"] = 3
+    for k in range(3):
+        params[f"amp_level_{k}"] = figure(chords, f"chord_level_{k}", "model_chords")
+        params[f"amp_gain_db_{k}"] = figure(chords, f"chord_gain_db_{k}", "model_chords")
+    params["slew_v_per_s"] = figure(chords, "slew_v_per_s", "model_chords")
+
+    loop = trim_search.read_figures(simulate(folder, "loop", compose("loop_main.sp", header, netlist)))
+    params["beta"] = figure(loop, "beta", "loop_main")
+    params["crossover_hz"] = figure(loop, "crossover_mhz", "loop_main") * 1e6
+
+    noise = trim_search.read_figures(simulate(folder, "noise", compose("model_noise.sp", header, netlist)))
+    params["amp_output_noise_v"] = figure(noise, "amp_output_noise_v", "model_noise")
+
+    comparators = trim_search.read_figures(
+        simulate(folder, "comparators", compose("model_comparators.sp", header, netlist)))
+    for k in range(6):
+        params[f"comp_offset_{k}"] = figure(comparators, f"comp_offset_{k}", "model_comparators")
+
+    track = trim_search.read_figures(simulate(folder, "track", compose("track.sp", header, netlist)))
+    params["track_hd2_dbc"] = figure(track, "track_hd2_dbc", "track")
+    params["track_hd3_dbc"] = figure(track, "track_hd3_dbc", "track")
+    params["track_amplitude"] = TRACK_AMPLITUDE
+    params["track_frequency_hz"] = TRACK_FREQUENCY
+
+    params["temperature_c"] = temperature
+    return params
+
+
+def write_parameters(path, params, note):
+    with open(path, "w") as handle:
+        handle.write(f"# written by tools/model_bench.py: {note}\n")
+        for name, value in params.items():
+            handle.write(f"{name} = {value:.12g}\n")
+
+
+def compile_model(folder, bench):
+    binary = os.path.join(folder, bench + ".vvp")
+    sources = MODEL_SOURCES + [os.path.join(ROOT, "model", bench + ".sv")]
+    result = subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", binary] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed on {bench}: {result.stderr.strip()}")
+    return binary
+
+
+def run_model(binary, *plusargs):
+    result = subprocess.run(["vvp", "-n", binary] + list(plusargs), capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"(?m)^(FATAL|ERROR|Error)", output):
+        raise BenchError(f"model run failed: {output.strip()}")
+    return output
+
+
+def model_gain(binary, params_path, code, period):
+    output = run_model(binary, f"+pelmdac_params={params_path}", f"+code={code}", f"+period={period}",
+                       "+pelmdac_noiseless")
+    gain = trim_search.read_figures(output).get("residue_gain")
+    if gain is None or not 3.0 < gain < 5.0:
+        raise BenchError(f"model gave no residue gain at code {code}")
+    return gain
+
+
+def search_code(binary, params_path):
+    """Code from the model's gain at codes 16, 0 and 31, confirmed, as the trim bench does."""
+    gains = {code: model_gain(binary, params_path, code, 100) for code in (16, 0, 31)}
+    code = trim_search.choose_code(gains)
+    return code, gains, model_gain(binary, params_path, code, 100)
+
+
+def sndr_record(folder, binary, params_path, code, seed, name, *switches):
+    record = os.path.join(folder, name + ".txt")
+    run_model(binary, f"+pelmdac_params={params_path}", f"+code={code}", f"+record={record}",
+              f"+pelmdac_seed={seed}", f"+samples={SINE_SAMPLES}", f"+cycles={SINE_CYCLES}", *switches)
+    return sndr.measure(sndr.read_record(record), SINE_CYCLES, FULL_SCALE)
+
+
+def run_sndr(folder, header_path, netlist, header, temperature, seed):
+    test_path = os.path.join(folder, "header_test.spice")
+    with open(test_path, "w") as handle:
+        handle.write(trim_bench.test_header(header))
+
+    params = block_parameters(folder, header_path, netlist, temperature)
+    corner_path = os.path.join(folder, "model_corner.params")
+    write_parameters(corner_path, params, "block decks at the corner")
+
+    # at test conditions only the capacitors are simulated again: the amplifier's finite gain moves the
+    # residue gain by under 0.01 % between corners, and the trim step is 0.05 %
+    test_params = dict(params)
+    test_params.update(capacitances(simulate(folder, "caps_test", compose("model_caps.sp", test_path, netlist)),
+                                    "model_caps"))
+    test_params["temperature_c"] = trim_bench.TEST_TEMPERATURE
+    test_path_params = os.path.join(folder, "model_test.params")
+    write_parameters(test_path_params, test_params, "capacitors at test conditions, the rest at the corner")
+
+    gain_binary = compile_model(folder, "gain_tb")
+    code, gains, confirmed = search_code(gain_binary, test_path_params)
+    corner_gain = model_gain(gain_binary, corner_path, code, 100)
+    untrimmed_gain = model_gain(gain_binary, corner_path, UNTRIMMED_CODE, 100)
+
+    sine_binary = compile_model(folder, "sndr_tb")
+    full = sndr_record(folder, sine_binary, corner_path, code, seed, "record")
+    noise_only = sndr_record(folder, sine_binary, corner_path, code, seed, "record_noise", "+pelmdac_linear")
+    distortion_only = sndr_record(folder, sine_binary, corner_path, code, seed, "record_distortion",
+                                  "+pelmdac_noiseless")
+
+    for measured in (0, 16, 31):
+        print(f"model at test conditions, code {measured}: gain {gains[measured]:.6f}")
+    print(f"model trim code {code}: gain {confirmed:.6f} at test conditions, {corner_gain:.6f} at the corner")
+    print(f"model_trim_code = {code}")
+    print(f"model_trimmed_error_pct = {abs(corner_gain / trim_search.TARGET_GAIN - 1) * 100:.5f}")
+    print(f"model_untrimmed_error_pct = {abs(untrimmed_gain / trim_search.TARGET_GAIN - 1) * 100:.5f}")
+    print(f"amp_output_noise_uv = {params['amp_output_noise_v'] * 1e6:.2f}")
+    print(f"sndr_db = {full['sndr_db']:.3f}")
+    print(f"sfdr_dbc = {full['sfdr_dbc']:.3f}")
+    print(f"signal_dbfs = {full['signal_dbfs']:.3f}")
+    print(f"sndr_noise_only_db = {noise_only['sndr_db']:.3f}")
+    print(f"sndr_distortion_only_db = {distortion_only['sndr_db']:.3f}")
+
+
+def run_agree(folder, header_path, netlist, temperature):
+    params = block_parameters(folder, header_path, netlist, temperature)
+
+    # the amplifier's gain over the whole output range from the ramp deck's chords, which also
+    # give the transistors' residue gain at code 16
+    output = simulate(folder, "ramp", compose("ramp.sp", header_path, netlist))
+    ramp = trim_search.read_figures(output)
+    transistor_gain = figure(ramp, "gain_code16", "ramp")
+    chords = chord_table(output)
+    params["amp_points"] = len(chords)
+    for k, (level, gain_db) in enumerate(chords):
+        params[f"amp_level_{k}"] = level
+        params[f"amp_gain_db_{k}"] = gain_db
+    params_path = os.path.join(folder, "model_typical.params")
+    write_parameters(params_path, params, "block decks and the ramp deck's chords at the corner")
+
+    gain_binary = compile_model(folder, "gain_tb")
+    gain = model_gain(gain_binary, params_path, UNTRIMMED_CODE, RAMP_PERIOD_NS)
+    print(f"transistor_gain = {transistor_gain:.6f}")
+    print(f"model_gain = {gain:.6f}")
+    print(f"gain_diff_pct = {abs(gain / transistor_gain - 1) * 100:.5f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("mode", choices=["sndr", "agree"])
+    arguments = parser.parse_args()
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header_path = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    except (KeyError, ValueError) as missing:
+        print(f"model_bench: {missing} is not set; run it under signoff", file=sys.stderr)
+        return 1
+    try:
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(trim_bench.SPICEINIT)
+        with open(header_path) as handle:
+            header = handle.read()
+        if arguments.mode == "sndr":
+            run_sndr(folder, header_path, netlist, header, temperature, seed)
+        else:
+            run_agree(folder, header_path, netlist, temperature)
+    except (OSError, ValueError, BenchError, sndr.RecordError, trim_bench.BenchError,
+            trim_search.TrimError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -23,11 +23,26 @@ The residue is Vres = 4 Vin - D VR, with D = (comparators high) - 3 and VR = ref
 | trim0 to trim4 | digital in | static gain trim code, 16 is untrimmed, each LSB lowers the gain by about 0.05% |
 | t0 to t5 | digital out | latched comparator decisions, thresholds -5, -3, -1, +1, +3, +5 VR/8 |
 
+The stage logic (rtl/pelmdac_logic.sv) is a separate synthesised block beside the macro.
+
+| pin | direction | function |
+|---|---|---|
+| p1 | in | clock, the macro's p1 |
+| rst_n | in | asynchronous reset, active low |
+| t[5:0] | in | the macro's t0 to t5 |
+| d[2:0] | out | stage code D + 3 (0 to 6), registered on the rising edge of p1 |
+| valid | out | high from the second p1 edge after reset is released |
+
+Each level of the thermometer is corrected to the majority of itself and its two neighbours (a one
+below t0, a zero above t5), so a single bubble moves the code by at most one, and d is the number of
+corrected levels set. d and valid clear at once when rst_n falls. d keeps its reset value until
+valid rises, because the first p1 edge after reset can come before any comparator has decided.
+
 ## Timing at 10 MS/s
 
 | time (ns) | event |
 |---|---|
-| 0 | p1 and p1e rise: bottom plates on vin, top plates on vcmi, every amplifier node on its reset level |
+| 0 | p1 and p1e rise: bottom plates on vin, top plates on vcmi, every amplifier node on its reset level; the logic registers the previous conversion's t as d |
 | 47.5 | p1e falls: sampling instant, comparators decide |
 | 48 | p1 falls |
 | 49 | p2 rises: DAC plates to refp or refn, Cf and C2' to the outputs |

@@ -109,3 +109,23 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 **vyp open at the first LVS.** The right side's vy line met its trunk below the start of the vyp segment. The segment now reaches down to the line.
 
 **vyp coupled to vyn.** With vy on the outer strips, the interdigitated A and B units put vyp beside vyn (8.3 fF). vy now takes the inner strips of mnc2 and mpc2, which also lowers its drain capacitance.
+
+## Model and its block decks
+
+**Chords one conversion late.** The first cut of benches/model_chords.sp changed each input level after the sampling edge of its own conversion, so every chord paired a level with the one before and two of them crossed a code boundary (95.5 to 102 dB at typical). Each level now arrives 51 ns into the conversion before, and the chords read 105.7, 107.0 and 107.0 dB at typical, as the ramp bench does.
+
+**Slew rate taken for a failed measure.** tools/model_bench.py treated any figure above 1e8 as the failure value of a measure, so the slew rate (1.5e8 V/s) voided every sample. Failed measures now print nan or 1e30 and the guard is at 1e20.
+
+**Noise analysis without an input.** The first .noise run stopped with "ac input not found", because the source it names had no ac value. The deck now gives vinp_src an ac magnitude before the analysis.
+
+**Comparator read in the reset edge.** A bisection transient shortened from 130 to 60 ns read each comparator as p1e began to rise, and moved the outer trip points by 15 mV. The deck keeps 130 ns, as comp_offset does.
+
+**Short conversions read a wrong chord.** With 200 ns conversions the chord at +0.6 V read 112.3 dB against 107.0 dB at 300 ns, from the same vx memory as on the ramp bench. The deck keeps 300 ns.
+
+**Amplifier noise twice the plan's budget.** benches/model_noise.sp integrates 422 uV of differential output noise at typical and 475 uV at fast_hot, 105 and 118 uV at the input, against the 50 uV of "pelmdac architecture" (section Budgets). The eight fingers of the input pair give 132 uV each at the output, 72 uV of it flicker noise. The sndr row still holds at 68.22 dB in the worst sample, a margin of 0.2 dB. Halving the noise power needs about twice the compensation capacitance and twice the input pair's current in the drawn core, which this revision does not change.
+
+## Logic
+
+**Unknown code after reset.** The register loaded d on the first p1 edge after reset was released. At power-up that edge comes before any comparator has decided, so d was unknown for one period (802 unknown samples on the reset test). d now keeps its reset value until the edge that raises valid.
+
+**Unknown check that always fires.** Icarus 13 returns 1 from $isunknown on a concatenation of known values, so the first reset-test run counted every sample. The test reduces the outputs with an exclusive or and compares the result with 1'bx.
