@@ -78,14 +78,14 @@ let high = vector(6)
 let k = 0
 while k < 6
   let ideal[k] = (2 * k - 5) / 8 * 0.8
-  let low[k] = ideal[k] - 0.064
-  let high[k] = ideal[k] + 0.064
+  let low[k] = ideal[k] - 0.128
+  let high[k] = ideal[k] + 0.128
   let k = k + 1
 end
 
-* eleven halvings of a 128 mV window
+* twelve halvings of a 256 mV window, wider than the redundancy
 let step = 0
-while step < 11
+while step < 12
   let middle = (low + high) / 2
   let vp = 0.9 + middle[0] / 2
   let vn = 0.9 - middle[0] / 2
@@ -151,7 +151,7 @@ end
 let k = 0
 while k < 6
   let offset = (low[k] + high[k]) / 2 - ideal[k]
-  if abs(offset) > 0.0635
+  if abs(offset) > 0.1275
     echo "model_comparators: comparator $&k trips outside the window"
     let offset = 1e30
   end

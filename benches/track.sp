@@ -29,14 +29,14 @@ xxp vdd vss vinp cm bxp hi lo lo hi sw_fb
 xtp vdd vss vxp cmi hi lo sw_top
 
 * side p: parallel array of the amplifier on the same bottom plates
-xcpp1 vx2p bp1 sky130_fd_pr__cap_mim_m3_1 w=3.795 l=3.795 mf=1 m=1
-xcpp2 vx2p bp2 sky130_fd_pr__cap_mim_m3_1 w=3.795 l=3.795 mf=1 m=1
-xcpp3 vx2p bp3 sky130_fd_pr__cap_mim_m3_1 w=3.795 l=3.795 mf=1 m=1
-xcpp4 vx2p bp4 sky130_fd_pr__cap_mim_m3_1 w=3.795 l=3.795 mf=1 m=1
-xcpp5 vx2p bp5 sky130_fd_pr__cap_mim_m3_1 w=3.795 l=3.795 mf=1 m=1
-xcpp6 vx2p bp6 sky130_fd_pr__cap_mim_m3_1 w=3.795 l=3.795 mf=1 m=1
-xcfp vx2p bfp sky130_fd_pr__cap_mim_m3_1 w=4.845 l=4.845 mf=1 m=1
-xcxp vx2p bxp sky130_fd_pr__cap_mim_m3_1 w=2.345 l=2.345 mf=1 m=1
+xcpp1 vx2p bp1 sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77 mf=1 m=1
+xcpp2 vx2p bp2 sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77 mf=1 m=1
+xcpp3 vx2p bp3 sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77 mf=1 m=1
+xcpp4 vx2p bp4 sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77 mf=1 m=1
+xcpp5 vx2p bp5 sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77 mf=1 m=1
+xcpp6 vx2p bp6 sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77 mf=1 m=1
+xcfp vx2p bfp sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56 mf=1 m=1
+xcxp vx2p bxp sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32 mf=1 m=1
 xt2p vdd vss vx2p cmi hi lo sw_top
 
 * side n: dac units, flip part, slice, top plate
@@ -51,14 +51,14 @@ xxn vdd vss vinn cm bxn hi lo lo hi sw_fb
 xtn vdd vss vxn cmi hi lo sw_top
 
 * side n: parallel array of the amplifier on the same bottom plates
-xcpn1 vx2n bn1 sky130_fd_pr__cap_mim_m3_1 w=3.795 l=3.795 mf=1 m=1
-xcpn2 vx2n bn2 sky130_fd_pr__cap_mim_m3_1 w=3.795 l=3.795 mf=1 m=1
-xcpn3 vx2n bn3 sky130_fd_pr__cap_mim_m3_1 w=3.795 l=3.795 mf=1 m=1
-xcpn4 vx2n bn4 sky130_fd_pr__cap_mim_m3_1 w=3.795 l=3.795 mf=1 m=1
-xcpn5 vx2n bn5 sky130_fd_pr__cap_mim_m3_1 w=3.795 l=3.795 mf=1 m=1
-xcpn6 vx2n bn6 sky130_fd_pr__cap_mim_m3_1 w=3.795 l=3.795 mf=1 m=1
-xcfn vx2n bfn sky130_fd_pr__cap_mim_m3_1 w=4.845 l=4.845 mf=1 m=1
-xcxn vx2n bxn sky130_fd_pr__cap_mim_m3_1 w=2.345 l=2.345 mf=1 m=1
+xcpn1 vx2n bn1 sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77 mf=1 m=1
+xcpn2 vx2n bn2 sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77 mf=1 m=1
+xcpn3 vx2n bn3 sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77 mf=1 m=1
+xcpn4 vx2n bn4 sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77 mf=1 m=1
+xcpn5 vx2n bn5 sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77 mf=1 m=1
+xcpn6 vx2n bn6 sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77 mf=1 m=1
+xcfn vx2n bfn sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56 mf=1 m=1
+xcxn vx2n bxn sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32 mf=1 m=1
 xt2n vdd vss vx2n cmi hi lo sw_top
 
 * main array, trim at code 16
@@ -67,13 +67,17 @@ xtrim vdd vss cm cm cm cmi lo lo lo lo hi hi lo vtbp vtbn tbp0 tbp1 tbp2 tbp3 tb
 
 .control
 set num_threads=1
-save bp1 bn1
+save bp1 bp2 bp3 bp4 bp5 bp6 bfp bxp bn1 bn2 bn3 bn4 bn5 bn6 bfn bxn
 tran 0.25n 3u 1u 0.25n
 
 * two whole periods, uniform grid, last point dropped
-linearize v(bp1) v(bn1)
+* the sampled input is the plates' mean weighted by their charge on x: six units, Cf of 1.984 units
+* and the slice, 0.016 units through the bridge
+linearize v(bp1) v(bp2) v(bp3) v(bp4) v(bp5) v(bp6) v(bfp) v(bxp) v(bn1) v(bn2) v(bn3) v(bn4) v(bn5) v(bn6) v(bfn) v(bxn)
 let n = length(time) - 2
-let vd = v(bp1)[0,n] - v(bn1)[0,n]
+let units = v(bp1) + v(bp2) + v(bp3) + v(bp4) + v(bp5) + v(bp6) - v(bn1) - v(bn2) - v(bn3) - v(bn4) - v(bn5) - v(bn6)
+let plates = units + 1.984 * (v(bfp) - v(bfn)) + 0.016 * (v(bxp) - v(bxn))
+let vd = plates[0,n] / 8
 let t = time[0,n]
 let w = 2*pi*1e6
 

@@ -218,3 +218,77 @@ extracted.
      - cosmetic
      - The comment states the range over the corners and the supply slope.
      - headroom at ss_cold_1v89 in make crossings (-10.7 mV)
+
+Review of the model
+-------------------
+
+The real-number model, its block decks and tools/model_bench.py had one independent reading by a
+reader with no part in them, who ran the model in Icarus on parameter files of a fast_hot run and
+ran no ngspice bench. Eight faults were reported. The fixes were then run through model_sndr at
+one corner each and in the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - kT/C was taken over the sampling plates only (867 fF a side at fast_hot), but the charge
+       frozen on x when p1e opens sees the whole node, the array's parasitics and the amplifier's
+       input pair included. With about 120 fF of input the worst fast_hot sample moves from
+       68.22 to about 67.98 dB.
+     - sndr could pass falsely
+     - The model draws the charges frozen on x and on the trim bridge node from kT times their
+       capacitance matrix, with the amplifier's input capacitance from a new deck
+       (benches/model_input.sp, 133 fF a side at fast_hot) added to x. The worst fast_hot
+       sample then read 67.97 dB, and the core's Miller capacitors went from 0.70 to 1.05 pF
+       to lower the amplifier's noise (68.32 dB, doc/failures.md).
+     - model_sndr at every corner
+   * - 21
+     - beta came from loop_main, read on the array side of the probe, so it left out the input
+       capacitance and the finite-gain error was about 13% too small.
+     - degrades fidelity
+     - The model computes beta from the feedback coupling over the whole x capacitance, the
+       input capacitance included, per side.
+     - model_agree
+   * - 22
+     - The track deck read one DAC unit's plate, while the feedback plate carries a quarter of
+       the sampled charge on a larger load.
+     - sndr could pass falsely
+     - benches/track.sp reads the plates' mean weighted by their charge on x (six units, Cf and
+       the slice). HD3 at typical moved from -74.75 to -74.73 dBc.
+     - track, model_sndr
+   * - 23
+     - track.sp carried stale copies of the parallel array (3.795, 4.845 and 2.345 um against
+       3.77, 4.56 and 2.32 um in rpge_amp).
+     - degrades fidelity
+     - The copies now have rpge_amp's sizes.
+     - track
+   * - 24
+     - The trim code was searched with the corner's amplifier gain and only the capacitors at
+       test conditions; at fast_hot the code moves by up to 0.17 LSB.
+     - sndr could pass falsely near a half step
+     - The chords and the input capacitance are simulated again at test conditions.
+     - model_sndr
+   * - 25
+     - model_agree took the amplifier's gain from the same ramp run that it compares with.
+     - the row could not catch an amplifier fault
+     - Both model benches take the gain from benches/model_chords.sp. At typical 1/(A beta) is
+       about 0.002%, so the row checks mainly the capacitor ratios and the bridge.
+     - model_agree
+   * - 26
+     - gain_tb held the input for a whole conversion but the model kept the slope of the last
+       step, a 0.0002% error on a 0.1 V step.
+     - cosmetic
+     - An input held longer than 1 ns has no slope at the sampling edge.
+     - model_agree
+   * - 27
+     - The comparator bisection window of +-64 mV was narrower than the redundancy of +-100 mV,
+       so a 5 sigma sample would void the run.
+     - rare false fail
+     - +-128 mV in twelve halvings.
+     - model_sndr

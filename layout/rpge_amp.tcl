@@ -43,7 +43,7 @@ unit nout sky130_fd_pr__nfet_01v8 {w 5.5 l 0.35 nf 4 topc 1 botc 0}
 unit nsw sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.35 nf 1 topc 1 botc 0}
 unit psw sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 1 topc 1 botc 0}
 unit rz sky130_fd_pr__res_high_po_1p41 {l 1.0 nf 1 guard 0}
-foreach {name w l} {cls 15.62 15.62 cc 18.52 18.52 c2 4.56 4.56 cd 3.77 3.77 cx 2.32 2.32 dside 2 3.77 drow 3.77 2 dcorner 2 2} {
+foreach {name w l} {cls 15.62 15.62 cc 18.52 27.78 c2 4.56 4.56 cd 3.77 3.77 cx 2.32 2.32 dside 2 3.77 drow 3.77 2 dcorner 2 2} {
     unit $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nf 1]
 }
 
@@ -390,7 +390,7 @@ proc side {sign vy gp vout z vx2 b} {
     ulab $gp m2 26.3 $yg
     ulab $vy m2 30.0 $yv
     set ucc [expr {25.4 + 1.66 + 9.26}]
-    set ycc [expr {61.0 + 9.26}]
+    set ycc [expr {61.0 + 13.89}]
     cap cc $ucc $ycc
     v2 [X 26.3] $yd
     island 47.2 $yd

@@ -45,11 +45,11 @@ module pelmdac_model (
   real c_xb[0:1];
   real total_x[0:1];
   real total_b[0:1];
+  real input_cap[0:1];
 
   real gain_level[0:15];
   real gain_db[0:15];
   int  gain_points;
-  real beta;
   real tau;
   real slew;
   real offset[0:5];
@@ -100,6 +100,7 @@ module pelmdac_model (
       c_xb[side] = param($sformatf("cap_%s_xb", tag));
       total_x[side] = param($sformatf("cap_%s_x_total", tag));
       total_b[side] = param($sformatf("cap_%s_b_total", tag));
+      input_cap[side] = param($sformatf("amp_input_cap_%s", tag));
     end
 
     gain_points = $rtoi(param("amp_points"));
@@ -112,7 +113,6 @@ module pelmdac_model (
         $fatal(1, "pelmdac_model: amp levels must rise");
     end
 
-    beta = param("beta");
     tau = 1.0 / (2.0 * PI * param("crossover_hz"));
     slew = param("slew_v_per_s");
     for (int k = 0; k < 6; k++)
@@ -178,29 +178,46 @@ module pelmdac_model (
 
   // sampling: tracking error, kT/C and comparator decisions on the fall of p1e
   real sampled[0:1];
+  real noise_x[0:1];
+  real noise_b[0:1];
   real sampled_vcm;
   real sampled_ref;
 
   always @(negedge p1e) begin : sample
     real differential;
     real common;
-    real capacitance;
+    real slope_now;
+    real node_x;
+    real first;
+    real second;
     real threshold;
     real decided;
 
+    // an input held longer than one update carries no tracking error
+    slope_now = $realtime - last_change > 1.0 ? 0.0 : slope;
     differential = vinp - vinn;
     decided = differential;
     common = (vinp + vinn) / 2.0;
     if (distortion_on)
-      differential = differential - (delay_linear * differential + delay_square * differential ** 2) * slope;
+      differential = differential - (delay_linear * differential + delay_square * differential ** 2) * slope_now;
     sampled[0] = common + differential / 2.0 - vcm;
     sampled[1] = common - differential / 2.0 - vcm;
-    if (noise_on)
-      for (int side = 0; side < 2; side++) begin
-        capacitance = 0.0;
-        for (int plate = 0; plate <= BX; plate++) capacitance += c_x[side][plate];
-        sampled[side] += gaussian() * $sqrt(BOLTZMANN * kelvin / capacitance);
+
+    // kT/C: the charge frozen on x and the bridge node as both resets open, drawn from kT times
+    // their capacitance matrix (Cholesky factor), the amplifier's input included in x
+    for (int side = 0; side < 2; side++) begin
+      noise_x[side] = 0.0;
+      noise_b[side] = 0.0;
+      if (noise_on) begin
+        node_x = total_x[side] + input_cap[side];
+        first = gaussian();
+        second = gaussian();
+        noise_x[side] = $sqrt(BOLTZMANN * kelvin * node_x) * first;
+        noise_b[side] = $sqrt(BOLTZMANN * kelvin) * (-c_xb[side] / $sqrt(node_x) * first
+                        + $sqrt(total_b[side] - c_xb[side] ** 2 / node_x) * second);
       end
+    end
+
     sampled_vcm = vcm;
     sampled_ref = refp - refn;
 
@@ -250,9 +267,9 @@ module pelmdac_model (
       feedback_x += c_x[side][plate] * (plate_step(side, plate, 1.0) - plate_step(side, plate, 0.0));
       feedback_b += c_b[side][plate] * (plate_step(side, plate, 1.0) - plate_step(side, plate, 0.0));
     end
-    fixed = fixed_x + bridge * fixed_b;
+    fixed = fixed_x + noise_x[side] + bridge * (fixed_b + noise_b[side]);
     feedback = feedback_x + bridge * feedback_b;
-    capacitance = total_x[side] - bridge * c_xb[side];
+    capacitance = total_x[side] + input_cap[side] - bridge * c_xb[side];
   endtask
 
   always @(posedge p2) begin : amplify
@@ -260,14 +277,15 @@ module pelmdac_model (
     real feedback[0:1];
     real capacitance[0:1];
     real ideal;
+    real beta;
     real out;
 
     for (int side = 0; side < 2; side++)
       side_charge(side, fixed[side], feedback[side], capacitance[side]);
 
     // out_p = +out/2 and out_n = -out/2 drive both x nodes to the same level
-    ideal = -2.0 * (fixed[0] / capacitance[0] - fixed[1] / capacitance[1])
-            / (feedback[0] / capacitance[0] + feedback[1] / capacitance[1]);
+    beta = (feedback[0] / capacitance[0] + feedback[1] / capacitance[1]) / 2.0;
+    ideal = -(fixed[0] / capacitance[0] - fixed[1] / capacitance[1]) / beta;
     out = ideal;
     repeat (3) out = ideal / (1.0 + 1.0 / (amplifier_gain(out) * beta));
     if (noise_on) out += gaussian() * output_noise;

@@ -103,35 +103,30 @@ def capacitances(output, deck):
     return params
 
 
-def chord_table(output):
-    """Amplifier gain against output level from the ramp deck's chord lines, lowest gain at a shared level."""
-    found = re.findall(r"residue (\S+) to (\S+) V, vx step \S+ uV, residue gain \S+, amplifier gain (\S+) dB",
-                       output)
-    chords = []
-    for level, gain_db in sorted(((float(first) + float(second)) / 2, float(gain)) for first, second, gain in found):
-        # chords of the inner codes share a level
-        if chords and level - chords[-1][0] < 0.05:
-            chords[-1] = (chords[-1][0], min(chords[-1][1], gain_db))
-        else:
-            chords.append((level, gain_db))
-    if len(chords) < 3:
-        raise BenchError("ramp: fewer than three chord levels")
-    return chords
-
-
-def block_parameters(folder, header, netlist, temperature):
-    """Every parameter of the model from the block decks at this corner and sample."""
-    params = capacitances(simulate(folder, "caps", compose("model_caps.sp", header, netlist)), "model_caps")
-
-    chords = trim_search.read_figures(simulate(folder, "chords", compose("model_chords.sp", header, netlist)))
+def amplifier_parameters(folder, header, netlist, suffix=""):
+    """Gain at three output levels, slew rate and input capacitance of the amplifier."""
+    params = {}
+    chords = trim_search.read_figures(simulate(folder, "chords" + suffix,
+                                               compose("model_chords.sp", header, netlist)))
     params["amp_points"] = 3
     for k in range(3):
         params[f"amp_level_{k}"] = figure(chords, f"chord_level_{k}", "model_chords")
         params[f"amp_gain_db_{k}"] = figure(chords, f"chord_gain_db_{k}", "model_chords")
     params["slew_v_per_s"] = figure(chords, "slew_v_per_s", "model_chords")
 
+    amplifier_input = trim_search.read_figures(simulate(folder, "input" + suffix,
+                                                        compose("model_input.sp", header, netlist)))
+    for side in "pn":
+        params[f"amp_input_cap_{side}"] = figure(amplifier_input, f"amp_input_cap_{side}", "model_input")
+    return params
+
+
+def block_parameters(folder, header, netlist, temperature):
+    """Every parameter of the model from the block decks at this corner and sample."""
+    params = capacitances(simulate(folder, "caps", compose("model_caps.sp", header, netlist)), "model_caps")
+    params.update(amplifier_parameters(folder, header, netlist))
+
     loop = trim_search.read_figures(simulate(folder, "loop", compose("loop_main.sp", header, netlist)))
-    params["beta"] = figure(loop, "beta", "loop_main")
     params["crossover_hz"] = figure(loop, "crossover_mhz", "loop_main") * 1e6
 
     noise = trim_search.read_figures(simulate(folder, "noise", compose("model_noise.sp", header, netlist)))
@@ -209,14 +204,16 @@ def run_sndr(folder, header_path, netlist, header, temperature, seed):
     corner_path = os.path.join(folder, "model_corner.params")
     write_parameters(corner_path, params, "block decks at the corner")
 
-    # at test conditions only the capacitors are simulated again: the amplifier's finite gain moves the
-    # residue gain by under 0.01 % between corners, and the trim step is 0.05 %
+    # the residue gain at test conditions rests on the capacitors and the amplifier's gain and input;
+    # bandwidth, noise, comparators and tracking stay at the corner, since the gain is read settled
     test_params = dict(params)
     test_params.update(capacitances(simulate(folder, "caps_test", compose("model_caps.sp", test_path, netlist)),
                                     "model_caps"))
+    test_params.update(amplifier_parameters(folder, test_path, netlist, "_test"))
     test_params["temperature_c"] = trim_bench.TEST_TEMPERATURE
     test_path_params = os.path.join(folder, "model_test.params")
-    write_parameters(test_path_params, test_params, "capacitors at test conditions, the rest at the corner")
+    write_parameters(test_path_params, test_params,
+                     "capacitors and amplifier at test conditions, the rest at the corner")
 
     gain_binary = compile_model(folder, "gain_tb")
     code, gains, confirmed = search_code(gain_binary, test_path_params)
@@ -245,19 +242,11 @@ def run_sndr(folder, header_path, netlist, header, temperature, seed):
 
 def run_agree(folder, header_path, netlist, temperature):
     params = block_parameters(folder, header_path, netlist, temperature)
-
-    # the amplifier's gain over the whole output range from the ramp deck's chords, which also
-    # give the transistors' residue gain at code 16
-    output = simulate(folder, "ramp", compose("ramp.sp", header_path, netlist))
-    ramp = trim_search.read_figures(output)
-    transistor_gain = figure(ramp, "gain_code16", "ramp")
-    chords = chord_table(output)
-    params["amp_points"] = len(chords)
-    for k, (level, gain_db) in enumerate(chords):
-        params[f"amp_level_{k}"] = level
-        params[f"amp_gain_db_{k}"] = gain_db
     params_path = os.path.join(folder, "model_typical.params")
-    write_parameters(params_path, params, "block decks and the ramp deck's chords at the corner")
+    write_parameters(params_path, params, "block decks at the corner")
+
+    ramp = trim_search.read_figures(simulate(folder, "ramp", compose("ramp.sp", header_path, netlist)))
+    transistor_gain = figure(ramp, "gain_code16", "ramp")
 
     gain_binary = compile_model(folder, "gain_tb")
     gain = model_gain(gain_binary, params_path, UNTRIMMED_CODE, RAMP_PERIOD_NS)

@@ -54,24 +54,6 @@ def test_garbled_table_fails():
         model_bench.capacitances(garbled, "caps")
 
 
-def chord(first, second, gain):
-    return (f"chord in code 0: input -0.05 to 0.05 V, codes 0 and 0, residue {first} to {second} V, "
-            f"vx step -1.7 uV, residue gain 4.0005, amplifier gain {gain} dB")
-
-
-def test_chords_sorted_by_level_with_the_lowest_gain_at_a_shared_level():
-    lines = [chord(0.4, 0.8, 105.6), chord(-0.2, 0.2, 107.1), chord(-0.2, 0.2, 106.9), chord(-0.8, -0.4, 105.7)]
-    for order in (lines, lines[::-1]):
-        table = model_bench.chord_table("\n".join(order))
-        assert [round(level, 3) for level, _ in table] == [-0.6, 0.0, 0.6]
-        assert [gain for _, gain in table] == [105.7, 106.9, 105.6]
-
-
-def test_too_few_chords_fail():
-    with pytest.raises(model_bench.BenchError):
-        model_bench.chord_table(chord(-0.2, 0.2, 107.0))
-
-
 def test_failed_measures_are_not_figures():
     for value in (None, float("nan"), 1e30):
         with pytest.raises(model_bench.BenchError):

@@ -79,15 +79,20 @@ everything that is not met or not built.
 | `make trim` | reads the residue gain at codes 0, 16 and 31 from the ramp bench at typical and writes trim/typical.spice |
 | `make char` | the device characterisation bench at the three corners |
 | `make reports` | the headroom, switch on-resistance and track-mode distortion benches at the three corners |
+| `make model` | the model's parameter files at the three corners without mismatch, from the block decks of model_sndr, in build/model |
+| `make logic` | the stage logic's testbenches in Icarus (tb/run_logic.sh) |
+| `make flow` | the stage logic through the stock OpenROAD flow on sky130hd (flow/run.sh), routed block in build/flow |
+| `make plots` | the datasheet's plots from fresh runs (needs matplotlib) |
 | `make crossings` | each block's shortest bench on the schematic at seven crossings of the specification's ranges (crossings/pelmdac.toml, outside CI), tabled in doc/crossings.md |
 
-`.ci/run` installs pytest, checks that the tools are present, prints signoff/pending and calls
-`make test`.
+`.ci/run` installs pytest and numpy, checks that the tools are present, prints signoff/pending and
+calls `make test`.
 
 ## Required tools
 
-ngspice 45, xschem, Magic, Netgen, KLayout, Python 3 with pytest, GNU make, the sky130A PDK under
-PDK_ROOT, and `signoff`,
+ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenSTA and the
+OpenROAD flow scripts under FLOW_HOME, Python 3 with pytest and numpy, GNU make, the sky130A PDK
+under PDK_ROOT, and `signoff`,
 the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed
 off. `SIGNOFF OPEN` means every failing item is on signoff/pending, which lists every row not met
 and every part not built yet.

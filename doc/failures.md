@@ -129,3 +129,5 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 **Unknown code after reset.** The register loaded d on the first p1 edge after reset was released. At power-up that edge comes before any comparator has decided, so d was unknown for one period (802 unknown samples on the reset test). d now keeps its reset value until the edge that raises valid.
 
 **Unknown check that always fires.** Icarus 13 returns 1 from $isunknown on a concatenation of known values, so the first reset-test run counted every sample. The test reduces the outputs with an exclusive or and compares the result with 1'bx.
+
+**SNDR short at fast_hot after the model review.** Once the charge frozen on x counted the amplifier's 133 fF of input and the array's parasitics (design review row 20) and the amplifier's noise was integrated from 2.4 kHz, the worst fast_hot sample read 67.97 dB against at least 68. The eight input-pair fingers give 62% of the amplifier's output noise, the output NMOS 15% and the stage-1 loads 10%, all inside the drawn core. A main array 1.3 times larger gained 0.4 dB at fast_hot on the model, but was not built, because the specification sets the arrays at 1 pF a side. The Miller capacitors of the core went from 0.70 to 0.84 pF (attempt 1: 68.13 dB, the amplifier's output noise 452 to 459 uV) and then to 1.05 pF (attempt 2: 68.32 dB, 425 to 431 uV), each drawn taller in the same footprint with DRC and LVS clean. At slow_cold the settling error fell from 0.0031 to 0.0016 % FS and the main loop's phase margin rose to 72.4 deg, with the crossover at 25.1 MHz. The runs were model_sndr and stage at one corner each, outside CI.
