@@ -123,7 +123,8 @@ if wrong_code > 0
   let residue_gain = 0
   let amp_gain_db = 0
 end
+* where the read error moves the worst chord by more than 0.5 dB, the lower bound is the figure
 if amp_gain_db - dc_gain_bound_db > 0.5
-  echo "ramp: the vx read error moves the worst chord by more than 0.5 dB"
-  let amp_gain_db = 0
+  echo "ramp: the vx read error moves the worst chord by more than 0.5 dB, so the figure is the lower bound"
+  let amp_gain_db = dc_gain_bound_db
 end

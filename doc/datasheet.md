@@ -48,73 +48,6 @@ valid rises, because the first p1 edge after reset can come before any comparato
 | 49 | p2 rises: DAC plates to refp or refn, Cf and C2' to the outputs |
 | 97 | p2 falls: end of the amplify phase |
 
-## Blocks
-
-| cell | content |
-|---|---|
-| rpge_amp | drawn core: double-cascoded telescopic first stage, push-pull second stage through level-shift capacitors Cls, Miller capacitors with nulling resistors, the resets of vy, the output PMOS gates and vx2, and the parallel capacitor array |
-| amp_bias | the amplifier's bias branches beside the core: vy_ref, vcmi, vbn_out, vbp_out, the cascode gates (the PMOS ones referenced to vy_ref) and the CMFB's PMOS diode, all fed forward from iamp |
-| cmfb | reset-type switched-capacitor common-mode sense (reset to the bias level in p1 while the outputs sit at vcm) and a cascoded NMOS transconductor whose current sets, through a PMOS diode in amp_bias, the gates of a quarter of the stage-1 loads |
-| bias_gen | constant-gm reference with res_high_po and start-up, two 10 uA outputs |
-| comparator | strong-arm latch with two input pairs and a NAND SR latch |
-| ladder | 16 res_high_po segments from refp to refn |
-| clkbuf | true and complement drivers for p1, p1e and p2 |
-| mdac_array | 6 Cu of 125 fF, Cf of 2 Cu with its 2 fF slice, bridged 5-bit trim bank, one instance per unit |
-| sw_dac, sw_fb, sw_top, sw_trim | lvt transmission gates at L 0.35 um, local DAC gating |
-
-## Devices
-
-Device figures at gm/Id of 15 and |Vds| of 0.9 V, W 4 um, from `make char` (benches/devices.sp),
-given as typical / slow_cold / fast_hot, run at commit 41c4680. They replace the planning values of "pelmdac architecture" (section Budgets).
-
-| device | L (um) | Vt (mV) | Vgs (mV) | Vdsat (mV) | gm/gds |
-|---|---|---|---|---|---|
-| nfet_01v8 | 0.35 | 641 / 701 / 572 | 727 / 787 / 656 | 103 / 98 / 105 | 89 / 92 / 86 |
-| nfet_01v8 | 0.5 | 629 / 689 / 559 | 713 / 775 / 639 | 104 / 100 / 106 | 136 / 146 / 124 |
-| nfet_01v8 | 1.0 | 594 / 652 / 528 | 682 / 741 / 612 | 108 / 105 / 108 | 171 / 170 / 169 |
-| nfet_01v8_lvt | 0.35 | 537 / 603 / 461 | 624 / 689 / 547 | 105 / 100 / 108 | 74 / 74 / 72 |
-| nfet_01v8_lvt | 0.5 | 518 / 583 / 444 | 608 / 672 / 533 | 108 / 103 / 111 | 92 / 90 / 92 |
-| nfet_01v8_lvt | 1.0 | 485 / 547 / 412 | 569 / 634 / 494 | 104 / 100 / 106 | 92 / 91 / 92 |
-| pfet_01v8 | 0.35 | 952 / 1052 / 832 | 978 / 1123 / 687 | 96 / 109 / 62 | 71 / 76 / 60 |
-| pfet_01v8 | 0.5 | 976 / 1071 / 863 | 1015 / 1147 / 797 | 100 / 111 / 74 | 134 / 141 / 125 |
-| pfet_01v8 | 1.0 | 1014 / 1098 / 913 | 1053 / 1175 / 861 | 100 / 111 / 77 | 481 / 491 / 453 |
-| pfet_01v8_lvt | 0.35 | 320 / 530 / 87 | 273 / 509 / 11 | 62 / 61 / 65 | 18 / 18 / 18 |
-| pfet_01v8_lvt | 0.5 | 400 / 602 / 175 | 377 / 610 / 121 | 68 / 71 / 69 | 26 / 26 / 25 |
-| pfet_01v8_lvt | 1.0 | 442 / 631 / 231 | 462 / 680 / 221 | 80 / 85 / 76 | 62 / 67 / 59 |
-
-Note that the planning values were close for nfet_01v8 (0.5 V at typical, 0.65 V at
-slow_cold against 0.63 and 0.69 V here at L 0.5) and for pfet_01v8 (1.0 and 1.1 V). pfet_01v8_lvt
-at fast_hot has a threshold under 0.2 V and is in moderate inversion at zero Vgs, so an lvt PMOS
-switch that is off at fast_hot leaks, and lvt PMOS mirrors lose headroom margin there.
-
-## Layout
-
-The core rpge_amp is drawn by layout/rpge_amp.tcl with the kit's device generators and measures
-95.25 by 93.86 um (8940 um2, `signoff run signoff/rpge_amp.toml`). The input pair is a
-common-centroid row with dummies, the cascodes and loads are interdigitated or common-centroid,
-and each side's parallel array is a 3 by 3 common-centroid grid with C2' in the centre and a ring of
-dummies. Cls, Cc, Rz, the output devices and the resets are mirrored about the pair's axis. No metal
-runs under a MIM capacitor. Every other cell is simulated from its schematic.
-
-![layout of the drawn core](rpge_amp_layout.png)
-
-The picture is written by tools/plot_layout.py from build/layout/rpge_amp.gds.
-
-## Views
-
-| view | source | built by | built file |
-|---|---|---|---|
-| leaf schematics | xschem/*.sch | `make netlists` | build/xschem/*.spice |
-| stage netlist | spice/pelmdac.spice (hand-written, instantiates the leaves) | | |
-| core layout | layout/rpge_amp.tcl (Magic) | `make layout` | build/layout/rpge_amp.gds |
-| core extraction | the core layout | `signoff run signoff/rpge_amp.toml` | the extracted netlist in signoff's run folder, capacitance only |
-| real-number model | model/pelmdac_model.sv | `make model` | build/model/CORNER.params, one parameter file a corner |
-| stage logic | rtl/pelmdac_logic.sv | `make logic` runs its testbenches | build/logic |
-| routed logic | flow/ (stock OpenROAD flow, sky130hd) | `make flow` | build/flow/results/sky130hd/pelmdac_logic/base (6_final.gds, 6_final.v, 6_final.spef) |
-
-No GDS, waveform or extraction is kept in the repository. The plots in this datasheet are made by
-`make plots`, which reruns the benches they show.
-
 ## Performance
 
 @@PERFORMANCE@@
@@ -168,6 +101,35 @@ kit) and a 5% derate, then times the routed block at each corner alone in OpenST
 
 @@LOGIC@@
 
+## Views
+
+| view | source | built by | built file |
+|---|---|---|---|
+| leaf schematics | xschem/*.sch | `make netlists` | build/xschem/*.spice |
+| stage netlist | spice/pelmdac.spice (hand-written, instantiates the leaves) | | |
+| core layout | layout/rpge_amp.tcl (Magic) | `make layout` | build/layout/rpge_amp.gds |
+| core extraction | the core layout | `signoff run signoff/rpge_amp.toml` | the extracted netlist in signoff's run folder, capacitance only |
+| real-number model | model/pelmdac_model.sv | `make model` | build/model/CORNER.params, one parameter file a corner |
+| stage logic | rtl/pelmdac_logic.sv | `make logic` runs its testbenches | build/logic |
+| routed logic | flow/ (stock OpenROAD flow, sky130hd) | `make flow` | build/flow/results/sky130hd/pelmdac_logic/base (6_final.gds, 6_final.v, 6_final.spef) |
+
+No GDS, waveform or extraction is kept in the repository. The plots in this datasheet are made by
+`make plots`, which reruns the benches they show.
+
+## Blocks
+
+| cell | content |
+|---|---|
+| rpge_amp | drawn core: double-cascoded telescopic first stage, push-pull second stage through level-shift capacitors Cls, Miller capacitors with nulling resistors, the resets of vy, the output PMOS gates and vx2, and the parallel capacitor array |
+| amp_bias | the amplifier's bias branches beside the core: vy_ref, vcmi, vbn_out, vbp_out, the cascode gates (the PMOS ones referenced to vy_ref) and the CMFB's PMOS diode, all fed forward from iamp |
+| cmfb | reset-type switched-capacitor common-mode sense (reset to the bias level in p1 while the outputs sit at vcm) and a cascoded NMOS transconductor whose current sets, through a PMOS diode in amp_bias, the gates of a quarter of the stage-1 loads |
+| bias_gen | constant-gm reference with res_high_po and start-up, two 10 uA outputs |
+| comparator | strong-arm latch with two input pairs and a NAND SR latch |
+| ladder | 16 res_high_po segments from refp to refn |
+| clkbuf | true and complement drivers for p1, p1e and p2 |
+| mdac_array | 6 Cu of 125 fF, Cf of 2 Cu with its 2 fF slice, bridged 5-bit trim bank, one instance per unit |
+| sw_dac, sw_fb, sw_top, sw_trim | lvt transmission gates at L 0.35 um, local DAC gating |
+
 ## Trim
 
 `make trim` at commit e6f0fc5 measured a residue gain of 4.0326 at code 0, 4.0004 at code 16 and
@@ -195,3 +157,42 @@ and -82.2 dBc and a delay of about 340 to 380 ps (benches/track.sp, same run). M
 comes from the nonlinear channel capacitance of the switches against the source resistance, and it
 exceeds the -78 dBc of the SNDR budget ("pelmdac architecture", section Budgets) at typical and slow_cold. Smaller switches lower it at typical
 but not at slow_cold, where the 100 ohm on-resistance rule already binds.
+
+## Devices
+
+Device figures at gm/Id of 15 and |Vds| of 0.9 V, W 4 um, from `make char` (benches/devices.sp),
+given as typical / slow_cold / fast_hot, run at commit 41c4680. They replace the planning values of "pelmdac architecture" (section Budgets).
+
+| device | L (um) | Vt (mV) | Vgs (mV) | Vdsat (mV) | gm/gds |
+|---|---|---|---|---|---|
+| nfet_01v8 | 0.35 | 641 / 701 / 572 | 727 / 787 / 656 | 103 / 98 / 105 | 89 / 92 / 86 |
+| nfet_01v8 | 0.5 | 629 / 689 / 559 | 713 / 775 / 639 | 104 / 100 / 106 | 136 / 146 / 124 |
+| nfet_01v8 | 1.0 | 594 / 652 / 528 | 682 / 741 / 612 | 108 / 105 / 108 | 171 / 170 / 169 |
+| nfet_01v8_lvt | 0.35 | 537 / 603 / 461 | 624 / 689 / 547 | 105 / 100 / 108 | 74 / 74 / 72 |
+| nfet_01v8_lvt | 0.5 | 518 / 583 / 444 | 608 / 672 / 533 | 108 / 103 / 111 | 92 / 90 / 92 |
+| nfet_01v8_lvt | 1.0 | 485 / 547 / 412 | 569 / 634 / 494 | 104 / 100 / 106 | 92 / 91 / 92 |
+| pfet_01v8 | 0.35 | 952 / 1052 / 832 | 978 / 1123 / 687 | 96 / 109 / 62 | 71 / 76 / 60 |
+| pfet_01v8 | 0.5 | 976 / 1071 / 863 | 1015 / 1147 / 797 | 100 / 111 / 74 | 134 / 141 / 125 |
+| pfet_01v8 | 1.0 | 1014 / 1098 / 913 | 1053 / 1175 / 861 | 100 / 111 / 77 | 481 / 491 / 453 |
+| pfet_01v8_lvt | 0.35 | 320 / 530 / 87 | 273 / 509 / 11 | 62 / 61 / 65 | 18 / 18 / 18 |
+| pfet_01v8_lvt | 0.5 | 400 / 602 / 175 | 377 / 610 / 121 | 68 / 71 / 69 | 26 / 26 / 25 |
+| pfet_01v8_lvt | 1.0 | 442 / 631 / 231 | 462 / 680 / 221 | 80 / 85 / 76 | 62 / 67 / 59 |
+
+Note that the planning values were close for nfet_01v8 (0.5 V at typical, 0.65 V at
+slow_cold against 0.63 and 0.69 V here at L 0.5) and for pfet_01v8 (1.0 and 1.1 V). pfet_01v8_lvt
+at fast_hot has a threshold under 0.2 V and is in moderate inversion at zero Vgs, so an lvt PMOS
+switch that is off at fast_hot leaks, and lvt PMOS mirrors lose headroom margin there.
+
+## Layout
+
+The core rpge_amp is drawn by layout/rpge_amp.tcl with the kit's device generators and measures
+95.25 by 93.86 um (8940 um2, `signoff run signoff/rpge_amp.toml`). The input pair is a
+common-centroid row with dummies, the cascodes and loads are interdigitated or common-centroid,
+and each side's parallel array is a 3 by 3 common-centroid grid with C2' in the centre and a ring of
+dummies. Cls, Cc, Rz, the output devices and the resets are mirrored about the pair's axis. Cc is
+18.52 by 27.78 um (1.05 pF), drawn taller than Cls in the same footprint. No metal
+runs under a MIM capacitor. Every other cell is simulated from its schematic.
+
+![layout of the drawn core](rpge_amp_layout.png)
+
+The picture is written by tools/plot_layout.py from build/layout/rpge_amp.gds.

@@ -92,6 +92,8 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 
 **Ramp figure voided where the gain is highest.** At ss, -20 C and 1.71 V on the schematic the smallest chord moves vx by 0.08 uV and the read error is 0.02 uV, so the deck voids dc_gain_db (prints 0) although its own bound reads 127 dB. The extracted core at slow_cold reads 0.7 uV chords and passes. Reporting the bound, a lower limit of the gain, in place of a void would remove this. It is recorded in doc/crossings.md.
 
+**Ramp figure voided at slow_cold after the Miller capacitors grew.** With Cc at 1.05 pF the read error at slow_cold rose to 0.144 uV against chords of 0.52 to 1.01 uV, the worst chord (111.96 dB) lay 1.16 dB above the bound (110.80 dB), and the deck printed 0 (clean-clone CI run of commit 38d29ee). The deck now prints the bound, a lower limit of the gain, whenever the read error moves the worst chord by more than 0.5 dB.
+
 ## Switches and capacitor arrays
 
 **Wire loads on a floating net.** The array's wire loads were tied to a local vss label, but mdac_array has no ground pin. Each load now sits in the switch cell that drives its net.
