@@ -24,50 +24,34 @@ first stage can be double-cascoded within a 1.8 V supply. doc/datasheet.md descr
 
 ## Results
 
-The figures below come from the `signoff run` that `.ci/run` made of commit cc5c179 on a clean
-clone with an empty HOME, on 2026-12-21. Rows on benches that hold rpge_amp (stage, ramp, trim, the
-loop benches and startup) simulate the drawn core from its extraction (capacitance only), with every
-other cell from its schematic. The worst corner or sample is given. signoff's own table marks these rows
-"on the schematic" because the other cells have no layout. That CI run took 2408 s of wall time on 8
-cores, while crossing and bench runs outside it shared the machine for its first 15 minutes, and one
-ramp run took about 11 minutes of CPU on one thread.
+Every row of the specification is built. The figures, with the corner and source of each, are
+tabled in doc/datasheet.md (section Performance). They come from the `signoff run` that `.ci/run`
+made on a clean clone of commit 38d29ee with an empty HOME, on 2026-12-21, where rows on benches
+that hold rpge_amp simulate the drawn core from its extraction (capacitance only) and every other
+cell from its schematic. signoff's own table marks these rows "on the schematic" because the other
+cells have no layout. That run met every row of the specification except dc_gain at slow_cold,
+whose ramp deck voided its own figure (printed 0) because its read error grew with the larger Miller
+capacitors. The deck now prints its lower bound of the gain in that case (commit 532f6e7). The
+clean-clone run of commit 532f6e7 was started at 07:22 and is the run that decides whether the
+verdict is SIGNOFF OPEN with every failing item on signoff/pending.
 
-| row | limit | figure | where | source | status |
-|---|---|---|---|---|---|
-| settling_error | at most 0.05 % FS | 0.0033 % FS | slow_cold | extracted core | met |
-| gain_error_trimmed | at most 0.1 % | 0.032 % | slow_cold, 5 samples a corner | extracted core | met |
-| gain_error_untrimmed (printed) | none | 0.100 % | fast_hot, 5 samples a corner | extracted core | printed |
-| dc_gain | at least 90 dB | 91.8 dB | fast_hot (105.7 at typical, 112.3 at slow_cold) | extracted core | met |
-| dc_gain_fast_hot_1v71 (own row) | at least 90 dB | 81.5 dB | fast_hot at 1.71 V | extracted core | missed, in signoff/pending |
-| vy_swing (stretch) | at most 5 mV | 142.5 mV | fast_hot (50.8 at slow_cold) | extracted core | missed, stretch |
-| main_loop_pm | at least 55 deg | 63.7 deg | fast_hot | extracted core | met |
-| parallel_loop_pm | at least 45 deg | 113.7 deg | slow_cold | extracted core | met |
-| cmfb_loop_pm | at least 45 deg | 53.5 deg | fast_hot | extracted core | met |
-| bias_startup | at most 10 us | 2.12 us | slow_cold | extracted core | met |
-| comparator_offset | sigma at most 12 mV | 6.24 mV | slow_cold, 30 samples | schematic | met |
-| power | at most 2.5 mW | 1.94 mW | typical | extracted core | met |
-| function_typical | at most 1 LSB | 0.17 LSB | typical | extracted core | met |
-| function_corners | at most 2 LSB | 0.48 LSB | fast_hot | extracted core | met |
-| sndr | at least 68 dB | none | | model | not built yet |
-| model_agreement | at most 0.03 % | none | | model | not built yet |
-| logic_failures, logic_unknowns | 0 | none | | logic | not built yet |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | slack at least 0 ns, no violation | none | | flow | not built yet |
-
-The main loop crosses over at 35.8 MHz at slow_cold on the extracted core (loop_main), under the
-40 MHz of the settling budget in "pelmdac architecture" (section Budgets). The settling row still
-holds with a margin of 15 times.
+The rows closest to their limits are sndr (68.29 dB from the model at typical, at least 68) and
+dc_gain at fast_hot (91.8 dB, at least 90). The project's own row dc_gain_fast_hot_1v71 (81.5 dB at
+fast_hot with a 1.71 V supply) and the slow, hot, low-passives crossing stand in signoff/pending.
+The stretch row vy_swing is missed (57 to 142 mV against 5 mV).
 
 The drawn core rpge_amp measures 95.25 by 93.86 um (8940 um2). signoff/rpge_amp.toml, of kind
-analog, signs it off alone in the same CI run: zero DRC errors in the kit's KLayout deck and in
-Magic's rules, an LVS match, and the planted layout fault input_pair_crossed_drain caught by LVS.
-Its one row, the main-loop phase margin core_loop_pm (63.7 deg at fast_hot, at least 55 deg), closes
-the loop through cells that have no layout yet, so signoff holds it open and it stands in
-signoff/pending. The planted fault bias_startup_dead was caught by the bias_startup row.
+analog, signs it off alone: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS
+match, and the planted layout fault input_pair_crossed_drain caught by LVS. Its one row, the
+main-loop phase margin core_loop_pm, closes the loop through cells that have no layout, so signoff
+holds it open and it stands in signoff/pending. The planted faults bias_startup_dead (start-up),
+trim_plate_on_dac (a trim capacitor on a DAC plate, caught by the model's sndr row, which falls to
+62.1 to 63.3 dB at typical on a run outside CI) and logic_bubble_term_dropped (caught by the logic
+bench) are [[fault]] entries of signoff/pelmdac.toml.
 
-The crossings of the specification's ranges are in doc/crossings.md. At ss, 1.71 V, 85 C with res
-and cap low the stage-1 PMOS stack leaves saturation and the stage misses its settling and gain
-rows. That case and the gain at fast_hot with a 1.71 V supply stand in signoff/pending, which lists
-everything that is not met or not built.
+The crossings of the specification's ranges are in doc/crossings.md. The design review of the plan,
+of the first cut and of the model is in doc/design_review.rst, and every design failure met, with
+its cause and fix, in doc/failures.md.
 
 ## Commands
 

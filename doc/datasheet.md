@@ -50,7 +50,54 @@ valid rises, because the first p1 edge after reset can come before any comparato
 
 ## Performance
 
-@@PERFORMANCE@@
+Every figure below is the worst over the corners and mismatch samples that its row names, from the
+`signoff run` that `.ci/run` made on a clean clone of commit 38d29ee (2026-12-21), except the
+effective DC gain at slow_cold, which that run voided (doc/failures.md) and the clean-clone run of
+commit 532f6e7 measures with the corrected ramp bench (README). "Extracted core" means rpge_amp from
+its layout's extraction (capacitance only) with every other cell from its schematic.
+
+| row | limit | figure | worst at | source |
+|---|---|---|---|---|
+| settling_error | at most 0.05 % FS | 0.0033 % FS | fast_hot (0.0016 at slow_cold) | extracted core |
+| gain_error_trimmed | at most 0.1 % | 0.029 % | typical and slow_cold, 5 samples a corner | extracted core |
+| gain_error_untrimmed (printed) | none | 0.103 % | fast_hot | extracted core |
+| dc_gain | at least 90 dB | 91.8 dB | fast_hot (105.7 at typical) | extracted core |
+| main_loop_pm | at least 55 deg | 70.2 deg | fast_hot | extracted core |
+| parallel_loop_pm | at least 45 deg | 113.8 deg | slow_cold | extracted core |
+| cmfb_loop_pm | at least 45 deg | 66.4 deg | fast_hot | extracted core |
+| bias_startup | at most 10 us | 2.14 us | slow_cold | extracted core |
+| comparator_offset | sigma at most 12 mV | 6.24 mV | slow_cold, 30 samples | schematic |
+| power | at most 2.5 mW | 1.94 mW | typical | extracted core |
+| function_typical | at most 1 LSB | 0.22 LSB | typical | extracted core |
+| function_corners | at most 2 LSB | 0.48 LSB | fast_hot | extracted core |
+| vy_swing (stretch) | at most 5 mV | 142.4 mV | fast_hot | extracted core |
+| sndr | at least 68 dB | 68.29 dB | typical sample 5 (68.32 at fast_hot, 68.96 at slow_cold) | model |
+| model_agreement | at most 0.03 % | 0.0053 % | typical (model 4.000651, transistors 4.000440) | model and extracted core |
+| logic_failures | 0 | 0 | | logic in Icarus |
+| logic_unknowns | 0 | 0 | | logic in Icarus |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 4.83, 4.90 ns | | routed logic |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.86, 0.22 ns | | routed logic |
+| flow_violations | 0 | 0 | | routed logic |
+| dc_gain_fast_hot_1v71 (own row) | at least 90 dB | 81.5 dB | fast_hot at 1.71 V | extracted core, not met |
+
+The main loop crosses over at 25.1 MHz at slow_cold, below the 40 MHz that "pelmdac architecture"
+(section Budgets) planned for settling, because the Miller capacitors were raised to 1.05 pF to
+lower the amplifier's noise. The settling error still stays 30 times under its limit. The stage
+draws 1.94 mW at typical and 2.84 mW at fast_hot.
+
+![residue against input for the stage bench's conversions](stage_transfer.png)
+
+![residue, first-stage output and the settling of the full-scale step at slow_cold](stage_transient.png)
+
+![main loop gain and phase at slow_cold and fast_hot](loop_main.png)
+
+![spectrum of the model's sine at fast_hot, sample 5](model_spectrum.png)
+
+The plots are made by `make plots` (tools/plot_datasheet.py, tools/plot_loop.py,
+tools/plot_spectrum.py); the ones above were drawn from the stage, loop_main and model_sndr run
+folders of the CI run of commit 38d29ee. The first-stage output vy moves by 57 to 142 mV over the
+output range, against the 5 mV of the stretch row. The parallel loop's A3 beta' was 2.2 to 3.1 over
+the corners at commit e6f0fc5, short of the 4 that would cancel that movement.
 
 ## Model
 
@@ -87,7 +134,21 @@ prints the SNDR with the noise alone and with the distortion alone. For model_ag
 gain over the whole output range comes from the ramp deck's chords at typical, and the model's
 residue gain on the ramp bench's staircase at code 16 is compared with the transistors'.
 
-@@MODEL@@
+The model's figures in the CI run of commit 38d29ee:
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| SNDR, worst of 5 samples (dB) | 68.29 | 68.96 | 68.32 |
+| SNDR with noise only (dB) | 69.12 to 69.47 | 69.82 to 70.28 | 68.64 to 68.74 |
+| SNDR with distortion only (dB) | 70.99 to 71.41 | 71.31 to 71.98 | 72.57 to 72.98 |
+| amplifier output noise, differential (uV) | 386 to 388 | 348 to 352 | 425 to 431 |
+| trim code chosen on the model | 15 to 16 | 13 to 14 | 17 to 18 |
+
+The distortion-only figure includes the 12-bit quantisation of the ideal back end (73.5 dB alone).
+At typical it is set by the input switches' tracking (third harmonic -74.7 dBc), at fast_hot by the
+noise. The amplifier's noise is about twice the 50 uV at the input that the plan's budget allowed
+("pelmdac architecture", section Budgets): the input pair gives 62% of it, the output NMOS 15% and
+the stage-1 loads 10%. The margin of the sndr row is therefore 0.3 dB.
 
 ## Logic and its routed block
 
@@ -99,7 +160,10 @@ unknown or changing. flow/run.sh takes the logic through the stock OpenROAD flow
 a 100 ns clock on p1, CORNERS = slow fast (ss 100 C 1.60 V and ff -40 C 1.95 V Liberty of the
 kit) and a 5% derate, then times the routed block at each corner alone in OpenSTA.
 
-@@LOGIC@@
+The logic bench reported no failure over 1,423 checks and no unknown output after reset. The routed
+block has 0 routing violations, and setup and hold slack of 4.83 and 0.86 ns at the slow corner and
+4.90 and 0.22 ns at the fast corner (CI run of commit 38d29ee). Setup is set by the 5 ns bound on the
+release of rst_n; the paths from t have about 46 ns of slack.
 
 ## Views
 
@@ -135,7 +199,8 @@ No GDS, waveform or extraction is kept in the repository. The plots in this data
 `make trim` at commit e6f0fc5 measured a residue gain of 4.0326 at code 0, 4.0004 at code 16 and
 3.9708 at code 31 at typical, so one LSB is about 0.050% of gain and code 16 is written to
 trim/typical.spice. The trim bench of sign-off finds each sample's own code at 1.8 V and 27 C and
-chose codes 15 to 18 over the 15 samples of the CI run.
+chose codes 15 to 18 over the 15 samples of the CI run of commit 38d29ee. On the model the same
+search chose codes 13 to 18 (section Model).
 
 ## Switches
 
