@@ -31,9 +31,11 @@ that hold rpge_amp simulate the drawn core from its extraction (capacitance only
 cell from its schematic. signoff's own table marks these rows "on the schematic" because the other
 cells have no layout. That run met every row of the specification except dc_gain at slow_cold,
 whose ramp deck voided its own figure (printed 0) because its read error grew with the larger Miller
-capacitors. The deck now prints its lower bound of the gain in that case (commit 532f6e7). The
-clean-clone run of commit 532f6e7 was started at 07:22 and is the run that decides whether the
-verdict is SIGNOFF OPEN with every failing item on signoff/pending.
+capacitors. The deck now prints its lower bound of the gain in that case (commit 532f6e7). A clean-clone
+`.ci/run` of commit 532f6e7 was started at 07:22. By 08:20 its benches had printed the same figures
+as the run of 38d29ee, with dc_gain at slow_cold read as its lower bound, 110.8 dB. Its faults check,
+the rpge_amp configuration and its verdict had not finished when this was written, so no run of
+that commit has yet been seen to end SIGNOFF OPEN.
 
 The rows closest to their limits are sndr (68.29 dB from the model at typical, at least 68) and
 dc_gain at fast_hot (91.8 dB, at least 90). The project's own row dc_gain_fast_hot_1v71 (81.5 dB at

@@ -52,8 +52,8 @@ valid rises, because the first p1 edge after reset can come before any comparato
 
 Every figure below is the worst over the corners and mismatch samples that its row names, from the
 `signoff run` that `.ci/run` made on a clean clone of commit 38d29ee (2026-12-21), except the
-effective DC gain at slow_cold, which that run voided (doc/failures.md) and the clean-clone run of
-commit 532f6e7 measures with the corrected ramp bench (README). "Extracted core" means rpge_amp from
+effective DC gain at slow_cold, which that run voided (doc/failures.md). The clean-clone run of
+commit 532f6e7 reads it with the corrected ramp bench as its lower bound, 110.8 dB. "Extracted core" means rpge_amp from
 its layout's extraction (capacitance only) with every other cell from its schematic.
 
 | row | limit | figure | worst at | source |
@@ -61,7 +61,7 @@ its layout's extraction (capacitance only) with every other cell from its schema
 | settling_error | at most 0.05 % FS | 0.0033 % FS | fast_hot (0.0016 at slow_cold) | extracted core |
 | gain_error_trimmed | at most 0.1 % | 0.029 % | typical and slow_cold, 5 samples a corner | extracted core |
 | gain_error_untrimmed (printed) | none | 0.103 % | fast_hot | extracted core |
-| dc_gain | at least 90 dB | 91.8 dB | fast_hot (105.7 at typical) | extracted core |
+| dc_gain | at least 90 dB | 91.8 dB | fast_hot (105.7 at typical, at least 110.8 at slow_cold) | extracted core |
 | main_loop_pm | at least 55 deg | 70.2 deg | fast_hot | extracted core |
 | parallel_loop_pm | at least 45 deg | 113.8 deg | slow_cold | extracted core |
 | cmfb_loop_pm | at least 45 deg | 66.4 deg | fast_hot | extracted core |
