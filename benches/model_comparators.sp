@@ -87,61 +87,21 @@ end
 let step = 0
 while step < 12
   let middle = (low + high) / 2
-  let vp = 0.9 + middle[0] / 2
-  let vn = 0.9 - middle[0] / 2
-  alter @vinp0[dc] = $&vp
-  alter @vinn0[dc] = $&vn
-  let vp = 0.9 + middle[1] / 2
-  let vn = 0.9 - middle[1] / 2
-  alter @vinp1[dc] = $&vp
-  alter @vinn1[dc] = $&vn
-  let vp = 0.9 + middle[2] / 2
-  let vn = 0.9 - middle[2] / 2
-  alter @vinp2[dc] = $&vp
-  alter @vinn2[dc] = $&vn
-  let vp = 0.9 + middle[3] / 2
-  let vn = 0.9 - middle[3] / 2
-  alter @vinp3[dc] = $&vp
-  alter @vinn3[dc] = $&vn
-  let vp = 0.9 + middle[4] / 2
-  let vn = 0.9 - middle[4] / 2
-  alter @vinp4[dc] = $&vp
-  alter @vinn4[dc] = $&vn
-  let vp = 0.9 + middle[5] / 2
-  let vn = 0.9 - middle[5] / 2
-  alter @vinp5[dc] = $&vp
-  alter @vinn5[dc] = $&vn
+  foreach index 0 1 2 3 4 5
+    let vp = 0.9 + middle[$index] / 2
+    let vn = 0.9 - middle[$index] / 2
+    alter @vinp{$index}[dc] = $&vp
+    alter @vinn{$index}[dc] = $&vn
+  end
   tran 50p 130n
   let last = length(v(q0)) - 1
-  if v(q0)[last] > v(qb0)[last]
-    let high[0] = middle[0]
-  else
-    let low[0] = middle[0]
-  end
-  if v(q1)[last] > v(qb1)[last]
-    let high[1] = middle[1]
-  else
-    let low[1] = middle[1]
-  end
-  if v(q2)[last] > v(qb2)[last]
-    let high[2] = middle[2]
-  else
-    let low[2] = middle[2]
-  end
-  if v(q3)[last] > v(qb3)[last]
-    let high[3] = middle[3]
-  else
-    let low[3] = middle[3]
-  end
-  if v(q4)[last] > v(qb4)[last]
-    let high[4] = middle[4]
-  else
-    let low[4] = middle[4]
-  end
-  if v(q5)[last] > v(qb5)[last]
-    let high[5] = middle[5]
-  else
-    let low[5] = middle[5]
+  foreach index 0 1 2 3 4 5
+    let decision = v(q$index)[last] - v(qb$index)[last]
+    if decision > 0
+      let high[$index] = middle[$index]
+    else
+      let low[$index] = middle[$index]
+    end
   end
   destroy tran1
   let step = step + 1

@@ -181,7 +181,6 @@ module pelmdac_model (
   real noise_x[0:1];
   real noise_b[0:1];
   real sampled_vcm;
-  real sampled_ref;
 
   always @(negedge p1e) begin : sample
     real differential;
@@ -219,7 +218,6 @@ module pelmdac_model (
     end
 
     sampled_vcm = vcm;
-    sampled_ref = refp - refn;
 
     #1;
     for (int k = 0; k < 6; k++) begin
@@ -256,16 +254,20 @@ module pelmdac_model (
     real fixed_b;
     real feedback_x;
     real feedback_b;
+    real step;
+    real moved;
     bridge = c_xb[side] / total_b[side];
     fixed_x = 0.0;
     fixed_b = 0.0;
     feedback_x = 0.0;
     feedback_b = 0.0;
     for (int plate = 0; plate < PLATES; plate++) begin
-      fixed_x += c_x[side][plate] * plate_step(side, plate, 0.0);
-      fixed_b += c_b[side][plate] * plate_step(side, plate, 0.0);
-      feedback_x += c_x[side][plate] * (plate_step(side, plate, 1.0) - plate_step(side, plate, 0.0));
-      feedback_b += c_b[side][plate] * (plate_step(side, plate, 1.0) - plate_step(side, plate, 0.0));
+      step = plate_step(side, plate, 0.0);
+      moved = plate_step(side, plate, 1.0) - step;
+      fixed_x += c_x[side][plate] * step;
+      fixed_b += c_b[side][plate] * step;
+      feedback_x += c_x[side][plate] * moved;
+      feedback_b += c_b[side][plate] * moved;
     end
     fixed = fixed_x + noise_x[side] + bridge * (fixed_b + noise_b[side]);
     feedback = feedback_x + bridge * feedback_b;

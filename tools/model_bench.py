@@ -30,7 +30,8 @@ UNTRIMMED_CODE = 16
 TRACK_AMPLITUDE = 0.8
 TRACK_FREQUENCY = 1e6
 
-# the ramp deck's conversions are 300 ns long
+# conversions of the stage and of the ramp deck
+STAGE_PERIOD_NS = 100
 RAMP_PERIOD_NS = 300
 
 
@@ -53,16 +54,8 @@ def compose(deck, header, netlist):
 
 
 def simulate(folder, name, text):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0 or re.search(r"(?mi)^\s*error", output):
-        raise BenchError(f"ngspice failed on {name}; see {name}.log")
-    return output
+    result = trim_bench.run_deck(folder, name, text)
+    return result.stdout + result.stderr
 
 
 def figure(figures, name, deck):
@@ -183,9 +176,9 @@ def model_gain(binary, params_path, code, period):
 
 def search_code(binary, params_path):
     """Code from the model's gain at codes 16, 0 and 31, confirmed, as the trim bench does."""
-    gains = {code: model_gain(binary, params_path, code, 100) for code in (16, 0, 31)}
+    gains = {code: model_gain(binary, params_path, code, STAGE_PERIOD_NS) for code in (16, 0, 31)}
     code = trim_search.choose_code(gains)
-    return code, gains, model_gain(binary, params_path, code, 100)
+    return code, gains, model_gain(binary, params_path, code, STAGE_PERIOD_NS)
 
 
 def sndr_record(folder, binary, params_path, code, seed, name, *switches):
@@ -217,8 +210,8 @@ def run_sndr(folder, header_path, netlist, header, temperature, seed):
 
     gain_binary = compile_model(folder, "gain_tb")
     code, gains, confirmed = search_code(gain_binary, test_path_params)
-    corner_gain = model_gain(gain_binary, corner_path, code, 100)
-    untrimmed_gain = model_gain(gain_binary, corner_path, UNTRIMMED_CODE, 100)
+    corner_gain = model_gain(gain_binary, corner_path, code, STAGE_PERIOD_NS)
+    untrimmed_gain = model_gain(gain_binary, corner_path, UNTRIMMED_CODE, STAGE_PERIOD_NS)
 
     sine_binary = compile_model(folder, "sndr_tb")
     full = sndr_record(folder, sine_binary, corner_path, code, seed, "record")

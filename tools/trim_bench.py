@@ -47,7 +47,8 @@ def deck(header, netlist, codes, title):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text, codes):
+def run_deck(folder, name, text):
+    """Writes NAME.sp, runs ngspice on it in folder, and keeps NAME.log; any error fails."""
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -56,7 +57,11 @@ def simulate(folder, name, text, codes):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"(?mi)^\s*error", result.stdout + result.stderr):
         raise BenchError(f"ngspice failed on {name}; see {name}.log")
-    figures = trim_search.read_figures(result.stdout)
+    return result
+
+
+def simulate(folder, name, text, codes):
+    figures = trim_search.read_figures(run_deck(folder, name, text).stdout)
     gains = {}
     for code in codes:
         gain = figures.get(f"gain_code{code}")
