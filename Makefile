@@ -43,8 +43,8 @@ test: netlists layout unit
 	done
 
 trim: netlists
-	-signoff sim $(CONFIG) ramp --corner typical
-	$(PYTHON) tools/trim_search.py build/signoff/pelmdac.sim.ramp/spec/ramp/typical/run.log trim/typical.spice
+	-signoff sim $(CONFIG) ramp_codes --corner typical
+	$(PYTHON) tools/trim_search.py build/signoff/pelmdac.sim.ramp_codes/spec/ramp_codes/typical/run.log trim/typical.spice
 
 char: netlists
 	signoff sim $(CONFIG) devices --corner typical

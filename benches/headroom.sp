@@ -19,15 +19,15 @@ set nmos = ( xmtail xminp xminn xmnc1p xmnc1n xmnc2p xmnc2n xmonp xmonn )
 set pmos = ( xmpc2p xmpc2n xmpc1p xmpc1n xmplp xmpln xmpmp xmpmn xmopp xmopn )
 set switches = ( xrstp xrstn )
 
-save voutp voutn xdut.vxp xdut.vxn xdut.vcmi t0 t5
+save voutp voutn xdut.xmdac.vxp xdut.xmdac.vxn xdut.xmdac.vcmi t0 t5
 foreach dev $nmos
-  save @m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xdut.xmdac.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmdac.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
 end
 foreach dev $pmos
-  save @m.xdut.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  save @m.xdut.xmdac.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmdac.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 end
 foreach sw $switches
-  save @m.xdut.{$sw}.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.{$sw}.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+  save @m.xdut.xmdac.{$sw}.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmdac.{$sw}.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
 end
 
 tran 0.5n 400n 0 0.25n
@@ -63,8 +63,8 @@ echo "residue_neg_v = $&res_neg"
 * vds - vdsat of every stack device, the worse of the two residues
 let margin_min = 1e6
 foreach dev $nmos
-  let vds = abs(@m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vds])
-  let vdsat = abs(@m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+  let vds = abs(@m.xdut.xmdac.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vds])
+  let vdsat = abs(@m.xdut.xmdac.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
   let k = at[0]
   let h_pos = (vds[k] - vdsat[k]) * 1000
   let k = at[1]
@@ -74,8 +74,8 @@ foreach dev $nmos
   let margin_min = min(margin_min, h)
 end
 foreach dev $pmos
-  let vds = abs(@m.xdut.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds])
-  let vdsat = abs(@m.xdut.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let vds = abs(@m.xdut.xmdac.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds])
+  let vdsat = abs(@m.xdut.xmdac.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let k = at[0]
   let h_pos = (vds[k] - vdsat[k]) * 1000
   let k = at[1]
@@ -88,8 +88,8 @@ echo "headroom_min_mv = $&margin_min"
 
 * phase-1 current from vcm through both output resets, the larger of the two reads
 let reset_max = 0
-let i_p = @m.xdut.xrstp.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xrstp.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
-let i_n = @m.xdut.xrstn.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xrstn.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_p = @m.xdut.xmdac.xrstp.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xmdac.xrstp.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_n = @m.xdut.xmdac.xrstn.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xmdac.xrstn.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
 let i_reset = (abs(i_p) + abs(i_n)) * 1e6
 foreach n 0 1
   let k = at1[$n]
@@ -98,12 +98,12 @@ end
 echo "reset_current_ua = $&reset_max"
 
 * input common mode at the read times against vcmi at the end of phase 1
-let vx_cm = (v(xdut.vxp) + v(xdut.vxn)) / 2
+let vx_cm = (v(xdut.xmdac.vxp) + v(xdut.xmdac.vxn)) / 2
 let cm_shift = 0
 foreach n 0 1
   let k = at[$n]
   let k1 = at1[$n]
-  let shift = (vx_cm[k] - v(xdut.vcmi)[k1]) * 1000
+  let shift = (vx_cm[k] - v(xdut.xmdac.vcmi)[k1]) * 1000
   if abs(shift) > abs(cm_shift)
     let cm_shift = shift
   end

@@ -1,6 +1,8 @@
 pelmdac effective amplifier gain at three output levels and output slew rate, for the model
 * seven conversions of 300 ns: a settling one, then chords at residues -0.8 to -0.4, -0.2 to 0.2 and 0.4 to 0.8 V
 * gains feed only the model's finite-gain term, so the ramp bench's read-error bound is not repeated here
+* the multiplying DAC runs without the sub-ADC: the bench sets each conversion's code, as the comparators
+* would decide it, and the amplifier sees the same array, switches, clocks and load
 .option reltol=1e-4 vntol=1e-9 abstol=1e-14
 .param period=300n cycles=7 hold={period-52.2e-9}
 .include ../spice/pelmdac.spice
@@ -22,8 +24,21 @@ vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 vtrim4 trim4 0 {vdd}
 
-xdut vdd 0 vinp vinn voutp voutn refp refn vcm p1 p1e p2 trim0 trim1 trim2 trim3 trim4
-+ t0 t1 t2 t3 t4 t5 pelmdac
+* thermometer code of each conversion, set 20 ns into its phase 1, where the DAC switches ignore it:
+* code 0 for the settling conversion and around 0 V, -3 at -0.8 V and +3 at +0.8 V
+vlow low_src 0 pwl(0 {vdd} {period+20e-9} {vdd} {period+20.2e-9} 0 {3*period+20e-9} 0 {3*period+20.2e-9} {vdd})
+rlow low_src tlow 100
+vlown lown_src 0 pwl(0 0 {period+20e-9} 0 {period+20.2e-9} {vdd} {3*period+20e-9} {vdd} {3*period+20.2e-9} 0)
+rlown lown_src tlow_n 100
+vhigh high_src 0 pwl(0 0 {5*period+20e-9} 0 {5*period+20.2e-9} {vdd})
+rhigh high_src thigh 100
+vhighn highn_src 0 pwl(0 {vdd} {5*period+20e-9} {vdd} {5*period+20.2e-9} 0)
+rhighn highn_src thigh_n 100
+
+xclk vdd 0 p1 p1e p2 p1b p1b_n p1eb p1eb_n p2b p2b_n clkbuf
+xdut vdd 0 vinp vinn voutp voutn refp refn vcm trim0 trim1 trim2 trim3 trim4
++ tlow tlow tlow thigh thigh thigh tlow_n tlow_n tlow_n thigh_n thigh_n thigh_n
++ p1b p1b_n p1eb p1eb_n p2b p2b_n pelmdac_mdac
 
 * vx moves by about a microvolt a chord, so it is read scaled by 1000 on its own node
 evx vx_read 0 xdut.vxp xdut.vxn 1000

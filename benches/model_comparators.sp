@@ -83,9 +83,10 @@ while k < 6
   let k = k + 1
 end
 
-* twelve halvings of a 256 mV window, wider than the redundancy
+* eight halvings of a 256 mV window, wider than the redundancy, leave a 1 mV bin, against a redundancy
+* of 100 mV; at fast_hot sample 1, twelve halvings put all six trip points in the same bins
 let step = 0
-while step < 12
+while step < 8
   let middle = (low + high) / 2
   foreach index 0 1 2 3 4 5
     let vp = 0.9 + middle[$index] / 2

@@ -7,7 +7,7 @@ let tmax = 0.25e-9
 tran $&tstep $&tstop 0 $&tmax
 let vres = v(voutp) - v(voutn)
 let vin = v(vinp) - v(vinn)
-let vx = v(xdut.vxp) - v(xdut.vxn)
+let vx = v(xdut.xmdac.vxp) - v(xdut.xmdac.vxn)
 let missing = 0
 let res_c1 = 1e9
 let in_c1 = 1e9

@@ -6,7 +6,7 @@ whole-stage start-up on fast and slow supply ramps, clocks held in phase 1
 vref refsrc 0 {vdd}
 rref refsrc vddref 1
 xref vddref startup_stage start=1
-.nodeset v(xref.xdut.xbias.vbn)=0.7 v(xref.xdut.xbias.vbp)=0.6
+.nodeset v(xref.xdut.xmdac.xbias.vbn)=0.7 v(xref.xdut.xmdac.xbias.vbp)=0.6
 
 * 1 us ramp
 vfast fastsrc 0 pwl(0 0 1u {vdd})
@@ -25,27 +25,27 @@ set devices = ( xampb.xmbd xcmfb.xmcd xampb.xmbl )
 
 foreach c xref xfast xslow
   foreach n $nodes
-    save v({$c}.xdut.{$n})
+    save v({$c}.xdut.xmdac.{$n})
   end
   foreach d $devices
-    save @m.{$c}.xdut.{$d}.msky130_fd_pr__nfet_01v8[id]
+    save @m.{$c}.xdut.xmdac.{$d}.msky130_fd_pr__nfet_01v8[id]
   end
 end
 
 * running values from the steady copy, in list order: nodes, then devices
 op
 set running = $curplot
-let i_bias = @m.xref.xdut.xampb.xmbd.msky130_fd_pr__nfet_01v8[id]
+let i_bias = @m.xref.xdut.xmdac.xampb.xmbd.msky130_fd_pr__nfet_01v8[id]
 echo "running iamp current $&i_bias A"
 let running_ok = (i_bias gt 3e-6) * (i_bias lt 30e-6)
 let refs = vector(15)
 let k = 0
 foreach n $nodes
-  let refs[k] = v(xref.xdut.{$n})
+  let refs[k] = v(xref.xdut.xmdac.{$n})
   let k = k + 1
 end
 foreach d $devices
-  let refs[k] = @m.xref.xdut.{$d}.msky130_fd_pr__nfet_01v8[id]
+  let refs[k] = @m.xref.xdut.xmdac.{$d}.msky130_fd_pr__nfet_01v8[id]
   let k = k + 1
 end
 
@@ -69,7 +69,7 @@ foreach c xfast xslow
   let start = ci * 100
   let k = 0
   foreach n $nodes
-    let q = v({$c}.xdut.{$n})
+    let q = v({$c}.xdut.xmdac.{$n})
     let bad = abs(q - refs[k]) gt 5e-3
     let t = max(vecmax(bad * time) * 1e6 - start, 0)
     if bad[last] > 0
@@ -80,7 +80,7 @@ foreach c xfast xslow
     let k = k + 1
   end
   foreach d $devices
-    let q = @m.{$c}.xdut.{$d}.msky130_fd_pr__nfet_01v8[id]
+    let q = @m.{$c}.xdut.xmdac.{$d}.msky130_fd_pr__nfet_01v8[id]
     let bad = abs(q - refs[k]) gt 0.02 * abs(refs[k])
     let t = max(vecmax(bad * time) * 1e6 - start, 0)
     if bad[last] > 0

@@ -68,7 +68,9 @@ xtrim vdd vss cm cm cm cmi lo lo lo lo hi hi lo vtbp vtbn tbp0 tbp1 tbp2 tbp3 tb
 .control
 set num_threads=1
 save bp1 bp2 bp3 bp4 bp5 bp6 bfp bxp bn1 bn2 bn3 bn4 bn5 bn6 bfn bxn
-tran 0.25n 3u 1u 0.25n
+* the sine is slow against a 1 ns step; linearize reads it on the 0.25 ns grid (at fast_hot sample 1,
+* HD2 and HD3 within 0.01 dB of a 0.25 ns step)
+tran 0.25n 3u 1u 1n
 
 * two whole periods, uniform grid, last point dropped
 * the sampled input is the plates' mean weighted by their charge on x: six units, Cf of 1.984 units

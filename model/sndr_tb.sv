@@ -27,15 +27,23 @@ module sndr_tb;
   real amplitude;
   bit  running = 1'b0;
 
-  // the input moves on a 0.2 ns grid, so the model sees the sine's slope at the sampling edge
+  // the input moves on a 0.2 ns grid over the last nanosecond before each fall of p1e (47.4 ns into
+  // a period), so the model sees the sine and its slope at the sampling edge; it reads them nowhere else
+  localparam real WINDOW_START = 46.5;
+  localparam real WINDOW_END = 47.4;
+
   initial begin
+    real phase;
     #0.1;
     while (1) begin
       if (running) begin
         vinp = vcm + amplitude / 2.0 * $sin(2.0 * PI * cycles * $realtime / (samples * PERIOD));
         vinn = 2.0 * vcm - vinp;
       end
-      #0.2;
+      phase = $realtime - PERIOD * $floor($realtime / PERIOD);
+      if (phase > WINDOW_START - 0.01 && phase + 0.2 < WINDOW_END) #0.2;
+      else if (phase < WINDOW_START) #(WINDOW_START - phase);
+      else #(PERIOD - phase + WINDOW_START);
     end
   end
 

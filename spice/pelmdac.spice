@@ -1,19 +1,9 @@
 * pelmdac: 2.5-bit first stage of a 12-bit 10 MS/s pipeline ADC, RPGE MDAC
 
-.subckt pelmdac vdd vss vinp vinn voutp voutn refp refn vcm p1 p1e p2
-+ trim0 trim1 trim2 trim3 trim4 t0 t1 t2 t3 t4 t5
-
-* clocks
-xclk vdd vss p1 p1e p2 p1b p1b_n p1eb p1eb_n p2b p2b_n clkbuf
-
-* sub-adc
-xladder refp refn vss tap3 tap5 tap7 tap9 tap11 tap13 ladder
-xcmp0 vdd vss vinp vinn tap3 tap13 p1eb_n t0 t0_n comparator
-xcmp1 vdd vss vinp vinn tap5 tap11 p1eb_n t1 t1_n comparator
-xcmp2 vdd vss vinp vinn tap7 tap9 p1eb_n t2 t2_n comparator
-xcmp3 vdd vss vinp vinn tap9 tap7 p1eb_n t3 t3_n comparator
-xcmp4 vdd vss vinp vinn tap11 tap5 p1eb_n t4 t4_n comparator
-xcmp5 vdd vss vinp vinn tap13 tap3 p1eb_n t5 t5_n comparator
+* the multiplying DAC alone, driven by the sub-ADC's thermometer code and the buffered clocks
+.subckt pelmdac_mdac vdd vss vinp vinn voutp voutn refp refn vcm
++ trim0 trim1 trim2 trim3 trim4 t0 t1 t2 t3 t4 t5 t0_n t1_n t2_n t3_n t4_n t5_n
++ p1b p1b_n p1eb p1eb_n p2b p2b_n
 
 * dac bottom-plate switches, p side to refp when t is high
 xdacp1 vdd vss vinp refp refn bp1 t0 p1b p1b_n p2b p2b_n sw_dac
@@ -56,5 +46,26 @@ xamp vdd vss vxp vxn voutp voutn bp1 bp2 bp3 bp4 bp5 bp6 bfp bxp
 xampb vdd vss iamp vcmc vbpl vbnc1 vbnc2 vbpc1 vbpc2 vy_ref vbp_out vbn_out vcmi amp_bias
 xcmfb vdd vss voutp voutn vcm p1b p1b_n p2b p2b_n icm vcmc cmfb
 xbias vdd vss iamp icm bias_gen
+
+.ends pelmdac_mdac
+
+.subckt pelmdac vdd vss vinp vinn voutp voutn refp refn vcm p1 p1e p2
++ trim0 trim1 trim2 trim3 trim4 t0 t1 t2 t3 t4 t5
+
+* clocks
+xclk vdd vss p1 p1e p2 p1b p1b_n p1eb p1eb_n p2b p2b_n clkbuf
+
+* sub-adc
+xladder refp refn vss tap3 tap5 tap7 tap9 tap11 tap13 ladder
+xcmp0 vdd vss vinp vinn tap3 tap13 p1eb_n t0 t0_n comparator
+xcmp1 vdd vss vinp vinn tap5 tap11 p1eb_n t1 t1_n comparator
+xcmp2 vdd vss vinp vinn tap7 tap9 p1eb_n t2 t2_n comparator
+xcmp3 vdd vss vinp vinn tap9 tap7 p1eb_n t3 t3_n comparator
+xcmp4 vdd vss vinp vinn tap11 tap5 p1eb_n t4 t4_n comparator
+xcmp5 vdd vss vinp vinn tap13 tap3 p1eb_n t5 t5_n comparator
+
+* the residue path: capacitor array, its switches, the gain trim and the amplifier
+xmdac vdd vss vinp vinn voutp voutn refp refn vcm trim0 trim1 trim2 trim3 trim4
++ t0 t1 t2 t3 t4 t5 t0_n t1_n t2_n t3_n t4_n t5_n p1b p1b_n p1eb p1eb_n p2b p2b_n pelmdac_mdac
 
 .ends pelmdac

@@ -189,9 +189,10 @@ def sndr_record(folder, binary, params_path, code, seed, name, *switches):
 
 
 def run_sndr(folder, header_path, netlist, header, temperature, seed):
+    test_text = trim_bench.test_header(header)
     test_path = os.path.join(folder, "header_test.spice")
     with open(test_path, "w") as handle:
-        handle.write(trim_bench.test_header(header))
+        handle.write(test_text)
 
     params = block_parameters(folder, header_path, netlist, temperature)
     corner_path = os.path.join(folder, "model_corner.params")
@@ -200,9 +201,13 @@ def run_sndr(folder, header_path, netlist, header, temperature, seed):
     # the residue gain at test conditions rests on the capacitors and the amplifier's gain and input;
     # bandwidth, noise, comparators and tracking stay at the corner, since the gain is read settled
     test_params = dict(params)
-    test_params.update(capacitances(simulate(folder, "caps_test", compose("model_caps.sp", test_path, netlist)),
-                                    "model_caps"))
-    test_params.update(amplifier_parameters(folder, test_path, netlist, "_test"))
+    if test_text == header:
+        # a corner at the test supply and temperature would run the same decks again
+        print("the corner is at the test conditions: the capacitors and amplifier there are the corner's")
+    else:
+        test_params.update(capacitances(simulate(folder, "caps_test", compose("model_caps.sp", test_path, netlist)),
+                                        "model_caps"))
+        test_params.update(amplifier_parameters(folder, test_path, netlist, "_test"))
     test_params["temperature_c"] = trim_bench.TEST_TEMPERATURE
     test_path_params = os.path.join(folder, "model_test.params")
     write_parameters(test_path_params, test_params,

@@ -26,7 +26,7 @@ def difference(columns, plus, minus):
 def plot_transient(columns, bench, label, path):
     time = stage_figures.column(columns, "time")
     residue = difference(columns, "voutp", "voutn")
-    first = difference(columns, "v(xdut.xamp.vyp)", "v(xdut.xamp.vyn)")
+    first = difference(columns, "v(xdut.xmdac.xamp.vyp)", "v(xdut.xmdac.xamp.vyn)")
 
     # settling of the full-scale step against the residue at the end of the long hold
     end = bench.settle_conversion * bench.period + bench.end

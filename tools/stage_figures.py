@@ -67,8 +67,8 @@ def figures(columns, period, sample, reference_time, end, conversions, settle_co
     voutp, voutn = column(columns, "voutp"), column(columns, "voutn")
     refp, refn = column(columns, "refp"), column(columns, "refn")
     thermometer = [column(columns, f"t{index}") for index in range(6)]
-    vyp = column(columns, "v(xdut.xamp.vyp)")
-    vyn = column(columns, "v(xdut.xamp.vyn)")
+    vyp = column(columns, "v(xdut.xmdac.xamp.vyp)")
+    vyn = column(columns, "v(xdut.xmdac.xamp.vyn)")
 
     errors, first_stage = [], []
     rows = []

@@ -39,7 +39,7 @@ def deck(header, netlist, codes, title):
              f".include {os.path.join(ROOT, 'spice', 'pelmdac.spice')}",
              f".include {os.path.join(ROOT, 'benches', 'ramp_stimulus.spice')}",
              ".control",
-             "save vinp vinn voutp voutn xdut.vxp xdut.vxn t0 t1 t2 t3 t4 t5",
+             "save vinp vinn voutp voutn xdut.xmdac.vxp xdut.xmdac.vxn t0 t1 t2 t3 t4 t5",
              "let period = 100e-9",
              f"foreach trim_code {' '.join(str(code) for code in codes)}",
              "alterparam code = $trim_code", "reset", measure,
@@ -88,16 +88,22 @@ def main():
             handle.write(SPICEINIT)
         with open(header_path) as handle:
             header = handle.read()
+        test_text = test_header(header)
         test_path = os.path.join(folder, "header_test.spice")
         with open(test_path, "w") as handle:
-            handle.write(test_header(header))
+            handle.write(test_text)
 
         search = simulate(folder, "search", deck(test_path, netlist, (16, 0, 31), "trim search at test conditions"),
                           (16, 0, 31))
         code = trim_search.choose_code(search)
         confirm = simulate(folder, "confirm", deck(test_path, netlist, (code,), "trim confirmation"), (code,))
-        corner = simulate(folder, "corner", deck(header_path, netlist, (code, 16), "trimmed gain at the corner"),
-                          (code, 16))
+        if test_text == header:
+            # a corner at the test supply and temperature runs the same decks as the search and confirmation
+            print("the corner is at the test conditions: its gains are those of the search and confirmation")
+            corner = {code: confirm[code], 16: search[16]}
+        else:
+            corner = simulate(folder, "corner", deck(header_path, netlist, (code, 16), "trimmed gain at the corner"),
+                              (code, 16))
     except (OSError, BenchError, trim_search.TrimError) as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         return 1

@@ -20,7 +20,7 @@ def write_table(path, residue_error=lambda index, ideal: 0.0, final_shift=0.0, c
     `late_reference` after it, when given.
     """
     names = ["time", "vinp", "vinn", "voutp", "voutn", "refp", "refn"] + [f"t{i}" for i in range(6)] + [
-        "v(xdut.xamp.vyp)", "v(xdut.xamp.vyn)"]
+        "v(xdut.xmdac.xamp.vyp)", "v(xdut.xmdac.xamp.vyn)"]
     rows = []
     last = len(INPUTS) - 1
     for index, vin in enumerate(INPUTS):
@@ -203,7 +203,7 @@ def test_swapped_references_fail(tmp_path, capsys):
 
 def test_missing_reference_column_fails(tmp_path, capsys):
     names = ["time", "vinp", "vinn", "voutp", "voutn", "refp"] + [f"t{i}" for i in range(6)] + [
-        "v(xdut.xamp.vyp)", "v(xdut.xamp.vyn)"]
+        "v(xdut.xmdac.xamp.vyp)", "v(xdut.xmdac.xamp.vyn)"]
     write_table(tmp_path / "s.txt", columns=names)
     code, values, message = run(tmp_path / "s.txt", capsys)
     assert code == 1 and not values
