@@ -290,5 +290,6 @@ one corner each and in the CI run.
      - The comparator bisection window of +-64 mV was narrower than the redundancy of +-100 mV,
        so a 5 sigma sample would void the run.
      - rare false fail
-     - +-128 mV in twelve halvings.
+     - +-128 mV in twelve halvings (eight, with 1 mV bins, since the run-time fix of
+       doc/failures.md, section Sign-off run time).
      - model_sndr

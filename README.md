@@ -62,7 +62,7 @@ its cause and fix, in doc/failures.md.
 | `make` | netlists every xschem leaf into build/xschem and runs the stage bench at typical |
 | `make layout` | draws the core rpge_amp from layout/rpge_amp.tcl in Magic and writes build/layout/rpge_amp.gds |
 | `make test` | the test command: netlists, the layout, the tools' unit tests, then `signoff run` on each configuration in signoff/ |
-| `make trim` | reads the residue gain at codes 0, 16 and 31 from the ramp bench at typical and writes trim/typical.spice |
+| `make trim` | reads the residue gain at codes 0, 16 and 31 from the ramp staircase (benches/ramp_codes.sp) at typical and writes trim/typical.spice |
 | `make char` | the device characterisation bench at the three corners |
 | `make reports` | the headroom, switch on-resistance and track-mode distortion benches at the three corners |
 | `make model` | the model's parameter files at the three corners without mismatch, from the block decks of model_sndr, in build/model |

@@ -119,20 +119,26 @@ and `+pelmdac_linear` turns off the tracking error and the gain's droop over the
 | amplifier noise | Gaussian, the integrated differential output noise of the phase-2 network | benches/model_noise.sp |
 
 The amplifier's noise is an estimate. ngspice has no periodic noise analysis, so the phase-2
-network is held at its settled state and its output noise is integrated from 100 kHz to 10 GHz.
+network is held at its settled state and its output noise is integrated from 2.4 kHz (the lowest bin
+of the 4096-sample record) to 10 GHz.
 The model has no comparator noise, no charge injection and no reference settling.
 
 tools/model_bench.py runs every block deck at the corner and mismatch sample that signoff gives it,
 writes the parameter file, and runs the model in Icarus. For model_sndr it searches the trim code on
 the model at 1.8 V and 27 C as the trim bench does, from the model's gain at codes 16, 0 and 31 and a
-confirming run. Only the capacitance table is simulated again at those conditions, because the MIM
-capacitors carry no temperature or voltage coefficient in the kit and the amplifier's finite gain
-moves the residue gain by less than 0.01%. A coherent sine of 409 cycles in 4096 samples (998.5 kHz,
+confirming run. The capacitance table, the chords and the amplifier's input capacitance are simulated
+again at those conditions (at typical, which is at those conditions, the corner's runs serve); the
+bandwidth, noise, comparators and tracking stay at the corner. A coherent sine of 409 cycles in 4096 samples (998.5 kHz,
 -0.5 dBFS) then runs through the model and an ideal back end, which quantises the residue to 12 bits
 overall and rebuilds the input with the stage code. tools/sndr.py measures the record. The bench also
-prints the SNDR with the noise alone and with the distortion alone. For model_agree the amplifier's
-gain over the whole output range comes from the ramp deck's chords at typical, and the model's
-residue gain on the ramp bench's staircase at code 16 is compared with the transistors'.
+prints the SNDR with the noise alone and with the distortion alone. For model_agree the model takes
+every parameter from the same block decks at typical, the amplifier's gain from
+benches/model_chords.sp, and its residue gain on the ramp bench's staircase at code 16 is compared
+with the transistors' on benches/ramp.sp.
+
+benches/model_chords.sp runs the multiplying DAC (pelmdac_mdac in spice/pelmdac.spice) without the
+sub-ADC: the bench sets each conversion's thermometer code through 100 ohm with 200 ps edges, in
+phase 1, where the DAC switches ignore it. The comparators' clock load on p1e is then absent.
 
 The model's figures in the CI run of commit 38d29ee:
 
@@ -170,7 +176,7 @@ release of rst_n; the paths from t have about 46 ns of slack.
 | view | source | built by | built file |
 |---|---|---|---|
 | leaf schematics | xschem/*.sch | `make netlists` | build/xschem/*.spice |
-| stage netlist | spice/pelmdac.spice (hand-written, instantiates the leaves) | | |
+| stage netlist | spice/pelmdac.spice (hand-written: pelmdac_mdac, the residue path, and pelmdac, which adds the clock buffer and the sub-ADC) | | |
 | core layout | layout/rpge_amp.tcl (Magic) | `make layout` | build/layout/rpge_amp.gds |
 | core extraction | the core layout | `signoff run signoff/rpge_amp.toml` | the extracted netlist in signoff's run folder, capacitance only |
 | real-number model | model/pelmdac_model.sv | `make model` | build/model/CORNER.params, one parameter file a corner |
@@ -196,9 +202,9 @@ No GDS, waveform or extraction is kept in the repository. The plots in this data
 
 ## Trim
 
-`make trim` at commit e6f0fc5 measured a residue gain of 4.0326 at code 0, 4.0004 at code 16 and
-3.9708 at code 31 at typical, so one LSB is about 0.050% of gain and code 16 is written to
-trim/typical.spice. The trim bench of sign-off finds each sample's own code at 1.8 V and 27 C and
+`make trim` at commit 6fbc4fc (benches/ramp_codes.sp) measured a residue gain of 4.03262 at code 0,
+4.00046 at code 16 and 3.97078 at code 31 at typical, so one LSB is about 0.050% of gain and code 16
+is written to trim/typical.spice. The trim bench of sign-off finds each sample's own code at 1.8 V and 27 C and
 chose codes 15 to 18 over the 15 samples of the CI run of commit 38d29ee. On the model the same
 search chose codes 13 to 18 (section Model).
 

@@ -133,3 +133,15 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 **Unknown check that always fires.** Icarus 13 returns 1 from $isunknown on a concatenation of known values, so the first reset-test run counted every sample. The test reduces the outputs with an exclusive or and compares the result with 1'bx.
 
 **SNDR short at fast_hot after the model review.** Once the charge frozen on x counted the amplifier's 133 fF of input and the array's parasitics (design review row 20) and the amplifier's noise was integrated from 2.4 kHz, the worst fast_hot sample read 67.97 dB against at least 68. The eight input-pair fingers give 62% of the amplifier's output noise, the output NMOS 15% and the stage-1 loads 10%, all inside the drawn core. A main array 1.3 times larger gained 0.4 dB at fast_hot on the model, but was not built, because the specification sets the arrays at 1 pF a side. The Miller capacitors of the core went from 0.70 to 0.84 pF (attempt 1: 68.13 dB, the amplifier's output noise 452 to 459 uV) and then to 1.05 pF (attempt 2: 68.32 dB, 425 to 431 uV), each drawn taller in the same footprint with DRC and LVS clean. At slow_cold the settling error fell from 0.0031 to 0.0016 % FS and the main loop's phase margin rose to 72.4 deg, with the crossover at 25.1 MHz. The runs were model_sndr and stage at one corner each, outside CI.
+
+## Sign-off run time
+
+**CI over its hour.** The clean-clone `.ci/run` of commit 38d29ee spent 3914 s in the spec check alone, and its faults check reran model_sndr at 15 corner-samples; the whole run took about 95 minutes against at most 60 on 8 cores. One model_sndr sample took about 13 minutes on one thread: its chords deck ran twice (at the corner and at test conditions) at about 4.5 minutes each, the comparator bisection 2 minutes, the track deck 1.3 minutes. The fixes, each run at one corner against the previous commit:
+- benches/model_chords.sp runs pelmdac_mdac, the residue path of spice/pelmdac.spice, with the code set by the bench instead of the sub-ADC: 88 s against 133 s at typical, chords within 0.7 dB (the chord at +0.6 V, 105.9 against 105.2 dB; the others within 0.03 dB) and slew within 0.3%.
+- At typical, which is at the test supply and temperature, the trim bench and model_sndr no longer run the test-condition decks a second time; the trim bench's corner gains at typical had equalled the search and confirmation to every printed digit on all five samples.
+- The comparator bisection takes eight halvings (1 mV bins) instead of twelve, and the track deck a 1 ns step limit on its 0.25 ns output grid (HD2 and HD3 within 0.01 dB at fast_hot sample 1).
+- The SNDR bench moves the model's input only over the last nanosecond before each sampling edge; the records came out bit-identical at fast_hot sample 1, in 3.7 s instead of 12.4 s.
+- The ramp bench's staircases at trim codes 0 and 31 moved to benches/ramp_codes.sp, which only `make trim` runs.
+A model_sndr sample at fast_hot now takes about 205 s with two samples running (68.371 and 68.447 dB against 68.370 and 68.431 dB before, same trim codes).
+
+Tried and not kept: 200 ns conversions in the chords deck read the chord at +0.6 V 5.6 to 11 dB high at typical (the vx memory of the ramp bench, as in the first cut); a 0.5 ns step limit in the trim bench moved the residue gain by 0.025%; a 0.1 ns step limit in comp_offset moved the trip points of six samples at typical by 0.75 to 2.9 mV; KLU was 15% slower than the default solver on the whole stage.
