@@ -3,7 +3,7 @@
 
 model_sndr: the block decks give the model's parameters, the trim code is searched on the model
 at test conditions, and a coherent sine runs through the model and an ideal back end.
-model_agree: the model's residue gain against the ramp bench's on the transistors, same code.
+model_agree: the model's residue gain against the transistors' on the ramp's staircase, same code.
 Runs under signoff as a command bench; every figure it prints is the model's, except
 transistor_gain in model_agree.
 """
@@ -243,8 +243,10 @@ def run_agree(folder, header_path, netlist, temperature):
     params_path = os.path.join(folder, "model_typical.params")
     write_parameters(params_path, params, "block decks at the corner")
 
-    ramp = trim_search.read_figures(simulate(folder, "ramp", compose("ramp.sp", header_path, netlist)))
-    transistor_gain = figure(ramp, "gain_code16", "ramp")
+    # the ramp's staircase at code 16 in 300 ns conversions, as ramp.sp and ramp_codes.sp read it
+    staircase = trim_bench.deck(header_path, netlist, (UNTRIMMED_CODE,), "residue gain of the transistors at code 16",
+                                RAMP_PERIOD_NS * 1e-9)
+    transistor_gain = trim_bench.simulate(folder, "ramp", staircase, (UNTRIMMED_CODE,))[UNTRIMMED_CODE]
 
     gain_binary = compile_model(folder, "gain_tb")
     gain = model_gain(gain_binary, params_path, UNTRIMMED_CODE, RAMP_PERIOD_NS)

@@ -32,15 +32,16 @@ def test_header(text):
     return text
 
 
-def deck(header, netlist, codes, title):
+def deck(header, netlist, codes, title, period=100e-9):
+    """The ramp's staircase at each code, conversions of period seconds (the stage's 100 ns by default)."""
     with open(os.path.join(ROOT, "benches", "ramp_measure.spice")) as handle:
         measure = handle.read()
-    lines = [title, f".include {header}", f".include {netlist}", ".param period=100e-9",
+    lines = [title, f".include {header}", f".include {netlist}", f".param period={period:g}",
              f".include {os.path.join(ROOT, 'spice', 'pelmdac.spice')}",
              f".include {os.path.join(ROOT, 'benches', 'ramp_stimulus.spice')}",
              ".control",
              "save vinp vinn voutp voutn xdut.xmdac.vxp xdut.xmdac.vxn t0 t1 t2 t3 t4 t5",
-             "let period = 100e-9",
+             f"let period = {period:g}",
              f"foreach trim_code {' '.join(str(code) for code in codes)}",
              "alterparam code = $trim_code", "reset", measure,
              'echo "gain_code{$trim_code} = $&residue_gain"', "destroy all", "end", ".endc", ".end"]

@@ -133,8 +133,9 @@ bandwidth, noise, comparators and tracking stay at the corner. A coherent sine o
 overall and rebuilds the input with the stage code. tools/sndr.py measures the record. The bench also
 prints the SNDR with the noise alone and with the distortion alone. For model_agree the model takes
 every parameter from the same block decks at typical, the amplifier's gain from
-benches/model_chords.sp, and its residue gain on the ramp bench's staircase at code 16 is compared
-with the transistors' on benches/ramp.sp.
+benches/model_chords.sp, and its residue gain on the ramp's staircase at code 16 in 300 ns
+conversions is compared with the transistors' on the same staircase (benches/ramp_stimulus.spice and
+benches/ramp_measure.spice, as ramp.sp reads it).
 
 benches/model_chords.sp runs the multiplying DAC (pelmdac_mdac in spice/pelmdac.spice) without the
 sub-ADC: the bench sets each conversion's thermometer code through 100 ohm with 200 ps edges, in
