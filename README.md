@@ -24,32 +24,60 @@ first stage can be double-cascoded within a 1.8 V supply. doc/datasheet.md descr
 
 ## Results
 
-Every row of the specification is built. The figures, with the corner and source of each, are
-tabled in doc/datasheet.md (section Performance). They come from the `signoff run` that `.ci/run`
-made on a clean clone of commit 38d29ee with an empty HOME, on 2026-12-21, where rows on benches
-that hold rpge_amp simulate the drawn core from its extraction (capacitance only) and every other
-cell from its schematic. signoff's own table marks these rows "on the schematic" because the other
-cells have no layout. That run met every row of the specification except dc_gain at slow_cold,
-whose ramp deck voided its own figure (printed 0) because its read error grew with the larger Miller
-capacitors. The deck now prints its lower bound of the gain in that case (commit 532f6e7). A clean-clone
-`.ci/run` of commit 532f6e7 was started at 07:22. By 08:20 its benches had printed the same figures
-as the run of 38d29ee, with dc_gain at slow_cold read as its lower bound, 110.8 dB. Its faults check,
-the rpge_amp configuration and its verdict had not finished when this was written, so no run of
-that commit has yet been seen to end SIGNOFF OPEN.
+Every row of the specification is built. The table holds every row of the lock
+(signoff/pelmdac.limits.toml) and the project's own rows, each with the figure where it is worst,
+its source and its run. The run is the `signoff run` that `.ci/run` made on a clean clone of commit
+3c64d57 with an empty HOME on 2026-12-21: SIGNOFF OPEN on both configurations, every failing item on
+signoff/pending, in a wall time of 2027 s (34 minutes) on this machine's 8 cores. "Extracted core"
+means rpge_amp from its layout's extraction (capacitance only) with every other cell from its
+schematic; signoff's own table marks those rows "on the schematic", because the other cells have no
+layout.
 
-The rows closest to their limits are sndr (68.29 dB from the model at typical, at least 68) and
-dc_gain at fast_hot (91.8 dB, at least 90). The project's own row dc_gain_fast_hot_1v71 (81.5 dB at
-fast_hot with a 1.71 V supply) and the slow, hot, low-passives crossing stand in signoff/pending.
-The stretch row vy_swing is missed (57 to 142 mV against 5 mV).
+| row | limit | figure | worst at | source | run |
+|---|---|---|---|---|---|
+| settling_error | at most 0.05 % FS | 0.0033 % FS | fast_hot | extracted core | CI of 3c64d57 |
+| gain_error_trimmed | at most 0.1 % | 0.029 % | typical sample 2 of 15 corner-samples | extracted core | CI of 3c64d57 |
+| gain_error_untrimmed (stretch) | none | 0.103 % | fast_hot sample 1 of 15 corner-samples | extracted core | CI of 3c64d57 |
+| dc_gain | at least 90 dB | 91.8 dB | fast_hot | extracted core | CI of 3c64d57 |
+| vy_swing (stretch) | at most 5 mV | 142.4 mV, missed | fast_hot | extracted core | CI of 3c64d57 |
+| main_loop_pm | at least 55 deg | 70.2 deg | fast_hot | extracted core | CI of 3c64d57 |
+| parallel_loop_pm | at least 45 deg | 113.8 deg | slow_cold | extracted core | CI of 3c64d57 |
+| cmfb_loop_pm | at least 45 deg | 66.4 deg | fast_hot | extracted core | CI of 3c64d57 |
+| bias_startup | at most 10 us | 2.14 us | slow_cold | extracted core | CI of 3c64d57 |
+| comparator_offset | sigma at most 12 mV | 6.24 mV | slow_cold, 30 samples | schematic | CI of 3c64d57 |
+| power | at most 2.5 mW | 1.94 mW | typical | extracted core | CI of 3c64d57 |
+| function_typical | at most 1 LSB | 0.22 LSB | typical | extracted core | CI of 3c64d57 |
+| function_corners | at most 2 LSB | 0.48 LSB | fast_hot | extracted core | CI of 3c64d57 |
+| sndr | at least 68 dB | 68.28 dB | typical sample 5 of 15 corner-samples | model | CI of 3c64d57 |
+| model_agreement | at most 0.03 % | 0.0040 % | typical | model and extracted core | CI of 3c64d57 |
+| logic_failures | 0 | 0 | 1423 checks | logic in Icarus | CI of 3c64d57 |
+| logic_unknowns | 0 | 0 | reset test | logic in Icarus | CI of 3c64d57 |
+| flow_setup_slow | at least 0 ns | 4.83 ns | slow | routed logic | CI of 3c64d57 |
+| flow_hold_slow | at least 0 ns | 0.86 ns | slow | routed logic | CI of 3c64d57 |
+| flow_setup_fast | at least 0 ns | 4.90 ns | fast | routed logic | CI of 3c64d57 |
+| flow_hold_fast | at least 0 ns | 0.22 ns | fast | routed logic | CI of 3c64d57 |
+| flow_violations | 0 | 0 | | routed logic | CI of 3c64d57 |
+| dc_gain_fast_hot_1v71 (own) | at least 90 dB | 81.5 dB, not met (signoff/pending) | fast_hot at 1.71 V | extracted core | CI of 3c64d57 |
+| sndr_typical (own) | at least 68 dB | 68.28 dB | typical sample 5, the sndr row's runs | model | CI of 3c64d57 |
+| core_loop_pm (signoff/rpge_amp.toml) | at least 55 deg | 70.2 deg; held open (signoff/pending), as the loop's other cells have no layout | fast_hot | extracted core | CI of 3c64d57 |
+
+The rows closest to their limits are sndr (0.28 dB of margin; the amplifier's noise is about twice
+the plan's budget, doc/datasheet.md section Model) and dc_gain at fast_hot (1.8 dB). The project's
+own row dc_gain_fast_hot_1v71 and the slow, hot, low-passives crossing stand in signoff/pending,
+with rpge_amp:spec:core_loop_pm.
 
 The drawn core rpge_amp measures 95.25 by 93.86 um (8940 um2). signoff/rpge_amp.toml, of kind
 analog, signs it off alone: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS
 match, and the planted layout fault input_pair_crossed_drain caught by LVS. Its one row, the
 main-loop phase margin core_loop_pm, closes the loop through cells that have no layout, so signoff
-holds it open and it stands in signoff/pending. The planted faults bias_startup_dead (start-up),
-trim_plate_on_dac (a trim capacitor on a DAC plate, caught by the model's sndr row, which falls to
-62.1 to 63.3 dB at typical on a run outside CI) and logic_bubble_term_dropped (caught by the logic
-bench) are [[fault]] entries of signoff/pelmdac.toml.
+holds it open. The faults check of signoff/pelmdac.toml in the same run caught all three of its
+planted faults: bias_startup_dead (start-up injector tied off; bias_startup reads 130 us, the whole
+transient, at every corner), trim_plate_on_dac (a trim capacitor on a DAC plate; the model's SNDR
+falls to 62.2 to 63.4 dB at typical, caught by sndr_typical) and logic_bubble_term_dropped (133
+failures on the logic bench). sndr_typical holds the sndr limit at typical on the sndr row's own
+runs; the trim fault is aimed at it because signoff gives each of the three faults a third of the
+cores, and the fifteen model samples of the sndr row, two at a time, made the faults check of the
+run of commit ddef434 take 1559 s (doc/failures.md, section Sign-off run time).
 
 The crossings of the specification's ranges are in doc/crossings.md. The design review of the plan,
 of the first cut and of the model is in doc/design_review.rst, and every design failure met, with

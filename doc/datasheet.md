@@ -51,17 +51,16 @@ valid rises, because the first p1 edge after reset can come before any comparato
 ## Performance
 
 Every figure below is the worst over the corners and mismatch samples that its row names, from the
-`signoff run` that `.ci/run` made on a clean clone of commit 38d29ee (2026-12-21), except the
-effective DC gain at slow_cold, which that run voided (doc/failures.md). The clean-clone run of
-commit 532f6e7 reads it with the corrected ramp bench as its lower bound, 110.8 dB. "Extracted core" means rpge_amp from
-its layout's extraction (capacitance only) with every other cell from its schematic.
+`signoff run` that `.ci/run` made on a clean clone of commit 3c64d57 (2026-12-21, 2027 s). "Extracted
+core" means rpge_amp from its layout's extraction (capacitance only) with every other cell from its
+schematic.
 
 | row | limit | figure | worst at | source |
 |---|---|---|---|---|
 | settling_error | at most 0.05 % FS | 0.0033 % FS | fast_hot (0.0016 at slow_cold) | extracted core |
 | gain_error_trimmed | at most 0.1 % | 0.029 % | typical and slow_cold, 5 samples a corner | extracted core |
 | gain_error_untrimmed (printed) | none | 0.103 % | fast_hot | extracted core |
-| dc_gain | at least 90 dB | 91.8 dB | fast_hot (105.7 at typical, at least 110.8 at slow_cold) | extracted core |
+| dc_gain | at least 90 dB | 91.8 dB | fast_hot (105.7 at typical; 110.8 at slow_cold, the ramp deck's lower bound) | extracted core |
 | main_loop_pm | at least 55 deg | 70.2 deg | fast_hot | extracted core |
 | parallel_loop_pm | at least 45 deg | 113.8 deg | slow_cold | extracted core |
 | cmfb_loop_pm | at least 45 deg | 66.4 deg | fast_hot | extracted core |
@@ -71,14 +70,15 @@ its layout's extraction (capacitance only) with every other cell from its schema
 | function_typical | at most 1 LSB | 0.22 LSB | typical | extracted core |
 | function_corners | at most 2 LSB | 0.48 LSB | fast_hot | extracted core |
 | vy_swing (stretch) | at most 5 mV | 142.4 mV | fast_hot | extracted core |
-| sndr | at least 68 dB | 68.29 dB | typical sample 5 (68.32 at fast_hot, 68.96 at slow_cold) | model |
-| model_agreement | at most 0.03 % | 0.0053 % | typical (model 4.000651, transistors 4.000440) | model and extracted core |
+| sndr | at least 68 dB | 68.28 dB | typical sample 5 (68.34 at fast_hot, 68.95 at slow_cold) | model |
+| model_agreement | at most 0.03 % | 0.0040 % | typical (model 4.000652, transistors 4.000490) | model and extracted core |
 | logic_failures | 0 | 0 | | logic in Icarus |
 | logic_unknowns | 0 | 0 | | logic in Icarus |
 | flow_setup_slow, flow_setup_fast | at least 0 ns | 4.83, 4.90 ns | | routed logic |
 | flow_hold_slow, flow_hold_fast | at least 0 ns | 0.86, 0.22 ns | | routed logic |
 | flow_violations | 0 | 0 | | routed logic |
 | dc_gain_fast_hot_1v71 (own row) | at least 90 dB | 81.5 dB | fast_hot at 1.71 V | extracted core, not met |
+| sndr_typical (own row) | at least 68 dB | 68.28 dB | typical sample 5, on the sndr row's runs | model |
 
 The main loop crosses over at 25.1 MHz at slow_cold, below the 40 MHz that "pelmdac architecture"
 (section Budgets) planned for settling, because the Miller capacitors were raised to 1.05 pF to
@@ -141,13 +141,13 @@ benches/model_chords.sp runs the multiplying DAC (pelmdac_mdac in spice/pelmdac.
 sub-ADC: the bench sets each conversion's thermometer code through 100 ohm with 200 ps edges, in
 phase 1, where the DAC switches ignore it. The comparators' clock load on p1e is then absent.
 
-The model's figures in the CI run of commit 38d29ee:
+The model's figures in the CI run of commit 3c64d57:
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR, worst of 5 samples (dB) | 68.29 | 68.96 | 68.32 |
-| SNDR with noise only (dB) | 69.12 to 69.47 | 69.82 to 70.28 | 68.64 to 68.74 |
-| SNDR with distortion only (dB) | 70.99 to 71.41 | 71.31 to 71.98 | 72.57 to 72.98 |
+| SNDR, worst of 5 samples (dB) | 68.28 | 68.95 | 68.34 |
+| SNDR with noise only (dB) | 69.11 to 69.47 | 69.82 to 70.28 | 68.42 to 68.75 |
+| SNDR with distortion only (dB) | 71.00 to 71.41 | 71.32 to 71.97 | 72.18 to 72.98 |
 | amplifier output noise, differential (uV) | 386 to 388 | 348 to 352 | 425 to 431 |
 | trim code chosen on the model | 15 to 16 | 13 to 14 | 17 to 18 |
 
@@ -169,7 +169,7 @@ kit) and a 5% derate, then times the routed block at each corner alone in OpenST
 
 The logic bench reported no failure over 1,423 checks and no unknown output after reset. The routed
 block has 0 routing violations, and setup and hold slack of 4.83 and 0.86 ns at the slow corner and
-4.90 and 0.22 ns at the fast corner (CI run of commit 38d29ee). Setup is set by the 5 ns bound on the
+4.90 and 0.22 ns at the fast corner (CI run of commit 3c64d57). Setup is set by the 5 ns bound on the
 release of rst_n; the paths from t have about 46 ns of slack.
 
 ## Views
@@ -206,7 +206,7 @@ No GDS, waveform or extraction is kept in the repository. The plots in this data
 `make trim` at commit 6fbc4fc (benches/ramp_codes.sp) measured a residue gain of 4.03262 at code 0,
 4.00046 at code 16 and 3.97078 at code 31 at typical, so one LSB is about 0.050% of gain and code 16
 is written to trim/typical.spice. The trim bench of sign-off finds each sample's own code at 1.8 V and 27 C and
-chose codes 15 to 18 over the 15 samples of the CI run of commit 38d29ee. On the model the same
+chose codes 15 to 18 over the 15 samples of the CI run of commit 3c64d57. On the model the same
 search chose codes 13 to 18 (section Model).
 
 ## Switches

@@ -144,6 +144,6 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 - The ramp bench's staircases at trim codes 0 and 31 moved to benches/ramp_codes.sp, which only `make trim` runs.
 A model_sndr sample at fast_hot now takes about 205 s with two samples running (68.371 and 68.447 dB against 68.370 and 68.431 dB before, same trim codes).
 
-**CI still at the hour's edge.** The clean-clone `.ci/run` of commit ddef434, with those fixes, passed in 3513 s: spec 1921 s, faults 1559 s. signoff gives each of a configuration's three faults a third of the cores, so the trim fault reran model_sndr's fifteen samples two at a time, and the spec check ended on model_agree alone, whose transistor side ran the whole 27-conversion ramp deck. The fixes: the own row sndr_typical holds the sndr limit at typical on the same five runs as the sndr row, and the trim fault is aimed at it (its samples fall to 62.2 to 63.4 dB in that run's faults check); model_agree reads the transistors' residue gain on the ramp's staircase at code 16 (five conversions of 300 ns, 190 s against 527 s, gain_diff_pct 0.00404 against 0.00529 at typical with the staircase's 0.25 ns step limit).
+**CI still at the hour's edge.** The clean-clone `.ci/run` of commit ddef434, with those fixes, passed in 3513 s: spec 1921 s, faults 1559 s. signoff gives each of a configuration's three faults a third of the cores, so the trim fault reran model_sndr's fifteen samples two at a time, and the spec check ended on model_agree alone, whose transistor side ran the whole 27-conversion ramp deck. The fixes: the own row sndr_typical holds the sndr limit at typical on the same five runs as the sndr row, and the trim fault is aimed at it (its samples fall to 62.2 to 63.4 dB in that run's faults check); model_agree reads the transistors' residue gain on the ramp's staircase at code 16 (five conversions of 300 ns, 190 s against 527 s, gain_diff_pct 0.00404 against 0.00529 at typical with the staircase's 0.25 ns step limit). The clean-clone run of commit 3c64d57 then passed in 2027 s: spec 1578 s, faults 427 s.
 
 Tried and not kept: 200 ns conversions in the chords deck read the chord at +0.6 V 5.6 to 11 dB high at typical (the vx memory of the ramp bench, as in the first cut); a 0.5 ns step limit in the trim bench moved the residue gain by 0.025%; a 0.1 ns step limit in comp_offset moved the trip points of six samples at typical by 0.75 to 2.9 mV; KLU was 15% slower than the default solver on the whole stage.
