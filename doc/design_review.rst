@@ -49,7 +49,8 @@ The last column names the bench or run that covers the case.
      - degrades margin
      - About 0.124 fF of effective feedback a LSB through a bridge, with the bridge-node
        parasitic counted. The code is always found by measurement.
-     - ramp bench and trim bench, which print the gain at codes 0, 16 and 31
+     - ramp staircase (benches/ramp_codes.sp, for make trim) and trim bench, which print the
+       gain at codes 0, 16 and 31
    * - 5
      - The SNDR budget was added up wrong. At fast_hot, kT/C with 80 uV of amplifier noise gives
        about 68.0 dB and no margin.
