@@ -30,7 +30,7 @@ build/layout/rpge_amp.gds: layout/rpge_amp.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "magic wrote no layout for $<"; exit 1; }
 
-stage: netlists
+stage: netlists layout
 	signoff sim $(CONFIG) stage --corner typical
 
 unit:
@@ -42,11 +42,11 @@ test: netlists layout unit
 	  echo "signoff run $$config"; signoff run $$config; \
 	done
 
-trim: netlists
+trim: netlists layout
 	-signoff sim $(CONFIG) ramp_codes --corner typical
 	$(PYTHON) tools/trim_search.py build/signoff/pelmdac.sim.ramp_codes/spec/ramp_codes/typical/run.log trim/typical.spice
 
-char: netlists
+char: netlists layout
 	signoff sim $(CONFIG) devices --corner typical
 	signoff sim $(CONFIG) devices --corner slow_cold
 	signoff sim $(CONFIG) devices --corner fast_hot
@@ -83,7 +83,7 @@ plots: netlists layout
 clean:
 	rm -rf build
 
-reports: netlists
+reports: netlists layout
 	@set -e; for bench in headroom ron track; do \
 	  for corner in typical slow_cold fast_hot; do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --schematic; \
@@ -97,7 +97,7 @@ CROSSING_BENCHES := stage ramp loop_main loop_parallel loop_cm startup comp_offs
 CROSSING_JOBS ?= 8
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
 
-crossings: netlists
+crossings: netlists layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	$(MAKE) -j $(CROSSING_JOBS) $(CROSSING_RUNS)
