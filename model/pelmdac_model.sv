@@ -58,8 +58,10 @@ module pelmdac_model (
   real kelvin;
   real output_noise;
   int  seed;
-  bit  noise_on;
-  bit  distortion_on;
+  bit  ktc_on;
+  bit  amp_noise_on;
+  bit  tracking_on;
+  bit  droop_on;
 
   initial begin : load
     string path;
@@ -130,10 +132,10 @@ module pelmdac_model (
 
     seed = 1;
     void'($value$plusargs("pelmdac_seed=%d", seed));
-    noise_on = 1;
-    distortion_on = 1;
-    if ($test$plusargs("pelmdac_noiseless")) noise_on = 0;
-    if ($test$plusargs("pelmdac_linear")) distortion_on = 0;
+    ktc_on = !$test$plusargs("pelmdac_noiseless") && !$test$plusargs("pelmdac_no_ktc");
+    amp_noise_on = !$test$plusargs("pelmdac_noiseless") && !$test$plusargs("pelmdac_no_amp_noise");
+    tracking_on = !$test$plusargs("pelmdac_linear") && !$test$plusargs("pelmdac_no_tracking");
+    droop_on = !$test$plusargs("pelmdac_linear") && !$test$plusargs("pelmdac_no_droop");
   end
 
   function automatic string plate_name(input int plate);
@@ -150,7 +152,7 @@ module pelmdac_model (
   // effective amplifier gain at a differential output level, from the chords
   function automatic real amplifier_gain(input real level);
     real db;
-    if (!distortion_on) level = 0.0;
+    if (!droop_on) level = 0.0;
     if (gain_points == 1 || level <= gain_level[0])
       db = gain_db[0];
     else if (level >= gain_level[gain_points - 1])
@@ -197,23 +199,24 @@ module pelmdac_model (
     differential = vinp - vinn;
     decided = differential;
     common = (vinp + vinn) / 2.0;
-    if (distortion_on)
+    if (tracking_on)
       differential = differential - (delay_linear * differential + delay_square * differential ** 2) * slope_now;
     sampled[0] = common + differential / 2.0 - vcm;
     sampled[1] = common - differential / 2.0 - vcm;
 
     // kT/C: the charge frozen on x and the bridge node as both resets open, drawn from kT times
-    // their capacitance matrix (Cholesky factor), the amplifier's input included in x
+    // their capacitance matrix (Cholesky factor), the amplifier's input included in x; every draw is
+    // made with its noise off too, so that the records of one seed see the same noise
     for (int side = 0; side < 2; side++) begin
-      noise_x[side] = 0.0;
-      noise_b[side] = 0.0;
-      if (noise_on) begin
-        node_x = total_x[side] + input_cap[side];
-        first = gaussian();
-        second = gaussian();
-        noise_x[side] = $sqrt(BOLTZMANN * kelvin * node_x) * first;
-        noise_b[side] = $sqrt(BOLTZMANN * kelvin) * (-c_xb[side] / $sqrt(node_x) * first
-                        + $sqrt(total_b[side] - c_xb[side] ** 2 / node_x) * second);
+      node_x = total_x[side] + input_cap[side];
+      first = gaussian();
+      second = gaussian();
+      noise_x[side] = $sqrt(BOLTZMANN * kelvin * node_x) * first;
+      noise_b[side] = $sqrt(BOLTZMANN * kelvin) * (-c_xb[side] / $sqrt(node_x) * first
+                      + $sqrt(total_b[side] - c_xb[side] ** 2 / node_x) * second);
+      if (!ktc_on) begin
+        noise_x[side] = 0.0;
+        noise_b[side] = 0.0;
       end
     end
 
@@ -281,6 +284,7 @@ module pelmdac_model (
     real ideal;
     real beta;
     real out;
+    real noise;
 
     for (int side = 0; side < 2; side++)
       side_charge(side, fixed[side], feedback[side], capacitance[side]);
@@ -290,7 +294,8 @@ module pelmdac_model (
     ideal = -(fixed[0] / capacitance[0] - fixed[1] / capacitance[1]) / beta;
     out = ideal;
     repeat (3) out = ideal / (1.0 + 1.0 / (amplifier_gain(out) * beta));
-    if (noise_on) out += gaussian() * output_noise;
+    noise = gaussian() * output_noise;
+    if (amp_noise_on) out += noise;
     settled = out;
     start_time = $realtime;
   end

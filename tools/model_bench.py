@@ -8,6 +8,7 @@ Runs under signoff as a command bench; every figure it prints is the model's, ex
 transistor_gain in model_agree.
 """
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -29,6 +30,19 @@ UNTRIMMED_CODE = 16
 # the track deck's sine: 0.4 V a side, 1 MHz
 TRACK_AMPLITUDE = 0.8
 TRACK_FREQUENCY = 1e6
+
+# sine records with some of the model's effects switched off; the back end's quantisation and the
+# static errors (capacitor mismatch, trimmed gain, comparator offsets) are in every one
+BUDGET_RECORDS = [
+    ("noise", ("+pelmdac_linear",)),
+    ("distortion", ("+pelmdac_noiseless",)),
+    ("quantization", ("+pelmdac_noiseless", "+pelmdac_linear")),
+    ("ktc", ("+pelmdac_linear", "+pelmdac_no_amp_noise")),
+    ("amp_noise", ("+pelmdac_linear", "+pelmdac_no_ktc")),
+    ("tracking", ("+pelmdac_noiseless", "+pelmdac_no_droop")),
+    ("droop", ("+pelmdac_noiseless", "+pelmdac_no_tracking")),
+]
+BUDGET_EFFECTS = ["ktc", "amp_noise", "tracking", "droop"]
 
 # conversions of the stage and of the ramp deck
 STAGE_PERIOD_NS = 100
@@ -188,6 +202,21 @@ def sndr_record(folder, binary, params_path, code, seed, name, *switches):
     return sndr.measure(sndr.read_record(record), SINE_CYCLES, FULL_SCALE)
 
 
+def error_power(figures, full_scale=FULL_SCALE):
+    """Mean-square error of a record (noise and distortion), in V^2 at the stage input."""
+    values = [figures.get(name) for name in ("sndr_db", "signal_dbfs")]
+    if any(value is None or not math.isfinite(value) for value in values):
+        raise BenchError("a budget record has no sndr_db or signal_dbfs")
+    sndr_db, signal_dbfs = values
+    return full_scale ** 2 / 2 * 10 ** (signal_dbfs / 10) / 10 ** (sndr_db / 10)
+
+
+def effect_error_uv(alone, quantization):
+    """rms error of one effect at the stage input, from its record less the quantisation-only record.
+    An effect below the record's own scatter reads zero."""
+    return math.sqrt(max(error_power(alone) - error_power(quantization), 0.0)) * 1e6
+
+
 def run_sndr(folder, header_path, netlist, header, temperature, seed):
     test_text = trim_bench.test_header(header)
     test_path = os.path.join(folder, "header_test.spice")
@@ -220,9 +249,8 @@ def run_sndr(folder, header_path, netlist, header, temperature, seed):
 
     sine_binary = compile_model(folder, "sndr_tb")
     full = sndr_record(folder, sine_binary, corner_path, code, seed, "record")
-    noise_only = sndr_record(folder, sine_binary, corner_path, code, seed, "record_noise", "+pelmdac_linear")
-    distortion_only = sndr_record(folder, sine_binary, corner_path, code, seed, "record_distortion",
-                                  "+pelmdac_noiseless")
+    budget = {name: sndr_record(folder, sine_binary, corner_path, code, seed, "record_" + name, *switches)
+              for name, switches in BUDGET_RECORDS}
 
     for measured in (0, 16, 31):
         print(f"model at test conditions, code {measured}: gain {gains[measured]:.6f}")
@@ -234,8 +262,12 @@ def run_sndr(folder, header_path, netlist, header, temperature, seed):
     print(f"sndr_db = {full['sndr_db']:.3f}")
     print(f"sfdr_dbc = {full['sfdr_dbc']:.3f}")
     print(f"signal_dbfs = {full['signal_dbfs']:.3f}")
-    print(f"sndr_noise_only_db = {noise_only['sndr_db']:.3f}")
-    print(f"sndr_distortion_only_db = {distortion_only['sndr_db']:.3f}")
+    for name, _ in BUDGET_RECORDS:
+        print(f"sndr_{name}_only_db = {budget[name]['sndr_db']:.3f}")
+    print(f"error_quantization_uv = {math.sqrt(error_power(budget['quantization'])) * 1e6:.2f}")
+    for name in BUDGET_EFFECTS:
+        print(f"error_{name}_uv = {effect_error_uv(budget[name], budget['quantization']):.2f}")
+    print(f"error_total_uv = {math.sqrt(error_power(full)) * 1e6:.2f}")
 
 
 def run_agree(folder, header_path, netlist, temperature):

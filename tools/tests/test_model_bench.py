@@ -1,10 +1,13 @@
+import math
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 import model_bench  # noqa: E402
+import sndr  # noqa: E402
 
 PLATES = ["b1", "b2", "b3", "b4", "b5", "b6", "bf", "bx", "tb0", "tb1", "tb2", "tb3", "tb4"]
 
@@ -59,3 +62,42 @@ def test_failed_measures_are_not_figures():
         with pytest.raises(model_bench.BenchError):
             model_bench.figure({"slew": value}, "slew", "deck")
     assert model_bench.figure({"slew": 1.5e8}, "slew", "deck") == 1.5e8
+
+
+def sine_record(noise_rms, length=4096, cycles=409, seed=3):
+    """a -0.5 dBFS sine through the ideal back end's quantiser, with white noise added before it"""
+    generator = np.random.default_rng(seed)
+    amplitude = model_bench.FULL_SCALE * 10 ** (-0.5 / 20)
+    lsb = 2 * model_bench.FULL_SCALE / 4096
+    time = np.arange(length)
+    signal = amplitude * np.sin(2 * np.pi * cycles * time / length + 0.3)
+    return lsb * np.floor((signal + noise_rms * generator.standard_normal(length)) / lsb + 0.5)
+
+
+def test_effect_error_is_the_added_noise():
+    quantization = sndr.measure(sine_record(0.0), 409, model_bench.FULL_SCALE)
+    noisy = sndr.measure(sine_record(100e-6), 409, model_bench.FULL_SCALE)
+    assert model_bench.effect_error_uv(noisy, quantization) == pytest.approx(100, rel=0.05)
+    assert math.sqrt(model_bench.error_power(quantization)) * 1e6 == pytest.approx(
+        2 * model_bench.FULL_SCALE / 4096 / math.sqrt(12) * 1e6, rel=0.05)
+
+
+def test_error_power_from_sndr_and_signal():
+    figures = {"sndr_db": 70.0, "signal_dbfs": -0.5}
+    expected = 0.8 ** 2 / 2 * 10 ** (-0.05) * 1e-7
+    assert model_bench.error_power(figures) == pytest.approx(expected, rel=1e-9)
+
+
+def test_effect_below_the_scatter_reads_zero():
+    quantization = {"sndr_db": 73.5, "signal_dbfs": -0.5}
+    assert model_bench.effect_error_uv({"sndr_db": 73.6, "signal_dbfs": -0.5}, quantization) == 0.0
+
+
+def test_missing_or_garbled_budget_figures_fail():
+    good = {"sndr_db": 73.5, "signal_dbfs": -0.5}
+    for broken in ({"sndr_db": 73.5}, {"signal_dbfs": -0.5}, {"sndr_db": float("nan"), "signal_dbfs": -0.5},
+                   {"sndr_db": 73.5, "signal_dbfs": float("inf")}):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.effect_error_uv(broken, good)
+        with pytest.raises(model_bench.BenchError):
+            model_bench.effect_error_uv(good, broken)

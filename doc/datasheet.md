@@ -104,8 +104,18 @@ the corners at commit e6f0fc5, short of the 4 that would cancel that movement.
 model/pelmdac_model.sv is a real-number SystemVerilog model of the stage with the macro's pins
 (trim and t as vectors), which can replace the transistors in a system simulation. It reads one
 parameter file, named by `+pelmdac_params=FILE`, and stops with an error if the file or any
-parameter is missing. Its noise uses `+pelmdac_seed=N`. `+pelmdac_noiseless` turns the noise off
-and `+pelmdac_linear` turns off the tracking error and the gain's droop over the output range.
+parameter is missing. Its noise uses `+pelmdac_seed=N`. Every noise value is drawn in each
+conversion whether its effect is on or not, so records of one seed carry the same noise. The
+following switches turn effects off:
+
+| plusarg | turns off |
+|---|---|
+| `+pelmdac_noiseless` | kT/C and the amplifier's noise |
+| `+pelmdac_linear` | the tracking error and the gain's droop over the output range |
+| `+pelmdac_no_ktc` | kT/C |
+| `+pelmdac_no_amp_noise` | the amplifier's noise |
+| `+pelmdac_no_tracking` | the tracking error |
+| `+pelmdac_no_droop` | the gain's droop over the output range |
 
 | effect | model | parameters from |
 |---|---|---|
@@ -130,12 +140,31 @@ confirming run. The capacitance table, the chords and the amplifier's input capa
 again at those conditions (at typical, which is at those conditions, the corner's runs serve); the
 bandwidth, noise, comparators and tracking stay at the corner. A coherent sine of 409 cycles in 4096 samples (998.5 kHz,
 -0.5 dBFS) then runs through the model and an ideal back end, which quantises the residue to 12 bits
-overall and rebuilds the input with the stage code. tools/sndr.py measures the record. The bench also
-prints the SNDR with the noise alone and with the distortion alone. For model_agree the model takes
+overall and rebuilds the input with the stage code. tools/sndr.py measures the record. The bench then
+runs the same sine again with some effects off and prints the budget below. For model_agree the model takes
 every parameter from the same block decks at typical, the amplifier's gain from
 benches/model_chords.sp, and its residue gain on the ramp's staircase at code 16 in 300 ns
 conversions is compared with the transistors' on the same staircase (benches/ramp_stimulus.spice and
 benches/ramp_measure.spice, as ramp.sp reads it).
+
+| figure | record |
+|---|---|
+| `sndr_noise_only_db` | kT/C and amplifier noise (`+pelmdac_linear`) |
+| `sndr_distortion_only_db` | tracking error and gain droop (`+pelmdac_noiseless`) |
+| `sndr_quantization_only_db` | neither (both switches) |
+| `sndr_ktc_only_db` | kT/C alone |
+| `sndr_amp_noise_only_db` | the amplifier's noise alone |
+| `sndr_tracking_only_db` | the tracking error alone |
+| `sndr_droop_only_db` | the gain droop alone |
+| `error_quantization_uv` | rms error of the quantisation-only record at the stage input |
+| `error_ktc_uv`, `error_amp_noise_uv`, `error_tracking_uv`, `error_droop_uv` | rms error that each effect adds at the stage input, from the mean-square error of its record less that of the quantisation-only record |
+| `error_total_uv` | rms error of the full record |
+
+Every record contains the back end's 12-bit quantisation and the static errors of the sample
+(capacitor mismatch, the trimmed gain, comparator offsets). The error powers add within the scatter of
+one record, so the effects can be compared in uV and their sum checked against `error_total_uv`. At
+-0.5 dBFS, 69.5 dB of SNDR allows 179 uV at the input in all and 68 dB allows 213 uV. The extra
+records cost only the model's run (a few seconds each).
 
 benches/model_chords.sp runs the multiplying DAC (pelmdac_mdac in spice/pelmdac.spice) without the
 sub-ADC: the bench sets each conversion's thermometer code through 100 ohm with 200 ps edges, in
