@@ -4,16 +4,27 @@ parallel loop gain of the amplifier in phase 2 with the main loop opened
 * the main loop is opened by large capacitors from each amplifier input to vcmi and from each output pmos
 * gate to its reset level, so the push device is a plain current source and vy cannot act on vout
 * through cls. with vx free instead, cc and cls form a local loop that hides a3 above about 10 khz.
+*
+* the probe breaks c2' alone. the cgd of mon and the vx2-to-vout wiring (cd) stay closed inside the core, so
+* at 1 khz the return ratio is t = a3*c2'/(ctot + a3*cd), while the parallel error needs the whole loop gain
+* a3*beta' = a3*(c2' + cd)/ctot = t*(c2' + cd)/(c2' - t*cd). c2', cd and the sampled plates are read from the
+* core copy of par_fixture at each level.
 .param vcm_out=0.9 vres=0
 .include ../spice/amp_phase2.spice
+.include ../spice/par_fixture.spice
 copenp vxp vcmi 1
 copenn vxn vcmi 1
 cgatep xamp.gpp vbp_out 1
 cgaten xamp.gpn vbp_out 1
 
 .control
+let omega = 2*pi*1e6
 let pm_worst = 1000
 let fc_worst = 1e12
+set delta_worst = 0
+set delta_abs_worst = -1
+set a3_beta_worst = 0
+set gp_worst = 0
 foreach level 0 0.4
   alterparam vres = $level
   reset
@@ -63,9 +74,85 @@ foreach level 0 0.4
   if fc_mhz < fc_worst
     let fc_worst = fc_mhz
   end
+  let t1k = 10^(a0/20)
+  set t1k = "$&t1k"
+  set a0 = "$&a0"
+  set pm_worst = "$&pm_worst"
+  set fc_worst = "$&fc_worst"
+
+  * capacitances of the core copy at this level, each side alone
+  op
+    alter vfvxp dc = v(vxp)
+    alter vfvxn dc = v(vxn)
+    alter vfpo dc = v(voutpa)
+    alter vfno dc = v(voutna)
+    alter vfp1 dc = v(bp1)
+    alter vfp2 dc = v(bp2)
+    alter vfp3 dc = v(bp3)
+    alter vfp4 dc = v(bp4)
+    alter vfp5 dc = v(bp5)
+    alter vfp6 dc = v(bp6)
+    alter vfpf dc = v(bfpa)
+    alter vfpx dc = v(bxp)
+    alter vfn1 dc = v(bn1)
+    alter vfn2 dc = v(bn2)
+    alter vfn3 dc = v(bn3)
+    alter vfn4 dc = v(bn4)
+    alter vfn5 dc = v(bn5)
+    alter vfn6 dc = v(bn6)
+    alter vfnf dc = v(bfna)
+    alter vfnx dc = v(bxn)
+    alter vfp1b dc = v(p1b)
+    alter vfp1b_n dc = v(p1b_n)
+    alter vfp1eb dc = v(p1eb)
+    alter vfp1eb_n dc = v(p1eb_n)
+    alter vfiamp dc = v(iamp)
+    alter vfvcmc dc = v(vcmc)
+    alter vfvbpl dc = v(vbpl)
+    alter vfvbnc1 dc = v(vbnc1)
+    alter vfvbnc2 dc = v(vbnc2)
+    alter vfvbpc1 dc = v(vbpc1)
+    alter vfvbpc2 dc = v(vbpc2)
+    alter vfvy_ref dc = v(vy_ref)
+    alter vfvbp_out dc = v(vbp_out)
+    alter vfvbn_out dc = v(vbn_out)
+    alter vfx2p dc = v(xamp.vx2p)
+    alter vfx2n dc = v(xamp.vx2n)
+  destroy all
+  foreach side p n
+    foreach plate 1 2 3 4 5 6 f x o
+      alter vf{$side}{$plate} ac = 1
+      ac lin 1 1e6 1e6
+      let c = imag(i(vfx2{$side}))/omega
+      set c{$side}{$plate} = "$&c"
+      alter vf{$side}{$plate} ac = 0
+      destroy all
+    end
+  end
+  let sampled = ($cp1 + $cp2 + $cp3 + $cp4 + $cp5 + $cp6 + $cpf + $cpx + $cn1 + $cn2 + $cn3 + $cn4 + $cn5 + $cn6 + $cnf + $cnx)/2
+  let c2 = ($cpf + $cnf)/2
+  let cd = ($cpo + $cno)/2
+  let gp = sampled/(c2 + cd)
+  let a3_beta = $t1k*(c2 + cd)/(c2 - $t1k*cd)
+  let delta = 1 - a3_beta*(gp/4 - 1)
+  let delta_abs = abs(delta)
+  echo "level $level: return ratio at 1 khz $t1k, c2' and cd $&c2 $&cd, a3*beta' $&a3_beta, gp $&gp, delta $&delta"
+  if delta_abs > $delta_abs_worst
+    set delta_abs_worst = "$&delta_abs"
+    set delta_worst = "$&delta"
+    set a3_beta_worst = "$&a3_beta"
+    set gp_worst = "$&gp"
+  end
+  destroy all
+  let pm_worst = $pm_worst
+  let fc_worst = $fc_worst
 end
 echo "pm_deg = $&pm_worst"
 echo "crossover_mhz = $&fc_worst"
-echo "loop_gain_1khz_db = $&a0"
+echo "loop_gain_1khz_db = $a0"
+echo "a3_beta = $a3_beta_worst"
+echo "gp = $gp_worst"
+echo "delta = $delta_worst"
+echo "delta_abs_max = $delta_abs_worst"
 .endc
 .end

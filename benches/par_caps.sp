@@ -1,0 +1,120 @@
+capacitances of the parallel array at the core's pins in phase 2, with the main array's weights
+.param vcm_out=0.9 vres=0
+.include ../spice/amp_phase2.spice
+.include ../spice/par_fixture.spice
+
+.control
+let omega = 2*pi*1e6
+
+* main array, side p: units, flipping cf, slice and the trim msb through the bridge
+foreach plate 1 2 3 4 5 6 f x t
+  alter vfmp{$plate} ac = 1
+  ac lin 1 1e6 1e6
+  let c = imag(i(vfmxp))/omega
+  set c{$plate} = "$&c"
+  alter vfmp{$plate} ac = 0
+  destroy all
+end
+let cu_main = ($c1 + $c2 + $c3 + $c4 + $c5 + $c6)/6
+let cfb_main = $cf + $ct
+let gain_main = (6*cu_main + $cf + $cx)/cfb_main
+let weight_main = cu_main/cfb_main
+set weight_main = "$&weight_main"
+let cu_main_ff = cu_main*1e15
+let cfb_main_ff = cfb_main*1e15
+echo "main: unit $&cu_main_ff ff, feedback $&cfb_main_ff ff, sampled over feedback $&gain_main"
+
+set gp_min = 100
+set gp_max = 0
+set ratio_min = 100
+set ratio_max = 0
+foreach level 0 0.8
+  alterparam vres = $level
+  reset
+  op
+  alter vfvxp dc = v(vxp)
+  alter vfvxn dc = v(vxn)
+  alter vfpo dc = v(voutpa)
+  alter vfno dc = v(voutna)
+  alter vfp1 dc = v(bp1)
+  alter vfp2 dc = v(bp2)
+  alter vfp3 dc = v(bp3)
+  alter vfp4 dc = v(bp4)
+  alter vfp5 dc = v(bp5)
+  alter vfp6 dc = v(bp6)
+  alter vfpf dc = v(bfpa)
+  alter vfpx dc = v(bxp)
+  alter vfn1 dc = v(bn1)
+  alter vfn2 dc = v(bn2)
+  alter vfn3 dc = v(bn3)
+  alter vfn4 dc = v(bn4)
+  alter vfn5 dc = v(bn5)
+  alter vfn6 dc = v(bn6)
+  alter vfnf dc = v(bfna)
+  alter vfnx dc = v(bxn)
+  alter vfp1b dc = v(p1b)
+  alter vfp1b_n dc = v(p1b_n)
+  alter vfp1eb dc = v(p1eb)
+  alter vfp1eb_n dc = v(p1eb_n)
+  alter vfiamp dc = v(iamp)
+  alter vfvcmc dc = v(vcmc)
+  alter vfvbpl dc = v(vbpl)
+  alter vfvbnc1 dc = v(vbnc1)
+  alter vfvbnc2 dc = v(vbnc2)
+  alter vfvbpc1 dc = v(vbpc1)
+  alter vfvbpc2 dc = v(vbpc2)
+  alter vfvy_ref dc = v(vy_ref)
+  alter vfvbp_out dc = v(vbp_out)
+  alter vfvbn_out dc = v(vbn_out)
+  alter vfx2p dc = v(xamp.vx2p)
+  alter vfx2n dc = v(xamp.vx2n)
+  destroy all
+
+  foreach side p n
+    foreach plate 1 2 3 4 5 6 f x o
+      alter vf{$side}{$plate} ac = 1
+      ac lin 1 1e6 1e6
+      let c = imag(i(vfx2{$side}))/omega
+      set c{$plate} = "$&c"
+      alter vf{$side}{$plate} ac = 0
+      destroy all
+    end
+    alter vfx2{$side} ac = 1
+    ac lin 1 1e6 1e6
+    let ctot = -imag(i(vfx2{$side}))/omega
+    alter vfx2{$side} ac = 0
+
+    let cdac = ($c1 + $c2 + $c3 + $c4 + $c5 + $c6)/6
+    let cfb = $cf + $co
+    let gp = (6*cdac + $cx + $cf)/cfb
+    let ratio = (cdac/cfb)/$weight_main
+    let target = gp/4
+    let beta = cfb/ctot
+    let unit_ff = cdac*1e15
+    let bf_ff = $cf*1e15
+    let bx_ff = $cx*1e15
+    let out_ff = $co*1e15
+    let total_ff = ctot*1e15
+    echo "level $level side $side: unit $&unit_ff ff, bf $&bf_ff ff, bx $&bx_ff ff, vout $&out_ff ff, vx2 total $&total_ff ff"
+    echo "level $level side $side: gp $&gp, beta $&beta, weight ratio $&ratio against gp/4 $&target"
+    if gp < $gp_min
+      set gp_min = "$&gp"
+    end
+    if gp > $gp_max
+      set gp_max = "$&gp"
+    end
+    if ratio < $ratio_min
+      set ratio_min = "$&ratio"
+    end
+    if ratio > $ratio_max
+      set ratio_max = "$&ratio"
+    end
+    destroy all
+  end
+end
+echo "gp_min = $gp_min"
+echo "gp_max = $gp_max"
+echo "weight_ratio_min = $ratio_min"
+echo "weight_ratio_max = $ratio_max"
+.endc
+.end
