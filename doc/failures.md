@@ -58,6 +58,14 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 
 **PMOS stack in triode at ss, 85 C, 1.71 V with res and cap low.** vy_ref is the Vsg of an lvt PMOS, and the PMOS stack above it cancels every PMOS threshold, so the lvt threshold spread of about 0.19 V between ss and ff moves into the PMOS margins. The headroom bench reads -231 mV there and the CMFB loop 43.6 degrees. It is not fixed yet and stands in signoff/pending (row 17 of the design review).
 
+**Parallel loop gain read at the C2' break only.** loop_parallel's gain at 1 kHz (2.6 at typical) was taken for A3 beta', which put delta at 0.5 to 0.6. The probe breaks C2' alone, while the Cgd of mon stays closed inside the core, so the whole loop gain is t (C2' + Cd)/(C2' - t Cd) with Cd the capacitance from vx2 to vout. That is 4.2 at typical, and delta was 0.10 to 0.12 there. The deck now converts the reading with C2' and Cd read from a copy of the core in the same run.
+
+**Parallel DAC units heavier than G_p/4.** The units were 1.238 times the main DAC weight against G_p/4 = 1.213, so vy stepped about 6.5 mV a code and vy_swing read 63 mV at typical. Each unit is now G_p/8 of the whole feedback capacitance of vx2, with C2' and the input-only unit together exactly two units, and vy_swing reads 7.1 mV at typical.
+
+**G_p moving with the MIM corner.** The Cgd of mon (5.3 to 5.5 fF) does not follow the MIM, and the squares of three sizes shrank by 13.5 to 16 % at cap low, so G_p ran from 4.70 to 4.98. The units are now 4.85 um squares, and C2' and the input-only unit are rectangles of the same width whose lengths add up to two units, so they keep the sampled total at eight units in area and in edge. The array is 1.6 times larger, and G_p runs from 4.83 to 5.01.
+
+**A3 beta' spread over the corners.** A3 beta' runs from 3.81 (ss, 85 C, passives low) to 4.67 (ss, -20 C, 1.89 V), a ratio of 1.22 where delta within 0.1 needs about 1.1 together with the G_p spread above. A push PMOS at L 1 um raised A3 beta' to 7.1 to 8.6 but left the ratio at 1.21, so mop's length is not the cause. It is not fixed. delta runs from -0.18 to +0.18 and stands in signoff/pending.
+
 ## Sub-ADC, clocks and bias
 
 **Comparator offset depended on the timestep.** A 2/0.15 tail drove the input pairs into triode within 0.3 ns, before the latch engaged. The tail is 3/0.5, so the pairs integrate first.
