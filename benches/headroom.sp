@@ -15,7 +15,7 @@ xdut vdd 0 vinp vinn voutp voutn refp refn vcm p1 p1e p2 trim0 trim1 trim2 trim3
 + t0 t1 t2 t3 t4 t5 pelmdac
 
 .control
-set nmos = ( xmtail xminp xminn xmnc1p xmnc1n xmnc2p xmnc2n xmonp xmonn )
+set nmos = ( xmtail xminp xminn xmnc1p xmnc1n xmnc2p xmnc2n xmonp xmonn xmocp xmocn )
 set pmos = ( xmpc2p xmpc2n xmpc1p xmpc1n xmplp xmpln xmpmp xmpmn xmopp xmopn )
 set switches = ( xrstp xrstn )
 

@@ -5,10 +5,10 @@ parallel loop gain of the amplifier in phase 2 with the main loop opened
 * gate to its reset level, so the push device is a plain current source and vy cannot act on vout
 * through cls. with vx free instead, cc and cls form a local loop that hides a3 above about 10 khz.
 *
-* the probe breaks c2' alone. the cgd of mon and the vx2-to-vout wiring (cd) stay closed inside the core, so
-* at 1 khz the return ratio is t = a3*c2'/(ctot + a3*cd), while the parallel error needs the whole loop gain
-* a3*beta' = a3*(c2' + cd)/ctot = t*(c2' + cd)/(c2' - t*cd). c2', cd and the sampled plates are read from the
-* core copy of par_fixture at each level.
+* the probe breaks c2' alone. the rest of the vx2-to-vout coupling (cd: wiring, and mon through its cascode)
+* stays closed inside the core, so at 1 khz the return ratio is t = a3*c2'/(ctot + a3*cd), while the parallel
+* error needs the whole loop gain a3*beta' = a3*(c2' + cd)/ctot = t*(c2' + cd)/(c2' - t*cd). c2', cd and the
+* sampled plates are read from the core copy of par_fixture at each level.
 .param vcm_out=0.9 vres=0
 .include ../spice/amp_phase2.spice
 .include ../spice/par_fixture.spice
@@ -116,6 +116,7 @@ foreach level 0 0.4
     alter vfvy_ref dc = v(vy_ref)
     alter vfvbp_out dc = v(vbp_out)
     alter vfvbn_out dc = v(vbn_out)
+    alter vfvbn_casc dc = v(vbn_casc)
     alter vfx2p dc = v(xamp.vx2p)
     alter vfx2n dc = v(xamp.vx2n)
   destroy all

@@ -66,6 +66,7 @@ foreach level 0 0.8
   alter vfvy_ref dc = v(vy_ref)
   alter vfvbp_out dc = v(vbp_out)
   alter vfvbn_out dc = v(vbn_out)
+  alter vfvbn_casc dc = v(vbn_casc)
   alter vfx2p dc = v(xamp.vx2p)
   alter vfx2n dc = v(xamp.vx2n)
   destroy all

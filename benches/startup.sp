@@ -20,7 +20,7 @@ xslow vddslow startup_stage ramp=100u
 
 .control
 * bias nodes of every self-biased loop, and the device currents of bias_gen's outputs and the tail copy
-set nodes = ( iamp icm vcmi vy_ref vcmc vbpl vbpc1 vbpc2 vbnc1 vbnc2 vbp_out vbn_out )
+set nodes = ( iamp icm vcmi vy_ref vcmc vbpl vbpc1 vbpc2 vbnc1 vbnc2 vbp_out vbn_out vbn_casc )
 set devices = ( xampb.xmbd xcmfb.xmcd xampb.xmbl )
 
 foreach c xref xfast xslow

@@ -31,8 +31,8 @@ vvdds vdds 0 {vdd}
 xbias vddb vss iamp icm bias_gen
 
 xamp vdd vss vxp vxn voutpa voutna bp1 bp2 bp3 bp4 bp5 bp6 bfpa bxp bn1 bn2 bn3 bn4 bn5 bn6 bfna bxn
-+ p1b p1b_n p1eb p1eb_n iamp vcmc vbpl vbnc1 vbnc2 vbpc1 vbpc2 vy_ref vbp_out vbn_out rpge_amp
-xampb vdd vss iamp vcmc vbpl vbnc1 vbnc2 vbpc1 vbpc2 vy_ref vbp_out vbn_out vcmi amp_bias
++ p1b p1b_n p1eb p1eb_n iamp vcmc vbpl vbnc1 vbnc2 vbpc1 vbpc2 vy_ref vbp_out vbn_out vbn_casc rpge_amp
+xampb vdd vss iamp vcmc vbpl vbnc1 vbnc2 vbpc1 vbpc2 vy_ref vbp_out vbn_out vcmi vbn_casc amp_bias
 xcmfb vdd vss voutp voutn vcm p1b p1b_n p2b p2b_n icm vcmc cmfb
 
 * loop breaks, each a zero-volt probe with a current injection (Tian); benches set the ac values

@@ -2,13 +2,13 @@
 * its own source. the decks copy the dc levels of the live network into these sources after an op, drive
 * one pin at a time with 1 v of ac and read the current into the source that holds vx2 (or vx). that is the
 * charge the summing node takes from the pin, which is what counts for the phase-2 charge balance, and
-* the cgd of mon read this way is its own and not the larger cdg of the drain current.
+* the coupling of vx2 to vout read this way is the charge it moves, not the larger cdg of the drain current.
 
 vfvdd fvdd 0 {vdd}
 
 * core copy
 xcore fvdd 0 fvxp fvxn fpo fno fp1 fp2 fp3 fp4 fp5 fp6 fpf fpx fn1 fn2 fn3 fn4 fn5 fn6 fnf fnx
-+ fp1b fp1b_n fp1eb fp1eb_n fiamp fvcmc fvbpl fvbnc1 fvbnc2 fvbpc1 fvbpc2 fvy_ref fvbp_out fvbn_out rpge_amp
++ fp1b fp1b_n fp1eb fp1eb_n fiamp fvcmc fvbpl fvbnc1 fvbnc2 fvbpc1 fvbpc2 fvy_ref fvbp_out fvbn_out fvbn_casc rpge_amp
 
 vfvxp fvxp 0 dc 0.9 ac 0
 vfvxn fvxn 0 dc 0.9 ac 0
@@ -44,6 +44,7 @@ vfvbpc2 fvbpc2 0 dc 0.6 ac 0
 vfvy_ref fvy_ref 0 dc 0.9 ac 0
 vfvbp_out fvbp_out 0 dc 0.9 ac 0
 vfvbn_out fvbn_out 0 dc 0.6 ac 0
+vfvbn_casc fvbn_casc 0 dc 0.8 ac 0
 
 * vx2 on its reading source, the floating phase-2 nodes held at their reset levels for dc only
 vfx2p xcore.vx2p 0 dc 0.6 ac 0

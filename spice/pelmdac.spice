@@ -42,8 +42,8 @@ xarray vxp bp1 bp2 bp3 bp4 bp5 bp6 bfp bxp vtbp tbp0 tbp1 tbp2 tbp3 tbp4
 * amplifier, common-mode feedback and bias
 xamp vdd vss vxp vxn voutp voutn bp1 bp2 bp3 bp4 bp5 bp6 bfp bxp
 + bn1 bn2 bn3 bn4 bn5 bn6 bfn bxn p1b p1b_n p1eb p1eb_n
-+ iamp vcmc vbpl vbnc1 vbnc2 vbpc1 vbpc2 vy_ref vbp_out vbn_out rpge_amp
-xampb vdd vss iamp vcmc vbpl vbnc1 vbnc2 vbpc1 vbpc2 vy_ref vbp_out vbn_out vcmi amp_bias
++ iamp vcmc vbpl vbnc1 vbnc2 vbpc1 vbpc2 vy_ref vbp_out vbn_out vbn_casc rpge_amp
+xampb vdd vss iamp vcmc vbpl vbnc1 vbnc2 vbpc1 vbpc2 vy_ref vbp_out vbn_out vcmi vbn_casc amp_bias
 xcmfb vdd vss voutp voutn vcm p1b p1b_n p2b p2b_n icm vcmc cmfb
 xbias vdd vss iamp icm bias_gen
 

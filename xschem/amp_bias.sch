@@ -17,6 +17,7 @@ C {opin.sym} -400 460 0 0 {name=p10 lab=vy_ref}
 C {opin.sym} -400 500 0 0 {name=p11 lab=vbp_out}
 C {opin.sym} -400 540 0 0 {name=p12 lab=vbn_out}
 C {opin.sym} -400 580 0 0 {name=p13 lab=vcmi}
+C {opin.sym} -400 620 0 0 {name=p14 lab=vbn_casc}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=mbd L=1 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l171 sig_type=std_logic lab=iamp}
 C {lab_pin.sym} 220 230 0 0 {name=l172 sig_type=std_logic lab=vss}
@@ -168,7 +169,7 @@ C {lab_pin.sym} 600 1240 2 0 {name=l273 sig_type=std_logic lab=vbpc1}
 C {lab_pin.sym} 640 1240 0 0 {name=l274 sig_type=std_logic lab=rn3}
 T {own well and weak inversion, holds n4 vdsat plus margin above n3} 670 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1240 0 0 {name=mdon L=0.35 W=5.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1210 0 0 {name=l275 sig_type=std_logic lab=vbn_out}
+C {lab_pin.sym} 1060 1210 0 0 {name=l275 sig_type=std_logic lab=don}
 C {lab_pin.sym} 1060 1270 0 0 {name=l276 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 1240 2 0 {name=l277 sig_type=std_logic lab=vbn_out}
 C {lab_pin.sym} 1060 1240 0 0 {name=l278 sig_type=std_logic lab=vss}
@@ -199,3 +200,25 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1500 0 0 {name=cvcmi model=cap_mim_m3_1 W=
 C {lab_pin.sym} 620 1470 0 0 {name=l293 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 620 1530 0 0 {name=l294 sig_type=std_logic lab=vss}
 T {holds vcmi against the top-plate switch kicks} 650 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1760 0 0 {name=mcdo L=0.35 W=11 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1730 0 0 {name=l295 sig_type=std_logic lab=vbn_out}
+C {lab_pin.sym} 1060 1790 0 0 {name=l296 sig_type=std_logic lab=don}
+C {lab_pin.sym} 1020 1760 2 0 {name=l297 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 1060 1760 0 0 {name=l298 sig_type=std_logic lab=vss}
+T {two fingers of moc, so mdon sees the vds of mon} 1090 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 1760 0 0 {name=msoc L=1 W=17.13 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 1790 0 0 {name=l299 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 1480 1730 0 0 {name=l300 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1440 1760 2 0 {name=l301 sig_type=std_logic lab=ncp}
+C {lab_pin.sym} 1480 1760 0 0 {name=l302 sig_type=std_logic lab=vdd}
+T {three load units from the iamp copy} 1510 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1760 0 0 {name=mxoc L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1730 0 0 {name=l303 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 1900 1790 0 0 {name=l304 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1860 1760 2 0 {name=l305 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 1900 1760 0 0 {name=l306 sig_type=std_logic lab=vss}
+T {narrow diode, so the drain of mon sits near vdsat plus 80 mv at every corner} 1930 1800 0 0 0.2 0.2 {}
+C {capa.sym} 200 2020 0 0 {name=cw_vbn_casc m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 1990 0 0 {name=l311 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 200 2050 0 0 {name=l312 sig_type=std_logic lab=vss}
+T {route to the output cascodes} 230 2060 0 0 0.2 0.2 {}

@@ -40,6 +40,7 @@ C {ipin.sym} -400 1380 0 0 {name=p33 lab=vbpc2}
 C {ipin.sym} -400 1420 0 0 {name=p34 lab=vy_ref}
 C {ipin.sym} -400 1460 0 0 {name=p35 lab=vbp_out}
 C {ipin.sym} -400 1500 0 0 {name=p36 lab=vbn_out}
+C {ipin.sym} -400 1540 0 0 {name=p37 lab=vbn_casc}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=mtail L=1 W=105 nf=42 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 230 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -135,7 +136,7 @@ C {lab_pin.sym} 1440 720 2 0 {name=l63 sig_type=std_logic lab=gpp}
 C {lab_pin.sym} 1480 720 0 0 {name=l64 sig_type=std_logic lab=vdd}
 T {200 ua push, l 0.5 halves gds for a2 and a3} 1510 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 720 0 0 {name=monp L=0.35 W=22 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 690 0 0 {name=l65 sig_type=std_logic lab=voutp}
+C {lab_pin.sym} 1900 690 0 0 {name=l65 sig_type=std_logic lab=onp}
 C {lab_pin.sym} 1900 750 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1860 720 2 0 {name=l67 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 1900 720 0 0 {name=l68 sig_type=std_logic lab=vss}
@@ -160,7 +161,7 @@ C {lab_pin.sym} 1020 980 2 0 {name=l78 sig_type=std_logic lab=gpn}
 C {lab_pin.sym} 1060 980 0 0 {name=l79 sig_type=std_logic lab=vdd}
 T {200 ua push, l 0.5 halves gds for a2 and a3} 1090 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 980 0 0 {name=monn L=0.35 W=22 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 950 0 0 {name=l80 sig_type=std_logic lab=voutn}
+C {lab_pin.sym} 1480 950 0 0 {name=l80 sig_type=std_logic lab=onn}
 C {lab_pin.sym} 1480 1010 0 0 {name=l81 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 980 2 0 {name=l82 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1480 980 0 0 {name=l83 sig_type=std_logic lab=vss}
@@ -296,3 +297,15 @@ C {lab_pin.sym} 1900 2310 0 0 {name=l167 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1900 2250 0 0 {name=l168 sig_type=std_logic lab=vbn_out}
 C {lab_pin.sym} 1860 2280 2 0 {name=l169 sig_type=std_logic lab=p1eb_n}
 C {lab_pin.sym} 1900 2280 0 0 {name=l170 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2540 0 0 {name=mocp L=0.35 W=44 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2510 0 0 {name=l171 sig_type=std_logic lab=voutp}
+C {lab_pin.sym} 1480 2570 0 0 {name=l172 sig_type=std_logic lab=onp}
+C {lab_pin.sym} 1440 2540 2 0 {name=l173 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 1480 2540 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {takes the cgd of mon off vout, twice its fingers for low vdsat} 1510 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 2540 0 0 {name=mocn L=0.35 W=44 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 2510 0 0 {name=l175 sig_type=std_logic lab=voutn}
+C {lab_pin.sym} 1900 2570 0 0 {name=l176 sig_type=std_logic lab=onn}
+C {lab_pin.sym} 1860 2540 2 0 {name=l177 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 1900 2540 0 0 {name=l178 sig_type=std_logic lab=vss}
+T {takes the cgd of mon off vout, twice its fingers for low vdsat} 1930 2580 0 0 0.2 0.2 {}
