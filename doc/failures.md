@@ -66,6 +66,12 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 
 **A3 beta' spread over the corners.** A3 beta' runs from 3.81 (ss, 85 C, passives low) to 4.67 (ss, -20 C, 1.89 V), a ratio of 1.22 where delta within 0.1 needs about 1.1 together with the G_p spread above. A push PMOS at L 1 um raised A3 beta' to 7.1 to 8.6 but left the ratio at 1.21, so mop's length is not the cause. It is not fixed. delta runs from -0.18 to +0.18 and stands in signoff/pending.
 
+**Output cascode bias from a triode device.** vbn_casc first came from a replica of moc stacked on an NMOS in triode with its gate on vbn_casc. At L 2 that device held the drain of mon at 0.14 V, below its Vdsat of 0.15 V. At L 3 it gave 0.26 V at typical but 0.35 V at fast_hot, because its Vds grows with the bias current and with the loss of mobility while the Vdsat of mon rises by only 45 mV, and moc read -23 mV on the headroom bench there. vbn_casc now comes from a single narrow diode (W 0.42 um, L 0.5 um), whose Vgs follows the threshold and overdrive of moc, and mon keeps 81 to 149 mV over the corners and crossings.
+
+**G_p following the MIM edge once Cd was gone.** With C2' a rectangle of the unit's width, G_p = 8 (W + dw)/(L + dw) rose with the MIM edge bias and ran from 5.23 at fast_hot to 5.30 at slow_cold, worth about 0.05 of delta at A3 beta' near 6. C2' is now a rectangle whose area and perimeter are both about 1.71 units (2.72 by 14.69 um), made slightly longer so that it also cancels the edge of the square input-only plate, and G_p runs from 4.671 to 4.694.
+
+**Output NMOS cascoded (third attempt on parallel_delta).** A cascode (moc, W 44 um, L 0.35 um, eight fingers) now sits between mon and vout, so the Cgd of mon goes to the cascode's source and Cd falls from 7.8 fF to about 0.1 fF. G_p no longer depends on the MIM corner, and A3 rises to about gm(mon)/gds(mop), which put A3 beta' at 5.3 to 6.3 and G_p at 4.69. delta is -0.038 at typical, -0.051 at slow_cold and +0.016 at fast_hot, and at the crossings -0.053 (ss_hot), -0.006 (ff_cold), +0.090 (ff_hot_1v71), -0.096 (ss_cold_1v89), +0.039 (ss_passives_low), +0.091 (ss_hot_passives_low) and -0.080 (ff_passives_high), all on the schematic. The change is kept. The remaining spread is A3 beta' itself, lowest at 1.71 V and 85 C where the output conductance of mop is highest, so the margin to 0.1 is under 0.01 at ss_cold_1v89. The drawn core does not carry the cascode yet.
+
 ## Sub-ADC, clocks and bias
 
 **Comparator offset depended on the timestep.** A 2/0.15 tail drove the input pairs into triode within 0.3 ns, before the latch engaged. The tail is 3/0.5, so the pairs integrate first.
