@@ -40,6 +40,7 @@ C {ipin.sym} -400 1380 0 0 {name=p33 lab=vbpc2}
 C {ipin.sym} -400 1420 0 0 {name=p34 lab=vy_ref}
 C {ipin.sym} -400 1460 0 0 {name=p35 lab=vbp_out}
 C {ipin.sym} -400 1500 0 0 {name=p36 lab=vbn_out}
+C {ipin.sym} -400 1540 0 0 {name=p37 lab=vbn_casc}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=mtail L=1 W=105 nf=42 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 230 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -135,7 +136,7 @@ C {lab_pin.sym} 1440 720 2 0 {name=l63 sig_type=std_logic lab=gpp}
 C {lab_pin.sym} 1480 720 0 0 {name=l64 sig_type=std_logic lab=vdd}
 T {200 ua push, l 0.5 halves gds for a2 and a3} 1510 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 720 0 0 {name=monp L=0.35 W=22 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 690 0 0 {name=l65 sig_type=std_logic lab=voutp}
+C {lab_pin.sym} 1900 690 0 0 {name=l65 sig_type=std_logic lab=onp}
 C {lab_pin.sym} 1900 750 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1860 720 2 0 {name=l67 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 1900 720 0 0 {name=l68 sig_type=std_logic lab=vss}
@@ -160,7 +161,7 @@ C {lab_pin.sym} 1020 980 2 0 {name=l78 sig_type=std_logic lab=gpn}
 C {lab_pin.sym} 1060 980 0 0 {name=l79 sig_type=std_logic lab=vdd}
 T {200 ua push, l 0.5 halves gds for a2 and a3} 1090 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 980 0 0 {name=monn L=0.35 W=22 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 950 0 0 {name=l80 sig_type=std_logic lab=voutn}
+C {lab_pin.sym} 1480 950 0 0 {name=l80 sig_type=std_logic lab=onn}
 C {lab_pin.sym} 1480 1010 0 0 {name=l81 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 980 2 0 {name=l82 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1480 980 0 0 {name=l83 sig_type=std_logic lab=vss}
@@ -178,60 +179,60 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1240 0 0 {name=ccn model=cap_mim_m3_1 W=18
 C {lab_pin.sym} 200 1210 0 0 {name=l89 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 200 1270 0 0 {name=l90 sig_type=std_logic lab=voutn}
 T {miller cap 1.05 pf, larger than settling needs, to lower the noise} 230 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1240 0 0 {name=c2p model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1240 0 0 {name=c2p model=cap_mim_m3_1 W=2.72 L=14.69 MF=1 spiceprefix=X}
 C {lab_pin.sym} 620 1210 0 0 {name=l91 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 620 1270 0 0 {name=l92 sig_type=std_logic lab=bfp}
-T {c2 plus cgd of mon makes 50 ff} 650 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1240 0 0 {name=cdp1 model=cap_mim_m3_1 W=3.77 L=3.77 MF=1 spiceprefix=X}
+T {1.71 units, long enough that gp 4.69 holds over the mim corner with cx} 650 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1240 0 0 {name=cdp1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1210 0 0 {name=l93 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 1040 1270 0 0 {name=l94 sig_type=std_logic lab=bp1}
-T {0.625 c2} 1070 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1240 0 0 {name=cdp2 model=cap_mim_m3_1 W=3.77 L=3.77 MF=1 spiceprefix=X}
+T {gp/8 of c2} 1070 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1240 0 0 {name=cdp2 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 1210 0 0 {name=l95 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 1460 1270 0 0 {name=l96 sig_type=std_logic lab=bp2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1240 0 0 {name=cdp3 model=cap_mim_m3_1 W=3.77 L=3.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1240 0 0 {name=cdp3 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1880 1210 0 0 {name=l97 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 1880 1270 0 0 {name=l98 sig_type=std_logic lab=bp3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1240 0 0 {name=cdp4 model=cap_mim_m3_1 W=3.77 L=3.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1240 0 0 {name=cdp4 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2300 1210 0 0 {name=l99 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 2300 1270 0 0 {name=l100 sig_type=std_logic lab=bp4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1500 0 0 {name=cdp5 model=cap_mim_m3_1 W=3.77 L=3.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1500 0 0 {name=cdp5 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1470 0 0 {name=l101 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 200 1530 0 0 {name=l102 sig_type=std_logic lab=bp5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1500 0 0 {name=cdp6 model=cap_mim_m3_1 W=3.77 L=3.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1500 0 0 {name=cdp6 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 0 {name=l103 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 620 1530 0 0 {name=l104 sig_type=std_logic lab=bp6}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1500 0 0 {name=cxp model=cap_mim_m3_1 W=2.32 L=2.32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1500 0 0 {name=cxp model=cap_mim_m3_1 W=2.57 L=2.57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1470 0 0 {name=l105 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 1040 1530 0 0 {name=l106 sig_type=std_logic lab=bxp}
-T {input-only unit, 0.25 c2} 1070 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1500 0 0 {name=c2n model=cap_mim_m3_1 W=4.56 L=4.56 MF=1 spiceprefix=X}
+T {input-only, c2 and cx make two units} 1070 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1500 0 0 {name=c2n model=cap_mim_m3_1 W=2.72 L=14.69 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 1470 0 0 {name=l107 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1460 1530 0 0 {name=l108 sig_type=std_logic lab=bfn}
-T {c2 plus cgd of mon makes 50 ff} 1490 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1500 0 0 {name=cdn1 model=cap_mim_m3_1 W=3.77 L=3.77 MF=1 spiceprefix=X}
+T {1.71 units, long enough that gp 4.69 holds over the mim corner with cx} 1490 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1500 0 0 {name=cdn1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1880 1470 0 0 {name=l109 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1880 1530 0 0 {name=l110 sig_type=std_logic lab=bn1}
-T {0.625 c2} 1910 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1500 0 0 {name=cdn2 model=cap_mim_m3_1 W=3.77 L=3.77 MF=1 spiceprefix=X}
+T {gp/8 of c2} 1910 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1500 0 0 {name=cdn2 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2300 1470 0 0 {name=l111 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 2300 1530 0 0 {name=l112 sig_type=std_logic lab=bn2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1760 0 0 {name=cdn3 model=cap_mim_m3_1 W=3.77 L=3.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1760 0 0 {name=cdn3 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1730 0 0 {name=l113 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 200 1790 0 0 {name=l114 sig_type=std_logic lab=bn3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1760 0 0 {name=cdn4 model=cap_mim_m3_1 W=3.77 L=3.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1760 0 0 {name=cdn4 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 620 1730 0 0 {name=l115 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 620 1790 0 0 {name=l116 sig_type=std_logic lab=bn4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1760 0 0 {name=cdn5 model=cap_mim_m3_1 W=3.77 L=3.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1760 0 0 {name=cdn5 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1730 0 0 {name=l117 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1040 1790 0 0 {name=l118 sig_type=std_logic lab=bn5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1760 0 0 {name=cdn6 model=cap_mim_m3_1 W=3.77 L=3.77 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1760 0 0 {name=cdn6 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 1730 0 0 {name=l119 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1460 1790 0 0 {name=l120 sig_type=std_logic lab=bn6}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1760 0 0 {name=cxn model=cap_mim_m3_1 W=2.32 L=2.32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1760 0 0 {name=cxn model=cap_mim_m3_1 W=2.57 L=2.57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1880 1730 0 0 {name=l121 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1880 1790 0 0 {name=l122 sig_type=std_logic lab=bxn}
-T {input-only unit, 0.25 c2} 1910 1800 0 0 0.2 0.2 {}
+T {input-only, c2 and cx make two units} 1910 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 1760 0 0 {name=sypn L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 1730 0 0 {name=l123 sig_type=std_logic lab=vyp}
 C {lab_pin.sym} 2320 1790 0 0 {name=l124 sig_type=std_logic lab=vy_ref}
@@ -296,3 +297,15 @@ C {lab_pin.sym} 1900 2310 0 0 {name=l167 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1900 2250 0 0 {name=l168 sig_type=std_logic lab=vbn_out}
 C {lab_pin.sym} 1860 2280 2 0 {name=l169 sig_type=std_logic lab=p1eb_n}
 C {lab_pin.sym} 1900 2280 0 0 {name=l170 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2540 0 0 {name=mocp L=0.35 W=44 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2510 0 0 {name=l171 sig_type=std_logic lab=voutp}
+C {lab_pin.sym} 1480 2570 0 0 {name=l172 sig_type=std_logic lab=onp}
+C {lab_pin.sym} 1440 2540 2 0 {name=l173 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 1480 2540 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {takes the cgd of mon off vout, twice its fingers for low vdsat} 1510 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 2540 0 0 {name=mocn L=0.35 W=44 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 2510 0 0 {name=l175 sig_type=std_logic lab=voutn}
+C {lab_pin.sym} 1900 2570 0 0 {name=l176 sig_type=std_logic lab=onn}
+C {lab_pin.sym} 1860 2540 2 0 {name=l177 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 1900 2540 0 0 {name=l178 sig_type=std_logic lab=vss}
+T {takes the cgd of mon off vout, twice its fingers for low vdsat} 1930 2580 0 0 0.2 0.2 {}

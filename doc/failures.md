@@ -60,6 +60,19 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 
 **SNDR of 69.5 dB out of reach by the amplifier alone.** The model bench's budget (schematic, model_sndr samples 1 and 2 at each corner, commit d42b46d) gives at the stage input, worst sample: quantisation and static errors 120 to 122 uV, kT/C 115 uV at fast_hot and 96 to 102 uV at typical, the amplifier 109, 98 and 91 uV at fast_hot, typical and slow_cold, and the tracking error 38, 87 and 74 uV. 69.5 dB allows 179 uV in all. With those other terms the amplifier may give 53 uV at fast_hot and 69 uV at slow_cold, but only 8 uV at typical, where a noiseless amplifier would still read 69.5 to 69.6 dB. The typical corner therefore needs less tracking error from the input switches as well. In .noise screens at typical (uncommitted copies of the model_noise deck), Ccp and Ccn at 1.40 pF gave 367 uV of output noise against 393 uV, the input pair at twice its width 372 uV, both 344 uV, and 1.75 pF with the wider pair 327 uV. The output NMOS alone gives 158 uV, so stage-1 changes cannot bring the amplifier near the 213 uV that fast_hot needs at the output.
 Attempt 1 (schematic only, not kept): minp and minn W 36 nf 4 to W 72 nf 8 at L 0.5, Ccp and Ccn 1.05 pF (W 18.52, L 27.78) to 1.40 pF (L 37.04). The output noise fell to 344, 389 and 309 uV at typical, fast_hot and slow_cold, and the amplifier's term at fast_hot from 105 to 109 uV to 93 uV, but the pair's extra gate capacitance raised the kT/C term from 115 to 121 to 124 uV, so the SNDR at fast_hot stayed at 68.41 to 68.44 dB against 68.36 to 68.45 dB. Settling read 0.0065 % FS at fast_hot and 0.0055 % FS at typical, the main loop's margin 71.9 deg at fast_hot, the headroom bench 35.2 mV at least at fast_hot, and power 1.93 mW at typical. The wider pair is not worth its gate capacitance, and the Miller capacitors alone have not been run on the model.
+**Parallel loop gain read at the C2' break only.** loop_parallel's gain at 1 kHz (2.6 at typical) was taken for A3 beta', which put delta at 0.5 to 0.6. The probe breaks C2' alone, while the Cgd of mon stays closed inside the core, so the whole loop gain is t (C2' + Cd)/(C2' - t Cd) with Cd the capacitance from vx2 to vout. That is 4.2 at typical, and delta was 0.10 to 0.12 there. The deck now converts the reading with C2' and Cd read from a copy of the core in the same run.
+
+**Parallel DAC units heavier than G_p/4.** The units were 1.238 times the main DAC weight against G_p/4 = 1.213, so vy stepped about 6.5 mV a code and vy_swing read 63 mV at typical. Each unit is now G_p/8 of the whole feedback capacitance of vx2, with C2' and the input-only unit together exactly two units, and vy_swing reads 7.1 mV at typical.
+
+**G_p moving with the MIM corner.** The Cgd of mon (5.3 to 5.5 fF) does not follow the MIM, and the squares of three sizes shrank by 13.5 to 16 % at cap low, so G_p ran from 4.70 to 4.98. The units are now 4.85 um squares, and C2' and the input-only unit are rectangles of the same width whose lengths add up to two units, so they keep the sampled total at eight units in area and in edge. The array is 1.6 times larger, and G_p runs from 4.83 to 5.01.
+
+**A3 beta' spread over the corners.** A3 beta' runs from 3.81 (ss, 85 C, passives low) to 4.67 (ss, -20 C, 1.89 V), a ratio of 1.22 where delta within 0.1 needs about 1.1 together with the G_p spread above. A push PMOS at L 1 um raised A3 beta' to 7.1 to 8.6 but left the ratio at 1.21, so mop's length is not the cause. It is not fixed. delta runs from -0.18 to +0.18 and stands in signoff/pending.
+
+**Output cascode bias from a triode device.** vbn_casc first came from a replica of moc stacked on an NMOS in triode with its gate on vbn_casc. At L 2 that device held the drain of mon at 0.14 V, below its Vdsat of 0.15 V. At L 3 it gave 0.26 V at typical but 0.35 V at fast_hot, because its Vds grows with the bias current and with the loss of mobility while the Vdsat of mon rises by only 45 mV, and moc read -23 mV on the headroom bench there. vbn_casc now comes from a single narrow diode (W 0.42 um, L 0.5 um), whose Vgs follows the threshold and overdrive of moc, and mon keeps 81 to 149 mV over the corners and crossings.
+
+**G_p following the MIM edge once Cd was gone.** With C2' a rectangle of the unit's width, G_p = 8 (W + dw)/(L + dw) rose with the MIM edge bias and ran from 5.23 at fast_hot to 5.30 at slow_cold, worth about 0.05 of delta at A3 beta' near 6. C2' is now a rectangle whose area and perimeter are both about 1.71 units (2.72 by 14.69 um), made slightly longer so that it also cancels the edge of the square input-only plate, and G_p runs from 4.671 to 4.694.
+
+**Output NMOS cascoded (third attempt on parallel_delta).** A cascode (moc, W 44 um, L 0.35 um, eight fingers) now sits between mon and vout, so the Cgd of mon goes to the cascode's source and Cd falls from 7.8 fF to about 0.1 fF. G_p no longer depends on the MIM corner, and A3 rises to about gm(mon)/gds(mop), which put A3 beta' at 5.3 to 6.3 and G_p at 4.69. delta is -0.038 at typical, -0.051 at slow_cold and +0.016 at fast_hot, and at the crossings -0.053 (ss_hot), -0.006 (ff_cold), +0.090 (ff_hot_1v71), -0.096 (ss_cold_1v89), +0.039 (ss_passives_low), +0.091 (ss_hot_passives_low) and -0.080 (ff_passives_high), all on the schematic. The change is kept. The remaining spread is A3 beta' itself, lowest at 1.71 V and 85 C where the output conductance of mop is highest, so the margin to 0.1 is under 0.01 at ss_cold_1v89. The drawn core does not carry the cascode yet.
 
 ## Sub-ADC, clocks and bias
 
