@@ -60,6 +60,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 
 **SNDR of 69.5 dB out of reach by the amplifier alone.** The model bench's budget (schematic, model_sndr samples 1 and 2 at each corner, commit d42b46d) gives at the stage input, worst sample: quantisation and static errors 120 to 122 uV, kT/C 115 uV at fast_hot and 96 to 102 uV at typical, the amplifier 109, 98 and 91 uV at fast_hot, typical and slow_cold, and the tracking error 38, 87 and 74 uV. 69.5 dB allows 179 uV in all. With those other terms the amplifier may give 53 uV at fast_hot and 69 uV at slow_cold, but only 8 uV at typical, where a noiseless amplifier would still read 69.5 to 69.6 dB. The typical corner therefore needs less tracking error from the input switches as well. In .noise screens at typical (uncommitted copies of the model_noise deck), Ccp and Ccn at 1.40 pF gave 367 uV of output noise against 393 uV, the input pair at twice its width 372 uV, both 344 uV, and 1.75 pF with the wider pair 327 uV. The output NMOS alone gives 158 uV, so stage-1 changes cannot bring the amplifier near the 213 uV that fast_hot needs at the output.
 Attempt 1 (schematic only, not kept): minp and minn W 36 nf 4 to W 72 nf 8 at L 0.5, Ccp and Ccn 1.05 pF (W 18.52, L 27.78) to 1.40 pF (L 37.04). The output noise fell to 344, 389 and 309 uV at typical, fast_hot and slow_cold, and the amplifier's term at fast_hot from 105 to 109 uV to 93 uV, but the pair's extra gate capacitance raised the kT/C term from 115 to 121 to 124 uV, so the SNDR at fast_hot stayed at 68.41 to 68.44 dB against 68.36 to 68.45 dB. Settling read 0.0065 % FS at fast_hot and 0.0055 % FS at typical, the main loop's margin 71.9 deg at fast_hot, the headroom bench 35.2 mV at least at fast_hot, and power 1.93 mW at typical. The wider pair is not worth its gate capacitance, and the Miller capacitors alone have not been run on the model.
+
 **Parallel loop gain read at the C2' break only.** loop_parallel's gain at 1 kHz (2.6 at typical) was taken for A3 beta', which put delta at 0.5 to 0.6. The probe breaks C2' alone, while the Cgd of mon stays closed inside the core, so the whole loop gain is t (C2' + Cd)/(C2' - t Cd) with Cd the capacitance from vx2 to vout. That is 4.2 at typical, and delta was 0.10 to 0.12 there. The deck now converts the reading with C2' and Cd read from a copy of the core in the same run.
 
 **Parallel DAC units heavier than G_p/4.** The units were 1.238 times the main DAC weight against G_p/4 = 1.213, so vy stepped about 6.5 mV a code and vy_swing read 63 mV at typical. Each unit is now G_p/8 of the whole feedback capacitance of vx2, with C2' and the input-only unit together exactly two units, and vy_swing reads 7.1 mV at typical.
