@@ -90,10 +90,11 @@ reports: netlists layout
 	  done; \
 	done
 
-# crossings of the specification's ranges, on the schematic and outside CI
+# crossings of the specification's ranges, with the drawn core extracted and outside CI
 # every run has its own folder and one core, so runs of one bench go in parallel
 CROSSINGS := ss_hot ff_cold ff_hot_1v71 ss_cold_1v89 ss_passives_low ss_hot_passives_low ff_passives_high
 CROSSING_BENCHES := stage ramp loop_main loop_parallel loop_cm startup comp_offset ron headroom
+CROSSING_SCHEMATIC ?=
 CROSSING_JOBS ?= 8
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
 
@@ -103,6 +104,10 @@ crossings: netlists layout
 	$(MAKE) -j $(CROSSING_JOBS) $(CROSSING_RUNS)
 	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
 
+crossing_bench = $(word 1,$(subst ., ,$*))
+crossing_netlist = $(if $(filter $(crossing_bench),$(CROSSING_SCHEMATIC)),schematic,extracted core)
 build/crossings/%.log:
-	signoff sim crossings/pelmdac.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
-	  --schematic -j 1 --out build/crossings/$* > $@ 2>&1 || echo "exit $$?" >> $@
+	echo "netlist: $(crossing_netlist)" > $@
+	signoff sim crossings/pelmdac.toml $(crossing_bench) --corner $(word 2,$(subst ., ,$*)) \
+	  $(if $(filter schematic,$(crossing_netlist)),--schematic) -j 1 --out build/crossings/$* >> $@ 2>&1 \
+	  || echo "exit $$?" >> $@
