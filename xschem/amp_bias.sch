@@ -103,7 +103,7 @@ C {lab_pin.sym} 1060 750 0 0 {name=l227 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1060 690 0 0 {name=l228 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 720 2 0 {name=l229 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1060 720 0 0 {name=l230 sig_type=std_logic lab=vdd}
-T {1.1 load units, so every copy below runs 9% under its unit count. this lowers vy_ref and leaves mrc2 4 ua, which gives the loads about 30 mv more at fast_hot and 1.71 v} 1090 760 0 0 0.2 0.2 {}
+T {1.1 load units, so every copy below runs 9% under its unit count and mrc2 keeps 4 ua} 1090 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 720 0 0 {name=msci L=1 W=17.13 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 750 0 0 {name=l231 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1480 690 0 0 {name=l232 sig_type=std_logic lab=vdd}
@@ -122,18 +122,6 @@ C {lab_pin.sym} 2320 750 0 0 {name=l240 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2280 720 2 0 {name=l241 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2320 720 0 0 {name=l242 sig_type=std_logic lab=vss}
 T {triode, tail drain near 0.25 v} 2350 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 980 0 0 {name=mfs L=1 W=76 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 1010 0 0 {name=l243 sig_type=std_logic lab=vy_ref}
-C {lab_pin.sym} 220 950 0 0 {name=l244 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 980 2 0 {name=l245 sig_type=std_logic lab=ncp}
-C {lab_pin.sym} 220 980 0 0 {name=l246 sig_type=std_logic lab=vdd}
-T {60 ua, about 2 kohm at vy_ref} 250 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 980 0 0 {name=mfp L=0.5 W=13 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 640 1010 0 0 {name=l247 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 950 0 0 {name=l248 sig_type=std_logic lab=vy_ref}
-C {lab_pin.sym} 600 980 2 0 {name=l249 sig_type=std_logic lab=sci}
-C {lab_pin.sym} 640 980 0 0 {name=l250 sig_type=std_logic lab=vy_ref}
-T {own well, vsg on the tail replica puts vy_ref mid-window} 670 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=msp2 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 950 0 0 {name=l251 sig_type=std_logic lab=vbpc2}
 C {lab_pin.sym} 1060 1010 0 0 {name=l252 sig_type=std_logic lab=vss}
@@ -199,3 +187,148 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1500 0 0 {name=cvcmi model=cap_mim_m3_1 W=
 C {lab_pin.sym} 620 1470 0 0 {name=l293 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 620 1530 0 0 {name=l294 sig_type=std_logic lab=vss}
 T {holds vcmi against the top-plate switch kicks} 650 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1760 0 0 {name=mia L=1 W=11.42 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1790 0 0 {name=l301 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 220 1730 0 0 {name=l302 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 1760 2 0 {name=l303 sig_type=std_logic lab=ncp}
+C {lab_pin.sym} 220 1760 0 0 {name=l304 sig_type=std_logic lab=vdd}
+T {two ncp units} 250 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1760 0 0 {name=mfa L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 640 1790 0 0 {name=l305 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 1730 0 0 {name=l306 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 600 1760 2 0 {name=l307 sig_type=std_logic lab=vbpl}
+C {lab_pin.sym} 640 1760 0 0 {name=l308 sig_type=std_logic lab=ca}
+T {own well, a ninth of the mpl density, so ca sits near the saturation edge of mpl} 670 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1760 0 0 {name=mcb L=0.5 W=2.86 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 1790 0 0 {name=l309 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 1060 1730 0 0 {name=l310 sig_type=std_logic lab=ca}
+C {lab_pin.sym} 1020 1760 2 0 {name=l311 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 1060 1760 0 0 {name=l312 sig_type=std_logic lab=vdd}
+T {mpc1 density} 1090 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1760 0 0 {name=msb L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1790 0 0 {name=l313 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 1730 0 0 {name=l314 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 1440 1760 2 0 {name=l315 sig_type=std_logic lab=iamp}
+C {lab_pin.sym} 1480 1760 0 0 {name=l316 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1760 0 0 {name=mic L=1 W=11.42 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1900 1790 0 0 {name=l317 sig_type=std_logic lab=cc}
+C {lab_pin.sym} 1900 1730 0 0 {name=l318 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1860 1760 2 0 {name=l319 sig_type=std_logic lab=ncp}
+C {lab_pin.sym} 1900 1760 0 0 {name=l320 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1760 0 0 {name=mfc L=0.5 W=50 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 1790 0 0 {name=l321 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1730 0 0 {name=l322 sig_type=std_logic lab=cc}
+C {lab_pin.sym} 2280 1760 2 0 {name=l323 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 2320 1760 0 0 {name=l324 sig_type=std_logic lab=cc}
+T {copy of mdc1} 2350 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2020 0 0 {name=mcd L=0.5 W=2.86 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 2050 0 0 {name=l325 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 220 1990 0 0 {name=l326 sig_type=std_logic lab=cc}
+C {lab_pin.sym} 180 2020 2 0 {name=l327 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 220 2020 0 0 {name=l328 sig_type=std_logic lab=vdd}
+T {copy of mrc2} 250 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2020 0 0 {name=msd L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2050 0 0 {name=l329 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 1990 0 0 {name=l330 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 600 2020 2 0 {name=l331 sig_type=std_logic lab=iamp}
+C {lab_pin.sym} 640 2020 0 0 {name=l332 sig_type=std_logic lab=vss}
+T {4 ua, as mrc2} 670 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2020 0 0 {name=mie L=1 W=6.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 2050 0 0 {name=l333 sig_type=std_logic lab=vceil}
+C {lab_pin.sym} 1060 1990 0 0 {name=l334 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 2020 2 0 {name=l335 sig_type=std_logic lab=ncp}
+C {lab_pin.sym} 1060 2020 0 0 {name=l336 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 2020 0 0 {name=mfe L=0.5 W=16.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 2050 0 0 {name=l337 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 1990 0 0 {name=l338 sig_type=std_logic lab=vceil}
+C {lab_pin.sym} 1440 2020 2 0 {name=l339 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 1480 2020 0 0 {name=l340 sig_type=std_logic lab=vceil}
+T {copy of mdc2. the chain from vbpl takes off what the cascode diodes put between vy and n4, so vceil is the highest vy that leaves mpl saturated} 1510 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 2020 0 0 {name=mfl L=0.5 W=72 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 2050 0 0 {name=l341 sig_type=std_logic lab=vfloor}
+C {lab_pin.sym} 1900 1990 0 0 {name=l342 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1860 2020 2 0 {name=l343 sig_type=std_logic lab=vbnc2}
+C {lab_pin.sym} 1900 2020 0 0 {name=l344 sig_type=std_logic lab=vss}
+T {weak inversion at a thirtieth of the mnc2 density, so vfloor is n2 plus about the vdsat of mnc2 and rises with it when hot} 1930 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 2020 0 0 {name=msf L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 2050 0 0 {name=l345 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 1990 0 0 {name=l346 sig_type=std_logic lab=vfloor}
+C {lab_pin.sym} 2280 2020 2 0 {name=l347 sig_type=std_logic lab=iamp}
+C {lab_pin.sym} 2320 2020 0 0 {name=l348 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 2280 0 0 {name=rmc L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 2250 0 0 {name=l349 sig_type=std_logic lab=vceil}
+C {lab_pin.sym} 200 2310 0 0 {name=l350 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 180 2280 2 0 {name=l351 sig_type=std_logic lab=vss}
+T {equal halves, about 1 ua} 230 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 620 2280 0 0 {name=rmf L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 620 2250 0 0 {name=l352 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 620 2310 0 0 {name=l353 sig_type=std_logic lab=vfloor}
+C {lab_pin.sym} 600 2280 2 0 {name=l354 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2280 0 0 {name=mbt L=1 W=20 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2310 0 0 {name=l355 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 2250 0 0 {name=l356 sig_type=std_logic lab=bt}
+C {lab_pin.sym} 1020 2280 2 0 {name=l357 sig_type=std_logic lab=iamp}
+C {lab_pin.sym} 1060 2280 0 0 {name=l358 sig_type=std_logic lab=vss}
+T {40 ua} 1090 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2280 0 0 {name=mbp L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2310 0 0 {name=l359 sig_type=std_logic lab=bt}
+C {lab_pin.sym} 1480 2250 0 0 {name=l360 sig_type=std_logic lab=bm}
+C {lab_pin.sym} 1440 2280 2 0 {name=l361 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1480 2280 0 0 {name=l362 sig_type=std_logic lab=vss}
+T {unity-gain buffer. it sinks the mrc2 current and the stage-1 imbalance through the vy resets} 1510 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 2280 0 0 {name=mbn L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 2310 0 0 {name=l363 sig_type=std_logic lab=bt}
+C {lab_pin.sym} 1900 2250 0 0 {name=l364 sig_type=std_logic lab=vy_ref}
+C {lab_pin.sym} 1860 2280 2 0 {name=l365 sig_type=std_logic lab=vy_ref}
+C {lab_pin.sym} 1900 2280 0 0 {name=l366 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 2280 0 0 {name=mbm L=1 W=11.42 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 2310 0 0 {name=l367 sig_type=std_logic lab=bm}
+C {lab_pin.sym} 2320 2250 0 0 {name=l368 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2280 2280 2 0 {name=l369 sig_type=std_logic lab=bm}
+C {lab_pin.sym} 2320 2280 0 0 {name=l370 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2540 0 0 {name=mbo L=1 W=11.42 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 2570 0 0 {name=l371 sig_type=std_logic lab=vy_ref}
+C {lab_pin.sym} 220 2510 0 0 {name=l372 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 2540 2 0 {name=l373 sig_type=std_logic lab=bm}
+C {lab_pin.sym} 220 2540 0 0 {name=l374 sig_type=std_logic lab=vdd}
+C {capa.sym} 620 2540 0 0 {name=cw_vbpl m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 2510 0 0 {name=l375 sig_type=std_logic lab=vbpl}
+C {lab_pin.sym} 620 2570 0 0 {name=l376 sig_type=std_logic lab=vss}
+T {bias nets to the core, about 150 um of metal 2 each} 650 2580 0 0 0.2 0.2 {}
+C {capa.sym} 1040 2540 0 0 {name=cw_vcmc m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 2510 0 0 {name=l377 sig_type=std_logic lab=vcmc}
+C {lab_pin.sym} 1040 2570 0 0 {name=l378 sig_type=std_logic lab=vss}
+C {capa.sym} 1460 2540 0 0 {name=cw_vbnc1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1460 2510 0 0 {name=l379 sig_type=std_logic lab=vbnc1}
+C {lab_pin.sym} 1460 2570 0 0 {name=l380 sig_type=std_logic lab=vss}
+C {capa.sym} 1880 2540 0 0 {name=cw_vbnc2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1880 2510 0 0 {name=l381 sig_type=std_logic lab=vbnc2}
+C {lab_pin.sym} 1880 2570 0 0 {name=l382 sig_type=std_logic lab=vss}
+C {capa.sym} 2300 2540 0 0 {name=cw_vbpc1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2300 2510 0 0 {name=l383 sig_type=std_logic lab=vbpc1}
+C {lab_pin.sym} 2300 2570 0 0 {name=l384 sig_type=std_logic lab=vss}
+C {capa.sym} 200 2800 0 0 {name=cw_vbpc2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 2770 0 0 {name=l385 sig_type=std_logic lab=vbpc2}
+C {lab_pin.sym} 200 2830 0 0 {name=l386 sig_type=std_logic lab=vss}
+C {capa.sym} 620 2800 0 0 {name=cw_vy_ref m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 2770 0 0 {name=l387 sig_type=std_logic lab=vy_ref}
+C {lab_pin.sym} 620 2830 0 0 {name=l388 sig_type=std_logic lab=vss}
+C {capa.sym} 1040 2800 0 0 {name=cw_vbp_out m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 2770 0 0 {name=l389 sig_type=std_logic lab=vbp_out}
+C {lab_pin.sym} 1040 2830 0 0 {name=l390 sig_type=std_logic lab=vss}
+C {capa.sym} 1460 2800 0 0 {name=cw_vbn_out m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1460 2770 0 0 {name=l391 sig_type=std_logic lab=vbn_out}
+C {lab_pin.sym} 1460 2830 0 0 {name=l392 sig_type=std_logic lab=vss}
+C {capa.sym} 1880 2800 0 0 {name=cw_vcmi m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1880 2770 0 0 {name=l393 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 1880 2830 0 0 {name=l394 sig_type=std_logic lab=vss}
+C {capa.sym} 2300 2800 0 0 {name=cw_vmid m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2300 2770 0 0 {name=l395 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 2300 2830 0 0 {name=l396 sig_type=std_logic lab=vss}
+T {local nets} 2330 2840 0 0 0.2 0.2 {}
+C {capa.sym} 200 3060 0 0 {name=cw_vceil m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 3030 0 0 {name=l397 sig_type=std_logic lab=vceil}
+C {lab_pin.sym} 200 3090 0 0 {name=l398 sig_type=std_logic lab=vss}
+C {capa.sym} 620 3060 0 0 {name=cw_vfloor m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 620 3030 0 0 {name=l399 sig_type=std_logic lab=vfloor}
+C {lab_pin.sym} 620 3090 0 0 {name=l400 sig_type=std_logic lab=vss}
