@@ -201,10 +201,14 @@ extracted.
        predicted -83 mV in total; the headroom bench reads -231 mV there, and the CMFB loop's
        phase margin 43.6 degrees.
      - blocks dc_gain, cmfb_loop_pm and the headroom requirement at that crossing
-     - Not fixed in this cut. vy_ref must lose the PMOS threshold, for example as the midpoint
-       of an NMOS-floor replica and a PMOS-ceiling replica. The case is a crossing of make
-       crossings (ss_hot_passives_low) and stands in signoff/pending.
-     - make crossings, doc/crossings.md
+     - vy_ref is the midpoint of two replicas, buffered by a 40 uA unity-gain amplifier. The
+       ceiling runs down from vbpl through a sparse copy of mpl and copies of the cascode diodes
+       and replicas, so it is the highest vy that leaves mpl saturated. The floor is a sparse NMOS
+       follower on vbnc2, n2 plus about the Vdsat of mnc2. Least stack margin 36.1 to 63.4 mV at
+       the three corners and 32.3 to 63.3 mV at six of the seven crossings (schematic). At ss, 85 C, 1.71 V with res and cap low the floor and the ceiling of vy sit
+       within 2 mV of each other, so mnc2 reads -23.8 mV and the case stays in
+       signoff/pending. The CMFB loop has 66.0 degrees there.
+     - headroom at every corner and crossing, loop_cm, startup (1.44 to 2.09 us)
    * - 18
      - mpci is 6.3 um against the 5.71 um unit, so every copy of it runs 9.4% low while its
        comments claimed 15 and 66 uA and a trim over the corners.

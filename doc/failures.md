@@ -56,7 +56,9 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 
 **Start-up judged on the total supply current.** The comparator latches sit metastable in the operating point and after a symmetric ramp, drawing 0.39 mA of shoot-through, so the total current never matched the running copy. A latch state is not a bias, and the bench watches bias nodes and currents only.
 
-**PMOS stack in triode at ss, 85 C, 1.71 V with res and cap low.** vy_ref is the Vsg of an lvt PMOS, and the PMOS stack above it cancels every PMOS threshold, so the lvt threshold spread of about 0.19 V between ss and ff moves into the PMOS margins. The headroom bench reads -231 mV there and the CMFB loop 43.6 degrees. It is not fixed yet and stands in signoff/pending (row 17 of the design review).
+**PMOS stack in triode at ss, 85 C, 1.71 V with res and cap low.** vy_ref was the Vsg of an lvt PMOS, and the PMOS stack above it cancels every PMOS threshold, so the lvt threshold spread of about 0.19 V between ss and ff moved into the PMOS margins. The headroom bench read -189 mV there (mpm) and the CMFB loop 43.6 degrees. vy_ref is now the buffered midpoint of an NMOS-floor and a PMOS-ceiling replica (row 17 of the design review). The least margin there is now -23.8 mV on mnc2, because the floor and the ceiling of vy sit within 2 mV of each other at that crossing.
+
+**Floor replica short of the cascode's Vdsat when hot.** The first floor follower ran at a tenth of the mnc2 density, so vfloor sat about n2 + 105 mV at every corner, while the vdsat of mnc2 read 65 mV at slow_cold and 196 mV at ss, 85 C with res and cap low. vy_ref was centred at typical but mnc2 had 17 mV at fast_hot with a 1.71 V supply. At a thirtieth of the density the follower's weak-inversion offset rises with temperature, and mnc2 has 34.5 mV there.
 
 ## Sub-ADC, clocks and bias
 
