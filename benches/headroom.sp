@@ -70,7 +70,12 @@ foreach dev $nmos
   let k = at[1]
   let h_neg = (vds[k] - vdsat[k]) * 1000
   let h = min(h_pos, h_neg)
-  echo "$dev margin $&h mv (+0.8 V $&h_pos, -0.8 V $&h_neg)"
+  if h_pos < h_neg
+    let k = at[0]
+  end
+  let vds_mv = vds[k] * 1000
+  let vdsat_mv = vdsat[k] * 1000
+  echo "$dev margin $&h mv (+0.8 V $&h_pos, -0.8 V $&h_neg), vds $&vds_mv, vdsat $&vdsat_mv"
   let margin_min = min(margin_min, h)
 end
 foreach dev $pmos
@@ -81,7 +86,12 @@ foreach dev $pmos
   let k = at[1]
   let h_neg = (vds[k] - vdsat[k]) * 1000
   let h = min(h_pos, h_neg)
-  echo "$dev margin $&h mv (+0.8 V $&h_pos, -0.8 V $&h_neg)"
+  if h_pos < h_neg
+    let k = at[0]
+  end
+  let vds_mv = vds[k] * 1000
+  let vdsat_mv = vdsat[k] * 1000
+  echo "$dev margin $&h mv (+0.8 V $&h_pos, -0.8 V $&h_neg), vds $&vds_mv, vdsat $&vdsat_mv"
   let margin_min = min(margin_min, h)
 end
 echo "headroom_min_mv = $&margin_min"

@@ -62,7 +62,7 @@ T {same cascode trick as mpld} 250 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 460 0 0 {name=msc1 L=1 W=5.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 490 0 0 {name=l199 sig_type=std_logic lab=vbnc1}
 C {lab_pin.sym} 640 430 0 0 {name=l200 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 460 2 0 {name=l201 sig_type=std_logic lab=vbpl}
+C {lab_pin.sym} 600 460 2 0 {name=l201 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 640 460 0 0 {name=l202 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 460 0 0 {name=mxc1 L=0.5 W=2.29 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 430 0 0 {name=l203 sig_type=std_logic lab=vbnc1}
@@ -70,34 +70,32 @@ C {lab_pin.sym} 1060 490 0 0 {name=l204 sig_type=std_logic lab=sc1}
 C {lab_pin.sym} 1020 460 2 0 {name=l205 sig_type=std_logic lab=vbnc1}
 C {lab_pin.sym} 1060 460 0 0 {name=l206 sig_type=std_logic lab=vss}
 T {cascode density} 1090 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 460 0 0 {name=myc1 L=1 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 430 0 0 {name=l207 sig_type=std_logic lab=sc1}
-C {lab_pin.sym} 1480 490 0 0 {name=l208 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1440 460 2 0 {name=l209 sig_type=std_logic lab=sc1}
-C {lab_pin.sym} 1480 460 0 0 {name=l210 sig_type=std_logic lab=vss}
-T {diode near threshold, sets n1 near 0.54 v} 1510 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1460 460 0 0 {name=rsc1 L=71 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 430 0 0 {name=l207 sig_type=std_logic lab=sc1}
+C {lab_pin.sym} 1460 490 0 0 {name=l208 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 460 2 0 {name=l209 sig_type=std_logic lab=vss}
+T {same resistor as rci, so n1 tracks the tail and input vdsat} 1510 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 460 0 0 {name=msc2 L=1 W=5.71 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1900 490 0 0 {name=l211 sig_type=std_logic lab=vbnc2}
 C {lab_pin.sym} 1900 430 0 0 {name=l212 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1860 460 2 0 {name=l213 sig_type=std_logic lab=vbpl}
+C {lab_pin.sym} 1860 460 2 0 {name=l213 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1900 460 0 0 {name=l214 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 460 0 0 {name=mxc2 L=0.5 W=2.29 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 430 0 0 {name=l215 sig_type=std_logic lab=vbnc2}
 C {lab_pin.sym} 2320 490 0 0 {name=l216 sig_type=std_logic lab=sc2}
 C {lab_pin.sym} 2280 460 2 0 {name=l217 sig_type=std_logic lab=vbnc2}
 C {lab_pin.sym} 2320 460 0 0 {name=l218 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 720 0 0 {name=myc2 L=1 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 690 0 0 {name=l219 sig_type=std_logic lab=sc2}
-C {lab_pin.sym} 220 750 0 0 {name=l220 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 180 720 2 0 {name=l221 sig_type=std_logic lab=sc2}
-C {lab_pin.sym} 220 720 0 0 {name=l222 sig_type=std_logic lab=vss}
-T {diode, holds n2 near 0.68 v at every corner} 250 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 720 0 0 {name=rsc2 L=110 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 690 0 0 {name=l219 sig_type=std_logic lab=sc2}
+C {lab_pin.sym} 200 750 0 0 {name=l220 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 720 2 0 {name=l221 sig_type=std_logic lab=vss}
+T {n2 tracks n1 the same way} 250 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 720 0 0 {name=mnci L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 690 0 0 {name=l223 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 640 750 0 0 {name=l224 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 600 720 2 0 {name=l225 sig_type=std_logic lab=iamp}
 C {lab_pin.sym} 640 720 0 0 {name=l226 sig_type=std_logic lab=vss}
-T {iamp copy feeds the vcmi, vy_ref and n3 replica sources, so none of them waits for vbpl} 670 760 0 0 0.2 0.2 {}
+T {iamp copy feeds the vcmi, vy_ref, n3 replica and cascode gate sources, so none of them waits for vbpl} 670 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 720 0 0 {name=mpci L=1 W=6.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 750 0 0 {name=l227 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1060 690 0 0 {name=l228 sig_type=std_logic lab=vdd}
@@ -116,18 +114,17 @@ C {lab_pin.sym} 1900 750 0 0 {name=l236 sig_type=std_logic lab=sci}
 C {lab_pin.sym} 1860 720 2 0 {name=l237 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1900 720 0 0 {name=l238 sig_type=std_logic lab=vss}
 T {input pair replica} 1930 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 720 0 0 {name=myci L=3.0 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 690 0 0 {name=l239 sig_type=std_logic lab=sci}
-C {lab_pin.sym} 2320 750 0 0 {name=l240 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2280 720 2 0 {name=l241 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 2320 720 0 0 {name=l242 sig_type=std_logic lab=vss}
-T {triode, tail drain near 0.25 v} 2350 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2300 720 0 0 {name=rci L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 690 0 0 {name=l239 sig_type=std_logic lab=sci}
+C {lab_pin.sym} 2300 750 0 0 {name=l240 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2280 720 2 0 {name=l241 sig_type=std_logic lab=vss}
+T {same resistor as the bias_gen core, so sci tracks the tail vdsat instead of rising twice as fast when hot} 2350 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=msp2 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 950 0 0 {name=l251 sig_type=std_logic lab=vbpc2}
 C {lab_pin.sym} 1060 1010 0 0 {name=l252 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 980 2 0 {name=l253 sig_type=std_logic lab=iamp}
 C {lab_pin.sym} 1060 980 0 0 {name=l254 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 980 0 0 {name=mdc2 L=0.5 W=16.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 980 0 0 {name=mdc2 L=0.5 W=20.625 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 1010 0 0 {name=l255 sig_type=std_logic lab=vbpc2}
 C {lab_pin.sym} 1480 950 0 0 {name=l256 sig_type=std_logic lab=vy_ref}
 C {lab_pin.sym} 1440 980 2 0 {name=l257 sig_type=std_logic lab=vbpc2}
@@ -238,7 +235,7 @@ C {lab_pin.sym} 1060 2050 0 0 {name=l333 sig_type=std_logic lab=vceil}
 C {lab_pin.sym} 1060 1990 0 0 {name=l334 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 2020 2 0 {name=l335 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1060 2020 0 0 {name=l336 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 2020 0 0 {name=mfe L=0.5 W=16.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 2020 0 0 {name=mfe L=0.5 W=20.625 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 2050 0 0 {name=l337 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 1990 0 0 {name=l338 sig_type=std_logic lab=vceil}
 C {lab_pin.sym} 1440 2020 2 0 {name=l339 sig_type=std_logic lab=cd}
