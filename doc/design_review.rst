@@ -201,14 +201,20 @@ extracted.
        predicted -83 mV in total; the headroom bench reads -231 mV there, and the CMFB loop's
        phase margin 43.6 degrees.
      - blocks dc_gain, cmfb_loop_pm and the headroom requirement at that crossing
-     - vy_ref is the midpoint of two replicas, buffered by a 40 uA unity-gain amplifier. The
-       ceiling runs down from vbpl through a sparse copy of mpl and copies of the cascode diodes
-       and replicas, so it is the highest vy that leaves mpl saturated. The floor is a sparse NMOS
-       follower on vbnc2, n2 plus about the Vdsat of mnc2. Least stack margin 36.1 to 63.4 mV at
-       the three corners and 32.3 to 63.3 mV at six of the seven crossings (schematic). At ss, 85 C, 1.71 V with res and cap low the floor and the ceiling of vy sit
-       within 2 mV of each other, so mnc2 reads -23.8 mV and the case stays in
-       signoff/pending. The CMFB loop has 66.0 degrees there.
-     - headroom at every corner and crossing, loop_cm, startup (1.44 to 2.09 us)
+     - vy_ref is the midpoint of two replicas, buffered by a 40 uA unity-gain amplifier. The ceiling
+       runs down from vbpl through a sparse copy of mpl and copies of the cascode diodes and
+       replicas, so it is the highest vy that leaves mpl saturated. The floor is a sparse NMOS
+       follower on vbnc2, n2 plus about the Vdsat of mnc2. With these alone the floor and the
+       ceiling sat within 2 mV of each other at ss, 85 C, 1.71 V with res and cap low, because the
+       tail held 128 mV of spare margin there. The triode replica under vcmi rises with I/mu, about
+       twice as fast as the tail's Vdsat. The tail replica, n1 and n2 now come from res_high_po
+       resistors fed by iamp copies, the same resistor as the constant-gm core, so each node tracks
+       the NMOS Vdsat instead of a threshold. The vbpc2 diode is 1.25 times wider. Least stack
+       margin 41.3 to 55.8 mV at the three corners and 30.1 to 69.5 mV at the seven crossings
+       (schematic), with every device positive. The effective gain at fast_hot with a 1.71 V supply
+       rose from 85.6 to 88.3 dB on the schematic.
+     - headroom at every corner and crossing, loop_cm (64.6 to 74.8 degrees at the three corners,
+       66.2 at that crossing) and startup (1.46 to 2.21 us)
    * - 18
      - mpci is 6.3 um against the 5.71 um unit, so every copy of it runs 9.4% low while its
        comments claimed 15 and 66 uA and a trim over the corners.

@@ -149,3 +149,5 @@ A model_sndr sample at fast_hot now takes about 205 s with two samples running (
 **CI still at the hour's edge.** The clean-clone `.ci/run` of commit ddef434, with those fixes, passed in 3513 s: spec 1921 s, faults 1559 s. signoff gives each of a configuration's three faults a third of the cores, so the trim fault reran model_sndr's fifteen samples two at a time, and the spec check ended on model_agree alone, whose transistor side ran the whole 27-conversion ramp deck. The fixes: the own row sndr_typical holds the sndr limit at typical on the same five runs as the sndr row, and the trim fault is aimed at it (its samples fall to 62.2 to 63.4 dB in that run's faults check); model_agree reads the transistors' residue gain on the ramp's staircase at code 16 (five conversions of 300 ns, 190 s against 527 s, gain_diff_pct 0.00404 against 0.00529 at typical with the staircase's 0.25 ns step limit). The clean-clone run of commit 3c64d57 then passed in 2027 s: spec 1578 s, faults 427 s.
 
 Tried and not kept: 200 ns conversions in the chords deck read the chord at +0.6 V 5.6 to 11 dB high at typical (the vx memory of the ramp bench, as in the first cut); a 0.5 ns step limit in the trim bench moved the residue gain by 0.025%; a 0.1 ns step limit in comp_offset moved the trip points of six samples at typical by 0.75 to 2.9 mV; KLU was 15% slower than the default solver on the whole stage.
+
+**Tail replica rising twice as fast as the tail's Vdsat.** The triode device under the vcmi replica drops a voltage that goes with I/mu, while the tail's Vdsat goes with the square root of I/mu. The tail node sat 156 mV up at slow_cold and 301 mV up at ss, 85 C, 1.71 V with res and cap low, so the tail held 128 mV of margin there while the floor and the ceiling of vy met. n1 and n2 came from diodes near threshold, so n1 fell when hot and the input pair had 49 mV at fast_hot. The replica tail, n1 and n2 now come from res_high_po resistors fed by iamp copies. With the constant-gm core on the same resistor, I times R follows the NMOS Vdsat over process, temperature and the resistor corner. The tail margin is now 37 to 78 mV over the corners and crossings, and the least stack margin at that crossing went from -23.8 to 30.1 mV.
