@@ -56,7 +56,9 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 
 **Start-up judged on the total supply current.** The comparator latches sit metastable in the operating point and after a symmetric ramp, drawing 0.39 mA of shoot-through, so the total current never matched the running copy. A latch state is not a bias, and the bench watches bias nodes and currents only.
 
-**PMOS stack in triode at ss, 85 C, 1.71 V with res and cap low.** vy_ref is the Vsg of an lvt PMOS, and the PMOS stack above it cancels every PMOS threshold, so the lvt threshold spread of about 0.19 V between ss and ff moves into the PMOS margins. The headroom bench reads -231 mV there and the CMFB loop 43.6 degrees. It is not fixed yet and stands in signoff/pending (row 17 of the design review).
+**PMOS stack in triode at ss, 85 C, 1.71 V with res and cap low.** vy_ref was the Vsg of an lvt PMOS, and the PMOS stack above it cancels every PMOS threshold, so the lvt threshold spread of about 0.19 V between ss and ff moved into the PMOS margins. The headroom bench read -189 mV there (mpm) and the CMFB loop 43.6 degrees. vy_ref is now the buffered midpoint of an NMOS-floor and a PMOS-ceiling replica (row 17 of the design review). The least margin there is now -23.8 mV on mnc2, because the floor and the ceiling of vy sit within 2 mV of each other at that crossing.
+
+**Floor replica short of the cascode's Vdsat when hot.** The first floor follower ran at a tenth of the mnc2 density, so vfloor sat about n2 + 105 mV at every corner, while the vdsat of mnc2 read 65 mV at slow_cold and 196 mV at ss, 85 C with res and cap low. vy_ref was centred at typical but mnc2 had 17 mV at fast_hot with a 1.71 V supply. At a thirtieth of the density the follower's weak-inversion offset rises with temperature, and mnc2 has 34.5 mV there.
 
 **SNDR of 69.5 dB out of reach by the amplifier alone.** The model bench's budget (schematic, model_sndr samples 1 and 2 at each corner, commit d42b46d) gives at the stage input, worst sample: quantisation and static errors 120 to 122 uV, kT/C 115 uV at fast_hot and 96 to 102 uV at typical, the amplifier 109, 98 and 91 uV at fast_hot, typical and slow_cold, and the tracking error 38, 87 and 74 uV. 69.5 dB allows 179 uV in all. With those other terms the amplifier may give 53 uV at fast_hot and 69 uV at slow_cold, but only 8 uV at typical, where a noiseless amplifier would still read 69.5 to 69.6 dB. The typical corner therefore needs less tracking error from the input switches as well. In .noise screens at typical (uncommitted copies of the model_noise deck), Ccp and Ccn at 1.40 pF gave 367 uV of output noise against 393 uV, the input pair at twice its width 372 uV, both 344 uV, and 1.75 pF with the wider pair 327 uV. The output NMOS alone gives 158 uV, so stage-1 changes cannot bring the amplifier near the 213 uV that fast_hot needs at the output.
 Attempt 1 (schematic only, not kept): minp and minn W 36 nf 4 to W 72 nf 8 at L 0.5, Ccp and Ccn 1.05 pF (W 18.52, L 27.78) to 1.40 pF (L 37.04). The output noise fell to 344, 389 and 309 uV at typical, fast_hot and slow_cold, and the amplifier's term at fast_hot from 105 to 109 uV to 93 uV, but the pair's extra gate capacitance raised the kT/C term from 115 to 121 to 124 uV, so the SNDR at fast_hot stayed at 68.41 to 68.44 dB against 68.36 to 68.45 dB. Settling read 0.0065 % FS at fast_hot and 0.0055 % FS at typical, the main loop's margin 71.9 deg at fast_hot, the headroom bench 35.2 mV at least at fast_hot, and power 1.93 mW at typical. The wider pair is not worth its gate capacitance, and the Miller capacitors alone have not been run on the model.
@@ -164,3 +166,5 @@ A model_sndr sample at fast_hot now takes about 205 s with two samples running (
 **CI still at the hour's edge.** The clean-clone `.ci/run` of commit ddef434, with those fixes, passed in 3513 s: spec 1921 s, faults 1559 s. signoff gives each of a configuration's three faults a third of the cores, so the trim fault reran model_sndr's fifteen samples two at a time, and the spec check ended on model_agree alone, whose transistor side ran the whole 27-conversion ramp deck. The fixes: the own row sndr_typical holds the sndr limit at typical on the same five runs as the sndr row, and the trim fault is aimed at it (its samples fall to 62.2 to 63.4 dB in that run's faults check); model_agree reads the transistors' residue gain on the ramp's staircase at code 16 (five conversions of 300 ns, 190 s against 527 s, gain_diff_pct 0.00404 against 0.00529 at typical with the staircase's 0.25 ns step limit). The clean-clone run of commit 3c64d57 then passed in 2027 s: spec 1578 s, faults 427 s.
 
 Tried and not kept: 200 ns conversions in the chords deck read the chord at +0.6 V 5.6 to 11 dB high at typical (the vx memory of the ramp bench, as in the first cut); a 0.5 ns step limit in the trim bench moved the residue gain by 0.025%; a 0.1 ns step limit in comp_offset moved the trip points of six samples at typical by 0.75 to 2.9 mV; KLU was 15% slower than the default solver on the whole stage.
+
+**Tail replica rising twice as fast as the tail's Vdsat.** The triode device under the vcmi replica drops a voltage that goes with I/mu, while the tail's Vdsat goes with the square root of I/mu. The tail node sat 156 mV up at slow_cold and 301 mV up at ss, 85 C, 1.71 V with res and cap low, so the tail held 128 mV of margin there while the floor and the ceiling of vy met. n1 and n2 came from diodes near threshold, so n1 fell when hot and the input pair had 49 mV at fast_hot. The replica tail, n1 and n2 now come from res_high_po resistors fed by iamp copies. With the constant-gm core on the same resistor, I times R follows the NMOS Vdsat over process, temperature and the resistor corner. The tail margin is now 37 to 78 mV over the corners and crossings, and the least stack margin at that crossing went from -23.8 to 30.1 mV.
