@@ -342,12 +342,12 @@ C {lab_pin.sym} 1480 3290 0 0 {name=l606 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1440 3320 2 0 {name=l607 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1480 3320 0 0 {name=l608 sig_type=std_logic lab=vdd}
 T {three load units from the iamp copy} 1510 3360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 3320 0 0 {name=mxoc L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 3320 0 0 {name=mxoc L=0.5 W=0.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 3290 0 0 {name=l609 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1900 3350 0 0 {name=l610 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1860 3320 2 0 {name=l611 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1900 3320 0 0 {name=l612 sig_type=std_logic lab=vss}
-T {narrow diode, so the drain of mon sits near vdsat plus 80 mv at every corner} 1930 3360 0 0 0.2 0.2 {}
+T {narrow diode, so mon and its cascode share the room below 0.5 v of output at every corner} 1930 3360 0 0 0.2 0.2 {}
 C {capa.sym} 200 3580 0 0 {name=cw_vbn_casc m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 200 3550 0 0 {name=l613 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 200 3610 0 0 {name=l614 sig_type=std_logic lab=vss}
