@@ -38,7 +38,11 @@ set running = $curplot
 let i_bias = @m.xref.xdut.xmdac.xampb.xmbd.msky130_fd_pr__nfet_01v8[id]
 echo "running iamp current $&i_bias A"
 let running_ok = (i_bias gt 3e-6) * (i_bias lt 30e-6)
-let refs = vector(15)
+let count = 0
+foreach n $nodes $devices
+  let count = count + 1
+end
+let refs = vector(count)
 let k = 0
 foreach n $nodes
   let refs[k] = v(xref.xdut.xmdac.{$n})

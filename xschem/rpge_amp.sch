@@ -150,10 +150,10 @@ C {lab_pin.sym} 200 950 0 0 {name=l71 sig_type=std_logic lab=vyp}
 C {lab_pin.sym} 200 1010 0 0 {name=l72 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 180 980 2 0 {name=l73 sig_type=std_logic lab=vss}
 T {nulling resistor near 1/gm of mop} 230 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 980 0 0 {name=ccp model=cap_mim_m3_1 W=18.52 L=37.04 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 980 0 0 {name=ccp model=cap_mim_m3_1 W=18.52 L=27.78 MF=1 spiceprefix=X}
 C {lab_pin.sym} 620 950 0 0 {name=l74 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 620 1010 0 0 {name=l75 sig_type=std_logic lab=voutp}
-T {miller cap 1.40 pf, larger than settling needs, to lower the noise} 650 1020 0 0 0.2 0.2 {}
+T {miller cap 1.05 pf, larger than settling needs, to lower the noise} 650 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 980 0 0 {name=mopn L=0.5 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 1010 0 0 {name=l76 sig_type=std_logic lab=voutn}
 C {lab_pin.sym} 1060 950 0 0 {name=l77 sig_type=std_logic lab=vdd}
@@ -175,10 +175,10 @@ C {lab_pin.sym} 2300 950 0 0 {name=l86 sig_type=std_logic lab=vyn}
 C {lab_pin.sym} 2300 1010 0 0 {name=l87 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 2280 980 2 0 {name=l88 sig_type=std_logic lab=vss}
 T {nulling resistor near 1/gm of mop} 2330 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1240 0 0 {name=ccn model=cap_mim_m3_1 W=18.52 L=37.04 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1240 0 0 {name=ccn model=cap_mim_m3_1 W=18.52 L=27.78 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1210 0 0 {name=l89 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 200 1270 0 0 {name=l90 sig_type=std_logic lab=voutn}
-T {miller cap 1.40 pf, larger than settling needs, to lower the noise} 230 1280 0 0 0.2 0.2 {}
+T {miller cap 1.05 pf, larger than settling needs, to lower the noise} 230 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1240 0 0 {name=c2p model=cap_mim_m3_1 W=2.72 L=14.69 MF=1 spiceprefix=X}
 C {lab_pin.sym} 620 1210 0 0 {name=l91 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 620 1270 0 0 {name=l92 sig_type=std_logic lab=bfp}

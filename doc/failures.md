@@ -63,7 +63,7 @@ Each entry gives what failed, its cause and the fix. Entries are grouped by bloc
 **SNDR of 69.5 dB out of reach by the amplifier alone.** The model bench's budget (schematic, model_sndr samples 1 and 2 at each corner, commit d42b46d) gives at the stage input, worst sample: quantisation and static errors 120 to 122 uV, kT/C 115 uV at fast_hot and 96 to 102 uV at typical, the amplifier 109, 98 and 91 uV at fast_hot, typical and slow_cold, and the tracking error 38, 87 and 74 uV. 69.5 dB allows 179 uV in all. With those other terms the amplifier may give 53 uV at fast_hot and 69 uV at slow_cold, but only 8 uV at typical, where a noiseless amplifier would still read 69.5 to 69.6 dB. The typical corner therefore needs less tracking error from the input switches as well. In .noise screens at typical (uncommitted copies of the model_noise deck), Ccp and Ccn at 1.40 pF gave 367 uV of output noise against 393 uV, the input pair at twice its width 372 uV, both 344 uV, and 1.75 pF with the wider pair 327 uV. The output NMOS alone gives 158 uV, so stage-1 changes cannot bring the amplifier near the 213 uV that fast_hot needs at the output.
 Attempt 1 (schematic only, not kept): minp and minn W 36 nf 4 to W 72 nf 8 at L 0.5, Ccp and Ccn 1.05 pF (W 18.52, L 27.78) to 1.40 pF (L 37.04). The output noise fell to 344, 389 and 309 uV at typical, fast_hot and slow_cold, and the amplifier's term at fast_hot from 105 to 109 uV to 93 uV, but the pair's extra gate capacitance raised the kT/C term from 115 to 121 to 124 uV, so the SNDR at fast_hot stayed at 68.41 to 68.44 dB against 68.36 to 68.45 dB. Settling read 0.0065 % FS at fast_hot and 0.0055 % FS at typical, the main loop's margin 71.9 deg at fast_hot, the headroom bench 35.2 mV at least at fast_hot, and power 1.93 mW at typical. The wider pair is not worth its gate capacitance.
 Attempt 2 (schematic, before the output cascode): Ccp and Ccn at 1.40 pF alone. model_sndr samples 1 and 2 read 68.57 to 68.64 dB at typical and 68.53 to 68.58 dB at fast_hot (amplifier term 88 and 97 to 101 uV), about 0.2 dB over the 1.05 pF design, and the stage bench 0.0053 % FS of settling error at fast_hot.
-Attempt 3 (schematic, with the output cascode and the re-centred parallel array): the same 1.40 pF. model_sndr samples 1 and 2 read 68.58 to 68.61 dB at typical and 68.52 to 68.57 dB at fast_hot, with 365 and 402 to 405 uV of amplifier output noise, and the stage bench 0.0078 % FS at fast_hot against the 0.0062 % FS of the 1.05 pF design. The 1.40 pF capacitors are kept for the 0.2 dB. The target of 69.5 dB stays out of reach at typical and fast_hot, because quantisation, kT/C and tracking already leave the amplifier less than its present share, and it stands in signoff/pending as the own row sndr_margin with its best figure.
+Attempt 3 (schematic, with the output cascode and the re-centred parallel array): the same 1.40 pF. model_sndr samples 1 and 2 read 68.58 to 68.61 dB at typical and 68.52 to 68.57 dB at fast_hot, with 365 and 402 to 405 uV of amplifier output noise, and the stage bench 0.0078 % FS at fast_hot against the 0.0062 % FS of the 1.05 pF design. The 1.40 pF capacitors were not kept: with the stack's new replicas the stage bench read 0.027 % FS of settling error at slow_cold (crossover 19.5 MHz on loop_main), against 0.0047 % FS with 1.05 pF on the same circuit. The target of 69.5 dB stays out of reach at typical and fast_hot, because quantisation, kT/C and tracking already leave the amplifier less than its present share, and it stands in signoff/pending as the own row sndr_margin with its best figure.
 
 **Parallel loop gain read at the C2' break only.** loop_parallel's gain at 1 kHz (2.6 at typical) was taken for A3 beta', which put delta at 0.5 to 0.6. The probe breaks C2' alone, while the Cgd of mon stays closed inside the core, so the whole loop gain is t (C2' + Cd)/(C2' - t Cd) with Cd the capacitance from vx2 to vout. That is 4.2 at typical, and delta was 0.10 to 0.12 there. The deck now converts the reading with C2' and Cd read from a copy of the core in the same run.
 
