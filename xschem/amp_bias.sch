@@ -347,7 +347,7 @@ C {lab_pin.sym} 1900 3290 0 0 {name=l609 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1900 3350 0 0 {name=l610 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1860 3320 2 0 {name=l611 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1900 3320 0 0 {name=l612 sig_type=std_logic lab=vss}
-T {narrow diode, so mon and its cascode share the room below 0.5 v of output at every corner} 1930 3360 0 0 0.2 0.2 {}
+T {narrow diode, width set by a sweep so that mon and moc keep 40 mv or more at every corner and crossing} 1930 3360 0 0 0.2 0.2 {}
 C {capa.sym} 200 3580 0 0 {name=cw_vbn_casc m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 200 3550 0 0 {name=l613 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 200 3610 0 0 {name=l614 sig_type=std_logic lab=vss}
