@@ -94,7 +94,8 @@ reports: netlists layout
 # every run has its own folder and one core, so runs of one bench go in parallel
 CROSSINGS := ss_hot ff_cold ff_hot_1v71 ss_cold_1v89 ss_passives_low ss_hot_passives_low ff_passives_high
 CROSSING_BENCHES := stage ramp loop_main loop_parallel loop_cm startup comp_offset ron headroom
-CROSSING_SCHEMATIC ?=
+# headroom reads device operating points by schematic name, which the extraction does not keep
+CROSSING_SCHEMATIC ?= headroom
 CROSSING_JOBS ?= 8
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
 

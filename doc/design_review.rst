@@ -304,3 +304,93 @@ one corner each and in the CI run.
      - +-128 mV in twelve halvings (eight, with 1 mV bins, since the run-time fix of
        doc/failures.md, section Sign-off run time).
      - model_sndr
+
+Review of the built stage
+-------------------------
+
+The stage with its drawn core (commit cc3be8b) had one reading with the netlists, the extracted
+core and the CI run's operating points. It found two faults in the parallel loop. A reading of the
+sub-ADC, the clocks and the logic in the same round found rows 30 to 33, which are not repaired yet.
+Figures are from the schematic unless marked extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The Cgd of mon (about 5.6 fF) and the vx2-to-vout routing (2.4 fF extracted) sat beside
+       C2' as feedback capacitance that samples nothing, so G_p was 4.84 on the schematic and
+       4.66 extracted, and the parallel DAC weight 1.19 times the main one. delta cancelled only
+       at A3 beta' near 6 and vy stepped at every code change.
+     - blocks the stretch row, caps the gain enhancement
+     - The output NMOS is cascoded (moc), so its Cgd no longer couples vx2 to vout (0.07 to 0.1 fF
+       left on the schematic). Each DAC unit is G_p/8 of the whole feedback capacitance of vx2, and
+       C2' with the input-only unit equals two units in area and in perimeter, so G_p holds over
+       the MIM corner (4.686 to 4.693 on par_caps). The weight ratio is within 0.05% of G_p/4.
+       C2' is set on the extraction of the drawn core, so that the routing is counted.
+     - par_caps (G_p and the weight ratio from the core's pins, schematic or extracted) and
+       loop_parallel at every corner
+   * - 29
+     - A3 beta' read 2.2 to 2.9 at the C2' break, delta 0.5 to 0.6, vy moved up to 142 mV and
+       the effective gain at fast_hot with 1.71 V read 81.5 dB.
+     - blocks dc_gain at that crossing and the stretch row
+     - The reading at the C2' break left the Cgd of mon closed inside the core; loop_parallel now
+       converts it with C2' and Cd read in the same deck and prints A3 beta', G_p and delta. With
+       the cascode, A3 is about gm of mon over the output conductance of mop and A3 beta' runs
+       from 5.02 to 6.10 over the corners, crossings and both output levels (schematic), so G_p
+       is centred for delta within +-0.1 everywhere. The effective gain at fast_hot with 1.71 V
+       reads 95.2 dB on the schematic.
+     - loop_parallel (own row parallel_delta) at every corner and crossing; ramp at fast_hot with
+       1.71 V (own row dc_gain_fast_hot_1v71); vy_swing on the stage bench
+
+Review of the changed cells
+---------------------------
+
+The cascoded output, the new parallel array and the new amp_bias had one independent reading by a
+reader who saw only the specification, the architecture, the plan's review and the two changed
+schematics, and ran no simulation. Four faults were reported. Each was run on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - G_p of 4.69 counts C2' alone. The routing from vx2 to vout (2.4 fF in the last extraction)
+       would lower the extracted G_p to about 4.57 and move delta by about +0.18.
+     - blocks the stretch row, erodes dc_gain
+     - Fixed. C2' is set so that par_caps on the extracted core reads the G_p that centres delta
+       over the corners and crossings, and the drawn array keeps vx2 away from vout.
+     - par_caps and loop_parallel on the extracted core
+   * - 35
+     - By a hand calculation (EKV) the vbn_casc diode leaves mon at the edge of saturation (-14 to
+       +30 mV), and the diode's comment claimed that mon and moc share the room.
+     - erodes margin
+     - Answered by simulation. The diode's width was set by a sweep of the headroom bench at
+       seven corners and crossings, and mon keeps 45 mV or more and moc 42 mV or more at -0.8 and
+       +0.8 V of residue in phase 2 at every one run. The comment now says how the width was set.
+     - headroom at every corner and crossing (mon and moc are in its table)
+   * - 36
+     - Miller capacitors of 1.40 pF with stage 1 unchanged cut the crossover at slow_cold by a
+       quarter, and the settling budget no longer closes.
+     - erodes settling_error at slow_cold
+     - Confirmed and reverted. The stage bench read 0.027 % FS at slow_cold with 1.40 pF against
+       0.0047 % FS with 1.05 pF on the same circuit. The capacitors are 1.05 pF again.
+     - stage at every corner
+   * - 37
+     - By a hand calculation the tail node sits at the tail's Vdsat (+7 mV square law, -55 mV
+       EKV) at every corner, because the tail replica's resistor tracks Vdsat at zero margin.
+     - erodes margin
+     - Answered by simulation. The headroom bench, which reads Vds - Vdsat of BSIM4, gives the
+       tail 36.7 mV or more at every corner and crossing; it is the lowest stack device at
+       several of them, so the resistor keeps its length.
+     - headroom at every corner and crossing
