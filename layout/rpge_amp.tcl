@@ -40,10 +40,11 @@ unit pload sky130_fd_pr__pfet_01v8_lvt {w 5.71 l 1 nf 4 topc 0 botc 1}
 unit pcm sky130_fd_pr__pfet_01v8_lvt {w 5.71 l 1 nf 1 topc 0 botc 1}
 unit pout sky130_fd_pr__pfet_01v8_lvt {w 15 l 0.5 nf 4 topc 0 botc 1}
 unit nout sky130_fd_pr__nfet_01v8 {w 5.5 l 0.35 nf 4 topc 1 botc 0}
+unit ncasc sky130_fd_pr__nfet_01v8 {w 5.5 l 0.35 nf 8 topc 1 botc 0}
 unit nsw sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.35 nf 1 topc 1 botc 0}
 unit psw sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 1 topc 1 botc 0}
 unit rz sky130_fd_pr__res_high_po_1p41 {l 1.0 nf 1 guard 0}
-foreach {name w l} {cls 15.62 15.62 cc 18.52 27.78 c2 4.56 4.56 cd 3.77 3.77 cx 2.32 2.32 dside 2 3.77 drow 3.77 2 dcorner 2 2} {
+foreach {name w l} {cls 15.62 15.62 cc 18.52 27.78 c2 2.72 14.69 cd 4.85 4.85 cx 2.57 2.57 dside 2 4.85 drow 4.85 2 dmid 2.72 2 dcorner 2 2} {
     unit $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nf 1]
 }
 
@@ -310,14 +311,14 @@ set busnets {p1b p1eb vy_ref vbp_out vbn_out p1eb_n p1b_n}
 proc busy {net} { global ybus busnets; return [lindex $ybus [lsearch $busnets $net]] }
 
 proc side {sign vy gp vout z vx2 b} {
-    global s yc2 yr0 xt
+    global s yc2 yr0 xt ycasc ucasc
     set s $sign
 
     # reset switches across the bus
     set yn 43.3
     set yp 50.0
     set k 0
-    foreach {u ref ngate pgate} {18.0 vy_ref p1b p1b_n 20.4 vbp_out p1b p1b_n 22.8 vbn_out p1eb p1eb_n} {
+    foreach {u ref ngate pgate} {18.0 vbp_out p1b p1b_n 20.4 vbn_out p1eb p1eb_n 22.8 vy_ref p1b p1b_n} {
         uput nsw $u $yn
         uput psw $u $yp v
         foreach y [list $yn $yp] {
@@ -333,9 +334,9 @@ proc side {sign vy gp vout z vx2 b} {
         v1 [X $u] [busy $pgate]
         set sigu([incr k]) [expr {$u + 0.8}]
     }
-    set usy $sigu(1)
-    set usg $sigu(2)
-    set usx $sigu(3)
+    set usg $sigu(1)
+    set usx $sigu(2)
+    set usy $sigu(3)
     set uout 24.4
 
     # push pmos
@@ -351,34 +352,48 @@ proc side {sign vy gp vout z vx2 b} {
     uh m2 $yd 18.5 26.6
     v2 [X $uout] $yd
     v1 [X 20.685] $yg
-    uh m2 $yg 20.5 26.6
+    uh m2 $yg [expr {$usg - 0.15}] 26.6
     v2 [X $usg] $yg
     uv m3 $usg [expr {$yp - 0.2}] [expr {$yg + 0.2}]
 
-    # pull nmos
-    set yo 32.5
-    uput nout 19.5 $yo
-    set ygo [expr {$yo + 2.75 + 0.275}]
-    ur m1 18.385 [expr {$ygo - 0.115}] 20.615 [expr {$ygo + 0.115}]
-    foreach k {0 2 4} { uv m1 [expr {19.5 + ($k - 2) * 0.64}] 28.6 [expr {$yo - 2.0}] 0.23 }
-    tap p [X 14.0] 28.35 [X 21.6] 28.85 0.35
-    foreach k {1 3} { v1 [X [expr {19.5 + ($k - 2) * 0.64}]] $yo }
-    uh m2 $yo 18.7 $uout
-    v2 [X $uout] $yo
-    uv m3 $uout [expr {$yo - 0.2}] [expr {$yd + 0.2}]
-    v1 [X 20.46] $ygo
-    uh m2 $ygo 20.3 $usx
-    v2 [X $usx] $ygo
+    # pull nmos mon and its cascode moc, sources outermost
+    set yo 35.85
+    set um 22.9
+    set ucasc 27.63
+    uput nout $um $yo
+    uput ncasc $ucasc $yo
+    set ygo [expr {$yo + 3.025}]
+    ur m1 [expr {$um - 1.115}] [expr {$ygo - 0.115}] [expr {$um + 1.115}] [expr {$ygo + 0.115}]
+    ur m1 [expr {$ucasc - 2.395}] [expr {$ygo - 0.115}] [expr {$ucasc + 2.395}] [expr {$ygo + 0.115}]
+    set ytap [expr {$yo - 3.9}]
+    tap p [X 14.0] [expr {$ytap - 0.25}] [X 30.8] [expr {$ytap + 0.25}] 0.35
+    foreach k {0 2 4} { uv m1 [expr {$um + ($k - 2) * 0.64}] $ytap [expr {$yo - 2.0}] 0.23 }
+    set yon [expr {$yo - 1.0}]
+    foreach k {1 3} { v1 [X [expr {$um + ($k - 2) * 0.64}]] $yon }
+    foreach k {0 2 4 6 8} { v1 [X [expr {$ucasc + ($k - 4) * 0.64}]] $yon }
+    uh m2 $yon [expr {$um - 0.77}] [expr {$ucasc + 2.69}]
+    set yov [expr {$yo + 1.0}]
+    foreach k {1 3 5 7} { v1 [X [expr {$ucasc + ($k - 4) * 0.64}]] $yov }
+    uh m2 $yov [expr {$uout - 0.15}] [expr {$ucasc + 2.05}]
+    v2 [X $uout] $yov
+    uv m3 $uout [expr {$yov - 0.2}] [expr {$yd + 0.2}]
     ulab $vout m3 $uout 50.0
+    v1 [X [expr {$um - 0.96}]] $ygo
+    uh m2 $ygo [expr {$usx - 0.15}] [expr {$um - 0.8}]
+    v2 [X $usx] $ygo
+    set ycasc [expr {$ygo + 1.025}]
+    v1 [X $ucasc] $ygo
+    uv m2 $ucasc $ygo $ycasc
+    island $ucasc $ycasc
 
     # vy to switch, Rz and Cls
     set yv [expr {$yc2 + 3.0}]
-    uh m2 $yv $xt 31.3
+    uh m2 $yv $xt 33.3
     v2 [X $usy] $yv
     uv m3 $usy [expr {$yv - 0.2}] [expr {$yn + 0.2}]
-    uput rz 27.5 39.2 90
-    uv m1 26.0 39.5 [expr {$yv + 0.2}] 0.3
-    v1 [X 26.0] $yv
+    uput rz 34.5 39.2 90
+    uv m1 33.0 39.5 [expr {$yv + 0.2}] 0.3
+    v1 [X 33.0] $yv
 
     # Cls and Cc
     set ucls [expr {25.4 + 1.66 + 7.81}]
@@ -396,84 +411,78 @@ proc side {sign vy gp vout z vx2 b} {
     island 47.2 $yd
     uh m4 $yd 45.2 47.3 0.5
     uv m2 47.2 39.2 $yd
-    uh m2 39.2 29.5 47.3
-    v1 [X 29.5] 39.2
+    uh m2 39.2 36.5 47.3
+    v1 [X 36.5] 39.2
     ulab $z m2 40.0 39.2
 
-    # parallel array, three by three
-    set pxx 6.9
-    set pyy 6.1
-    set u0 25.6
-    set y0 6.65
-    set grid {
-        0 0 cd 4 -3.3   1 0 cd 5 -2.4   2 0 cd 6 -3.3
-        0 1 cx x -2.3   1 1 c2 f -3.6   2 1 cx d -2.3
-        0 2 cd 1 -2.9   1 2 cd 2 -3.0   2 2 cd 3 -2.9
-    }
+    # parallel array: dac columns either side of C2', cx above C2' and a dummy of its size below
+    set ua 25.86
+    set ub [expr {$ua + 6.8}]
+    set uc [expr {$ub + 6.8}]
+    set y0 16.225
+    set py 7.725
+    set dx 10.185
     set ylow 1.0
-    foreach {i j cell port off} $grid {
-        set uc [expr {$u0 + $i * $pxx}]
-        set yc [expr {$y0 + $j * $pyy}]
-        cap $cell $uc $yc
-        set ul [expr {$uc + $off}]
+    set units [list \
+        $ua $py cd 1 -3.85   $ua 0 cd 2 -3.35   $ua -$py cd 3 -2.85 \
+        $uc -$py cd 4 -2.85  $uc 0 cd 5 -3.35   $uc $py cd 6 -3.85 \
+        $ub $dx cx x -2.75   $ub 0 c2 f -2.25   $ub -$dx cx d -1.75]
+    foreach {u dy cell port off} $units {
+        set yc [expr {$y0 + $dy}]
+        cap $cell $u $yc
+        set ul [expr {$u + $off}]
         v2 [X $ul] [expr {$yc - 0.5}]
-        uv m2 $ul $ylow [expr {$yc - 0.3}] 0.2
         if {$port eq "d"} {
-            uh m4 $yc [expr {$uc - 2.56}] $uc 0.5
+            uh m4 $yc [expr {$u - 2.7}] $u 0.5
+            uv m2 $ul $yr0 [expr {$yc - 0.3}] 0.2
             v1 [X $ul] $yr0
-            uv m2 $ul $yr0 $ylow 0.2
         } else {
+            uv m2 $ul $ylow [expr {$yc - 0.3}] 0.2
             set net [expr {$port eq "x" ? "bx$b" : $port eq "f" ? "bf$b" : "b$b$port"}]
             ulab $net m2 $ul $ylow
         }
     }
-    # top plates joined on metal4
-    foreach i {0 1} { uv m4 [expr {$u0 + $i * $pxx}] $y0 [expr {$y0 + 2 * $pyy}] 0.5 }
-    set g01 [expr {$y0 + $pyy / 2}]
-    set g12 [expr {$y0 + 1.5 * $pyy}]
-    uh m4 $g01 $u0 [expr {$u0 + 2 * $pxx}] 0.5
-    uh m4 $g12 [expr {$u0 + $pxx}] [expr {$u0 + 2 * $pxx}] 0.5
-    uv m4 [expr {$u0 + 2 * $pxx}] $y0 $g01 0.5
-    uv m4 [expr {$u0 + 2 * $pxx}] $g12 [expr {$y0 + 2 * $pyy}] 0.5
+
+    # top plates joined on metal4 above the columns
+    set yj [expr {$y0 + 12.25}]
+    foreach u [list $ua $uc] { uv m4 $u [expr {$y0 - $py}] $yj 0.5 }
+    uv m4 $ub $y0 $yj 0.5
+    uh m4 $yj $usx $uc 0.5
 
     # dummy ring on vss
-    set ui [expr {$u0 - 5.9}]
-    set uo [expr {$u0 + 2 * $pxx + 5.9}]
-    set yb [expr {$y0 - 4.45}]
-    set yt [expr {$y0 + 2 * $pyy + 4.45}]
-    foreach i {0 1 2} {
-        cap drow [expr {$u0 + $i * $pxx}] $yb
-        cap drow [expr {$u0 + $i * $pxx}] $yt
+    set ui [expr {$ua - 6.44}]
+    set uo [expr {$uc + 6.44}]
+    set yb [expr {$y0 - 14.025}]
+    set yt [expr {$y0 + 14.025}]
+    foreach y [list $yb $yt] {
+        cap drow $ua $y
+        cap dmid $ub $y
+        cap drow $uc $y
+        foreach u [list $ui $uo] { cap dcorner $u $y }
     }
-    foreach j {0 1 2} {
+    foreach dy [list -$py 0 $py] {
         foreach u [list $ui $uo] {
-            cap dside $u [expr {$y0 + $j * $pyy}]
-            uh m4 [expr {$y0 + $j * $pyy}] [expr {$u - 2.75}] $u 0.5
+            cap dside $u [expr {$y0 + $dy}]
+            uh m4 [expr {$y0 + $dy}] [expr {$u - 2.75}] $u 0.5
         }
     }
-    foreach u [list $ui $uo] { foreach y [list $yb $yt] { cap dcorner $u $y } }
     uh m4 $yb [expr {$ui - 2.75}] $uo 0.5
-    set ux [expr {$u0 - 4.1}]
-    uh m4 $yt [expr {$ui - 2.75}] [expr {$ux - 0.6}] 0.5
-    uh m4 $yt [expr {$ux + 0.6}] $uo 0.5
-
-    # vx2 out through the ring
-    set ygap [expr {$y0 + 2 * $pyy + 2.67}]
-    set yx [expr {$yt + 1.0 + 1.34 + 0.25}]
-    uv m4 $u0 [expr {$y0 + 2 * $pyy}] $ygap 0.5
-    uh m4 $ygap $ux $u0 0.5
-    uv m4 $ux $ygap $yx 0.5
-    island $ux $yx
-    uh m2 $yx $ux $usx
-    v2 [X $usx] $yx
-    uv m3 $usx [expr {$yx - 0.2}] [expr {$yp + 0.2}]
+    uh m4 $yt [expr {$ui - 2.75}] [expr {$usx - 0.6}] 0.5
+    uh m4 $yt [expr {$usx + 0.6}] $uo 0.5
     uv m4 $ui $yb $yt 0.5
     uv m4 $uo $yb $yt 0.5
-    ulab $vx2 m3 $usx 40.0
     set ug [expr {$ui - 2.4}]
     v2 [X $ug] $yb
     uv m2 $ug $yr0 $yb 0.3
     v1 [X $ug] $yr0
+
+    # vx2 out through the gap in the ring, clear of the ring's plates, up past mon to its switch
+    set yx [expr {$yt + 2.65}]
+    uv m4 $usx $yj $yx 0.5
+    ur m3 [expr {$usx - 0.25}] [expr {$yx - 0.25}] [expr {$usx + 0.25}] [expr {$yx + 0.25}]
+    v3 [X $usx] $yx
+    uv m3 $usx $yx [expr {$yp + 0.2}]
+    ulab $vx2 m3 $usx 40.0
 }
 
 rail p $yr0 -47.5 47.5
@@ -483,6 +492,8 @@ foreach net $busnets y $ybus {
     hw m2 $y -23.9 23.9
     lab $net m2 -23.9 $y
 }
+hw m4 $ycasc -$ucasc $ucasc 0.5
+lab vbn_casc m4 [expr {1.0 - $ucasc}] $ycasc
 
 # supply columns
 set xc 14.0
