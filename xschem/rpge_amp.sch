@@ -179,7 +179,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1240 0 0 {name=ccn model=cap_mim_m3_1 W=18
 C {lab_pin.sym} 200 1210 0 0 {name=l89 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 200 1270 0 0 {name=l90 sig_type=std_logic lab=voutn}
 T {miller cap 1.05 pf, larger than settling needs, to lower the noise} 230 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1240 0 0 {name=c2p model=cap_mim_m3_1 W=2.72 L=14.69 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1240 0 0 {name=c2p model=cap_mim_m3_1 W=2.72 L=14.50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 620 1210 0 0 {name=l91 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 620 1270 0 0 {name=l92 sig_type=std_logic lab=bfp}
 T {1.71 units, long enough that gp 4.69 holds over the mim corner with cx} 650 1280 0 0 0.2 0.2 {}
@@ -206,7 +206,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1500 0 0 {name=cxp model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 1040 1470 0 0 {name=l105 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 1040 1530 0 0 {name=l106 sig_type=std_logic lab=bxp}
 T {input-only, c2 and cx make two units} 1070 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1500 0 0 {name=c2n model=cap_mim_m3_1 W=2.72 L=14.69 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1500 0 0 {name=c2n model=cap_mim_m3_1 W=2.72 L=14.50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 1470 0 0 {name=l107 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1460 1530 0 0 {name=l108 sig_type=std_logic lab=bfn}
 T {1.71 units, long enough that gp 4.69 holds over the mim corner with cx} 1490 1540 0 0 0.2 0.2 {}
