@@ -288,11 +288,25 @@ switch that is off at fast_hot leaks, and lvt PMOS mirrors lose headroom margin 
 
 The core rpge_amp is drawn by layout/rpge_amp.tcl with the kit's device generators and measures
 95.25 by 93.86 um (8940 um2, `signoff run signoff/rpge_amp.toml`). The input pair is a
-common-centroid row with dummies, the cascodes and loads are interdigitated or common-centroid,
-and each side's parallel array is a 3 by 3 common-centroid grid with C2' in the centre and a ring of
-dummies. Cls, Cc, Rz, the output devices and the resets are mirrored about the pair's axis. Cc is
-18.52 by 27.78 um (1.05 pF), drawn taller than Cls in the same footprint. No metal
-runs under a MIM capacitor. Every other cell is simulated from its schematic.
+common-centroid row with dummies, and the cascodes and loads are interdigitated or common-centroid.
+Each side's parallel array has two columns of three DAC units (4.85 by 4.85 um) either side of a
+centre column that holds C2' (2.72 by 14.50 um), the input-only unit above it (2.57 by 2.57 um) and
+a dummy of the same size below it. C2' is centred on the centroid of the six DAC units, and a ring of
+dummies on vss surrounds the array. The top plates face the summing node and are joined on metal4
+above the columns, and vx2 leaves through a gap in the ring, so the extracted wiring
+capacitance from vx2 to vout is 0.16 fF a side.
+
+The output NMOS mon and its cascode moc (W 44 um, L 0.35 um, 8 fingers) share one substrate tap
+row, with the cascode on the side away from the vx2 line. The cascode gates run on a metal4 line
+across the core to the vbn_casc pin. Cls, Cc, Rz, the output devices and the resets are mirrored
+about the pair's axis. Cc is 18.52 by 27.78 um (1.05 pF), drawn taller than Cls in the same
+footprint. No metal runs under a MIM capacitor. Every other cell is simulated from its schematic.
+
+C2' was shortened from 14.69 to 14.50 um because the wiring of the drawn array lowered G_p at
+typical from 4.686 to 4.692 on the schematic to 4.643 to 4.649 on the extracted core
+(par_caps). With 14.50 um the extracted core reads 4.690 to 4.696. The extracted array then
+reads 52.7 fF a DAC unit, 89.4 fF for C2' and 16.0 fF for the input-only unit. C2' and the input-only unit
+together are 2.1% smaller in area than two DAC units and have 15% more perimeter.
 
 ![layout of the drawn core](rpge_amp_layout.png)
 

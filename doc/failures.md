@@ -135,6 +135,12 @@ Attempt 3 (schematic, with the output cascode and the re-centred parallel array)
 
 **vyp coupled to vyn.** With vy on the outer strips, the interdigitated A and B units put vyp beside vyn (8.3 fF). vy now takes the inner strips of mnc2 and mpc2, which also lowers its drain capacitance.
 
+**MIM spacing in the new parallel array.** The first cut of the array with the 4.85 um DAC units broke capm.11 (1.34 um from a MIM cap to unrelated metal3) at 14 places. The via2 on the input-only unit's bottom-plate line sat 0.1 um from the edge of that unit's plate, and its metal3 pad stuck out to 1.335 um from the next DAC unit's plate. The lines of the centre column moved 0.1 um towards the plates. Every gap between cells in the array is 1.155 um, which leaves 1.355 um from each plate to the next cell's metal3, and vx2 changes to metal3 only 1.34 um above the ring's top plates.
+
+**vx2 coupled to vout.** The earlier layout ran the vx2 and vout metal3 lines 0.8 um apart from the pull NMOS up to the resets, which gave feedback capacitance that samples nothing. The vx2 reset is now the innermost switch, vx2 rises from the array beside mon, and the vout line leaves from the far side of the cascode, so the extracted wiring capacitance between them is 0.16 fF a side.
+
+**Extracted G_p under the schematic's.** With C2' at 14.69 um, par_caps at typical read G_p from 4.643 to 4.649 on the extracted core against 4.686 to 4.692 on the schematic. The array's wiring adds 2.7 fF to each DAC unit, 5.4 fF to C2' and 1.2 fF to the input-only unit, and the cascode leaves 0.46 fF from vout to vx2. C2' is now 14.50 um long, and the extracted core reads 4.690 to 4.696.
+
 ## Model and its block decks
 
 **Chords one conversion late.** The first cut of benches/model_chords.sp changed each input level after the sampling edge of its own conversion, so every chord paired a level with the one before and two of them crossed a code boundary (95.5 to 102 dB at typical). Each level now arrives 51 ns into the conversion before, and the chords read 105.7, 107.0 and 107.0 dB at typical, as the ramp bench does.
