@@ -35,7 +35,7 @@ xcpp3 vx2p bp3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mf=1 m=1
 xcpp4 vx2p bp4 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mf=1 m=1
 xcpp5 vx2p bp5 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mf=1 m=1
 xcpp6 vx2p bp6 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mf=1 m=1
-xcfp vx2p bfp sky130_fd_pr__cap_mim_m3_1 w=2.72 l=14.69 mf=1 m=1
+xcfp vx2p bfp sky130_fd_pr__cap_mim_m3_1 w=2.72 l=14.39 mf=1 m=1
 xcxp vx2p bxp sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 mf=1 m=1
 xt2p vdd vss vx2p cmi hi lo sw_top
 
@@ -57,7 +57,7 @@ xcpn3 vx2n bn3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mf=1 m=1
 xcpn4 vx2n bn4 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mf=1 m=1
 xcpn5 vx2n bn5 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mf=1 m=1
 xcpn6 vx2n bn6 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mf=1 m=1
-xcfn vx2n bfn sky130_fd_pr__cap_mim_m3_1 w=2.72 l=14.69 mf=1 m=1
+xcfn vx2n bfn sky130_fd_pr__cap_mim_m3_1 w=2.72 l=14.39 mf=1 m=1
 xcxn vx2n bxn sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 mf=1 m=1
 xt2n vdd vss vx2n cmi hi lo sw_top
 

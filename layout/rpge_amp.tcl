@@ -44,7 +44,7 @@ unit ncasc sky130_fd_pr__nfet_01v8 {w 5.5 l 0.35 nf 8 topc 1 botc 0}
 unit nsw sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.35 nf 1 topc 1 botc 0}
 unit psw sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 1 topc 1 botc 0}
 unit rz sky130_fd_pr__res_high_po_1p41 {l 1.0 nf 1 guard 0}
-foreach {name w l} {cls 15.62 15.62 cc 18.52 27.78 c2 2.72 14.50 cd 4.85 4.85 cx 2.57 2.57 dside 2 4.85 drow 4.85 2 dmid 2.72 2 dcorner 2 2} {
+foreach {name w l} {cls 15.62 15.62 cc 18.52 27.78 c2 2.72 14.39 cd 4.85 4.85 cx 2.57 2.57 dside 2 4.85 drow 4.85 2 dmid 2.72 2 dcorner 2 2} {
     unit $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nf 1]
 }
 

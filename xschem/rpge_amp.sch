@@ -179,14 +179,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1240 0 0 {name=ccn model=cap_mim_m3_1 W=18
 C {lab_pin.sym} 200 1210 0 0 {name=l89 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 200 1270 0 0 {name=l90 sig_type=std_logic lab=voutn}
 T {miller cap 1.05 pf, larger than settling needs, to lower the noise} 230 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1240 0 0 {name=c2p model=cap_mim_m3_1 W=2.72 L=14.50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1240 0 0 {name=c2p model=cap_mim_m3_1 W=2.72 L=14.39 MF=1 spiceprefix=X}
 C {lab_pin.sym} 620 1210 0 0 {name=l91 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 620 1270 0 0 {name=l92 sig_type=std_logic lab=bfp}
-T {1.71 units, long enough that gp 4.69 holds over the mim corner with cx} 650 1280 0 0 0.2 0.2 {}
+T {length set on the extracted core, so the routing counts and delta is centred over the corners and crossings} 650 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1240 0 0 {name=cdp1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1210 0 0 {name=l93 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 1040 1270 0 0 {name=l94 sig_type=std_logic lab=bp1}
-T {gp/8 of c2} 1070 1280 0 0 0.2 0.2 {}
+T {gp/8 of the whole feedback capacitance of vx2} 1070 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1240 0 0 {name=cdp2 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 1210 0 0 {name=l95 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 1460 1270 0 0 {name=l96 sig_type=std_logic lab=bp2}
@@ -205,15 +205,15 @@ C {lab_pin.sym} 620 1530 0 0 {name=l104 sig_type=std_logic lab=bp6}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1500 0 0 {name=cxp model=cap_mim_m3_1 W=2.57 L=2.57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1470 0 0 {name=l105 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 1040 1530 0 0 {name=l106 sig_type=std_logic lab=bxp}
-T {input-only, c2 and cx make two units} 1070 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1500 0 0 {name=c2n model=cap_mim_m3_1 W=2.72 L=14.50 MF=1 spiceprefix=X}
+T {input-only, with c2 about two units} 1070 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1500 0 0 {name=c2n model=cap_mim_m3_1 W=2.72 L=14.39 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 1470 0 0 {name=l107 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1460 1530 0 0 {name=l108 sig_type=std_logic lab=bfn}
-T {1.71 units, long enough that gp 4.69 holds over the mim corner with cx} 1490 1540 0 0 0.2 0.2 {}
+T {length set on the extracted core, so the routing counts and delta is centred over the corners and crossings} 1490 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1500 0 0 {name=cdn1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1880 1470 0 0 {name=l109 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1880 1530 0 0 {name=l110 sig_type=std_logic lab=bn1}
-T {gp/8 of c2} 1910 1540 0 0 0.2 0.2 {}
+T {gp/8 of the whole feedback capacitance of vx2} 1910 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1500 0 0 {name=cdn2 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2300 1470 0 0 {name=l111 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 2300 1530 0 0 {name=l112 sig_type=std_logic lab=bn2}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 1460 1790 0 0 {name=l120 sig_type=std_logic lab=bn6}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1760 0 0 {name=cxn model=cap_mim_m3_1 W=2.57 L=2.57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1880 1730 0 0 {name=l121 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1880 1790 0 0 {name=l122 sig_type=std_logic lab=bxn}
-T {input-only, c2 and cx make two units} 1910 1800 0 0 0.2 0.2 {}
+T {input-only, with c2 about two units} 1910 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 1760 0 0 {name=sypn L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 1730 0 0 {name=l123 sig_type=std_logic lab=vyp}
 C {lab_pin.sym} 2320 1790 0 0 {name=l124 sig_type=std_logic lab=vy_ref}

@@ -81,6 +81,8 @@ Attempt 3 (schematic, with the output cascode and the re-centred parallel array)
 
 **Output cascode in triode at ss, 85 C, 1.71 V with res and cap low.** With the stack's new replicas in place the headroom bench read -16.5 mV on moc at -0.8 V of residue there, while mon kept 153 mV, because the narrow vbn_casc diode (W 0.42, L 0.5) runs about 30 times moc's current density and its overdrive grows faster than moc's when the mobility falls. A sweep of its width (0.42 to 1.4 um, headroom bench at seven corners and crossings on the schematic) showed 80 to 120 mV of shift per 0.3 um. At W 0.52 um mon and moc keep at least 45 and 42 mV at every corner and crossing run, and the stack's own least margin (30.5 mV on mpm at that crossing) is again the lowest.
 
+**delta just over 0.1 at two crossings on the extracted core.** With C2' at 14.50 um the extracted G_p (4.687 at cap low, 4.701 at cap high) left delta at 0.137 at ff, 1.71 V, 85 C and 0.126 at ss, 1.71 V, 85 C with res and cap low (loop_parallel, extracted core), where A3 beta' falls to 5.02 at the 0.4 V output level because mop runs at a small Vsd. Over the three corners, seven crossings and both levels A3 beta' spans 5.02 to 6.06, a ratio of 1.21, and G_p is 0.3% higher at cap high, where A3 beta' is highest too. The best centring of G_p then leaves 0.103 at both ends. C2' is 14.39 um, which reads 0.107 at the first crossing and -0.098 at ss, 1.89 V, -20 C. A narrower C2' of the same area (2.60 by 15.07 um), meant to cancel the MIM corner through its perimeter, moved G_p's corner spread by about 0.002 only and was not kept. The crossing stands in signoff/pending; a flatter A3 needs a longer mop.
+
 ## Sub-ADC, clocks and bias
 
 **Comparator offset depended on the timestep.** A 2/0.15 tail drove the input pairs into triode within 0.3 ns, before the latch engaged. The tail is 3/0.5, so the pairs integrate first.
