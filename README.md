@@ -18,7 +18,7 @@ first stage can be double-cascoded within a 1.8 V supply. doc/datasheet.md descr
              │ vx (p1e: vcmi)                 │ vx2 (p1e: vbn_out)
              ▼                                ▼
      stage 1 (telescopic, 2 cascodes) ─ vy ─► Cls ─► PMOS push ┐
-                                                 NMOS pull (vx2) ┴──► voutp/voutn ──► next stage
+                                  cascoded NMOS pull (vx2) ┴──► voutp/voutn ──► next stage
      cmfb (senses vout, drives a quarter of the stage-1 loads)   amp_bias   bias_gen   clkbuf
 ```
 
@@ -97,7 +97,7 @@ its cause and fix, in doc/failures.md.
 | `make logic` | the stage logic's testbenches in Icarus (tb/run_logic.sh) |
 | `make flow` | the stage logic through the stock OpenROAD flow on sky130hd (flow/run.sh), routed block in build/flow |
 | `make plots` | the datasheet's plots from fresh runs (needs matplotlib) |
-| `make crossings` | each block's shortest bench on the schematic at seven crossings of the specification's ranges (crossings/pelmdac.toml, outside CI), tabled in doc/crossings.md |
+| `make crossings` | each block's shortest bench at seven crossings of the specification's ranges (crossings/pelmdac.toml, outside CI), with the drawn core extracted (headroom on the schematic), tabled in doc/crossings.md |
 
 `.ci/run` installs pytest and numpy, checks that the tools are present, prints signoff/pending and
 calls `make test`.

@@ -220,8 +220,8 @@ No GDS, waveform or extraction is kept in the repository. The plots in this data
 
 | cell | content |
 |---|---|
-| rpge_amp | drawn core: double-cascoded telescopic first stage, push-pull second stage through level-shift capacitors Cls, Miller capacitors with nulling resistors, the resets of vy, the output PMOS gates and vx2, and the parallel capacitor array |
-| amp_bias | the amplifier's bias branches beside the core: vy_ref, vcmi, vbn_out, vbp_out, the cascode gates (the PMOS ones referenced to vy_ref) and the CMFB's PMOS diode, all fed forward from iamp |
+| rpge_amp | drawn core: double-cascoded telescopic first stage, push-pull second stage through level-shift capacitors Cls with a cascoded pull NMOS, Miller capacitors with nulling resistors, the resets of vy, the output PMOS gates and vx2, and the parallel capacitor array |
+| amp_bias | the amplifier's bias branches beside the core, all fed forward from iamp: vcmi, vbn_out, vbp_out, vbn_casc, the cascode gates (the PMOS ones referenced to vy_ref, the NMOS ones and the tail replica from res_high_po drops that follow the NMOS Vdsat), the CMFB's PMOS diode, and vy_ref, the buffered midpoint of an NMOS-floor and a PMOS-ceiling replica of the stage-1 stack |
 | cmfb | reset-type switched-capacitor common-mode sense (reset to the bias level in p1 while the outputs sit at vcm) and a cascoded NMOS transconductor whose current sets, through a PMOS diode in amp_bias, the gates of a quarter of the stage-1 loads |
 | bias_gen | constant-gm reference with res_high_po and start-up, two 10 uA outputs |
 | comparator | strong-arm latch with two input pairs and a NAND SR latch |
