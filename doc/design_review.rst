@@ -376,8 +376,10 @@ schematics, and ran no simulation. Four faults were reported. Each was run on th
        +30 mV), and the diode's comment claimed that mon and moc share the room.
      - erodes margin
      - Answered by simulation. The diode's width was set by a sweep of the headroom bench at
-       seven corners and crossings, and mon keeps 45 mV or more and moc 42 mV or more at -0.8 and
-       +0.8 V of residue in phase 2 at every one run. The comment now says how the width was set.
+       seven corners and crossings. At -0.8 and +0.8 V of residue in phase 2 mon keeps 22.7 mV or
+       more (ff, 1.89 V, 85 C with res and cap high) and moc 42.2 mV or more (ss, 1.71 V, 85 C with
+       res and cap low) at every crossing of make crossings. The comment now says how the width
+       was set.
      - headroom at every corner and crossing (mon and moc are in its table)
    * - 36
      - Miller capacitors of 1.40 pF with stage 1 unchanged cut the crossover at slow_cold by a
@@ -391,6 +393,6 @@ schematics, and ran no simulation. Four faults were reported. Each was run on th
        EKV) at every corner, because the tail replica's resistor tracks Vdsat at zero margin.
      - erodes margin
      - Answered by simulation. The headroom bench, which reads Vds - Vdsat of BSIM4, gives the
-       tail 36.7 mV or more at every corner and crossing; it is the lowest stack device at
-       several of them, so the resistor keeps its length.
+       tail 36.9 mV or more at every crossing of make crossings (ss, 1.71 V, -20 C with res and cap
+       low), so the resistor keeps its length.
      - headroom at every corner and crossing
