@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Figures of the stage bench from its wrdata table.
 
-Prints recon_error_lsb, settle_error_pct, vy_swing_mv and step_error_mv as "name = value" lines.
+Prints recon_error_lsb, settle_error_pct, vy_swing_mv and step_error_mv as "name = value" lines, and the
+parts of vy's movement: a least-squares fit of the settled vy to the residue, the code and the previous
+conversion's residue (vy_residue_mv_per_v, vy_code_mv, vy_memory_mv_per_v, vy_fit_rms_mv).
 Fails unless the two conversions of every threshold pair are exactly one code apart.
 """
 import argparse
@@ -60,6 +62,41 @@ def at(time, values, instant):
     return values[low] + share * (values[high] - values[low])
 
 
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting; a singular system is a DataError."""
+    size = len(vector)
+    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
+    scale = max(abs(value) for row in matrix for value in row) or 1.0
+    for pivot in range(size):
+        best = max(range(pivot, size), key=lambda r: abs(rows[r][pivot]))
+        if abs(rows[best][pivot]) < 1e-12 * scale:
+            raise DataError("the conversions do not separate the residue, the code and the previous residue")
+        rows[pivot], rows[best] = rows[best], rows[pivot]
+        for r in range(pivot + 1, size):
+            factor = rows[r][pivot] / rows[pivot][pivot]
+            for k in range(pivot, size + 1):
+                rows[r][k] -= factor * rows[pivot][k]
+    solution = [0.0] * size
+    for r in reversed(range(size)):
+        solution[r] = (rows[r][size] - sum(rows[r][k] * solution[k] for k in range(r + 1, size))) / rows[r][r]
+    return solution
+
+
+def vy_parts(samples):
+    """Least-squares fit vy = a + b residue + c code + d previous residue over (residue, code,
+    previous residue, vy) samples; returns b and d in mV/V, c in mV and the rms misfit in mV."""
+    if len(samples) < 5:
+        raise DataError(f"{len(samples)} conversions are too few to fit the parts of vy")
+    terms = [(1.0, residue, code, previous) for residue, code, previous, _ in samples]
+    normal = [[sum(t[i] * t[j] for t in terms) for j in range(4)] for i in range(4)]
+    right = [sum(t[i] * sample[3] for t, sample in zip(terms, samples)) for i in range(4)]
+    offset, per_residue, per_code, per_previous = solve(normal, right)
+    misfit = [sample[3] - (offset + per_residue * t[1] + per_code * t[2] + per_previous * t[3])
+              for t, sample in zip(terms, samples)]
+    rms = (sum(value * value for value in misfit) / len(misfit)) ** 0.5
+    return per_residue * 1000, per_code * 1000, per_previous * 1000, rms * 1000
+
+
 def figures(columns, period, sample, reference_time, end, conversions, settle_conversion, settle_final,
             supply, pairs=()):
     time = column(columns, "time")
@@ -73,6 +110,7 @@ def figures(columns, period, sample, reference_time, end, conversions, settle_co
     errors, first_stage = [], []
     rows = []
     found = {}
+    parts = []
     for index in conversions:
         sampled = index * period + sample
         settled = index * period + end
@@ -85,6 +123,9 @@ def figures(columns, period, sample, reference_time, end, conversions, settle_co
         code = sum(at(time, bit, settled) > supply / 2 for bit in thermometer) - 3
         errors.append((residue + code * reference) / 4 - vin)
         first_stage.append(at(time, vyp, settled) - at(time, vyn, settled))
+        before = settled - period
+        previous = at(time, voutp, before) - at(time, voutn, before)
+        parts.append((residue, code, previous, first_stage[-1]))
         rows.append((index, vin, code, residue, reference))
         found[index] = (vin, code, residue, reference)
 
@@ -111,6 +152,8 @@ def figures(columns, period, sample, reference_time, end, conversions, settle_co
                  - at(time, voutp, start) + at(time, voutn, start)) / FULL_SCALE * 100
     swing = (max(first_stage) - min(first_stage)) * 1000
     results = {"recon_error_lsb": recon, "settle_error_pct": settle, "vy_swing_mv": swing}
+    names = ("vy_residue_mv_per_v", "vy_code_mv", "vy_memory_mv_per_v", "vy_fit_rms_mv")
+    results.update(zip(names, vy_parts(parts)))
     if steps:
         results["step_error_mv"] = max(steps) * 1000
     return rows, results

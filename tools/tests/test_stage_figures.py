@@ -13,7 +13,8 @@ THRESHOLDS = [-0.5, -0.3, -0.1, 0.1, 0.3, 0.5]
 
 
 def write_table(path, residue_error=lambda index, ideal: 0.0, final_shift=0.0, columns=None,
-                thresholds=THRESHOLDS, reference=0.8, late_reference=None, swap_references=False):
+                thresholds=THRESHOLDS, reference=0.8, late_reference=None, swap_references=False,
+                first_stage=None):
     """Piecewise-constant stage: input held per cycle, residue valid from 60 ns.
 
     The references hold `reference` up to the sampling instant at 47.5 ns and
@@ -23,16 +24,19 @@ def write_table(path, residue_error=lambda index, ideal: 0.0, final_shift=0.0, c
         "v(xdut.xmdac.xamp.vyp)", "v(xdut.xmdac.xamp.vyn)"]
     rows = []
     last = len(INPUTS) - 1
+    previous = 0.0
     for index, vin in enumerate(INPUTS):
         bits = [vin > threshold for threshold in thresholds]
         code = sum(bits) - 3
         ideal = 4 * vin - code * reference
         residue = ideal + residue_error(index, ideal)
+        settled_vy = 1e-3 * residue if first_stage is None else first_stage(residue, code, previous)
+        previous = residue
         for offset in (0.0, 47.5e-9, 50e-9, 60e-9, 97e-9, 99e-9):
             out = residue if offset >= 60e-9 else 0.0
             if index == last and offset == 99e-9:
                 out = residue + final_shift
-            vy = 1e-3 * out
+            vy = settled_vy if offset >= 60e-9 else 0.0
             span = reference if late_reference is None or offset <= 47.5e-9 else late_reference
             refp, refn = 0.9 + span / 2, 0.9 - span / 2
             if swap_references:
@@ -207,3 +211,35 @@ def test_missing_reference_column_fails(tmp_path, capsys):
     write_table(tmp_path / "s.txt", columns=names)
     code, values, message = run(tmp_path / "s.txt", capsys)
     assert code == 1 and not values
+
+
+def test_parts_of_vy_are_recovered(tmp_path, capsys):
+    write_table(tmp_path / "s.txt",
+                first_stage=lambda residue, code, previous: 2e-3 - 5e-3 * residue + 1.5e-3 * code + 10e-3 * previous)
+    code, values, message = run(tmp_path / "s.txt", capsys)
+    assert code == 0, message
+    assert values["vy_residue_mv_per_v"] == pytest.approx(-5.0, abs=1e-3)
+    assert values["vy_code_mv"] == pytest.approx(1.5, abs=1e-3)
+    assert values["vy_memory_mv_per_v"] == pytest.approx(10.0, abs=1e-3)
+    assert values["vy_fit_rms_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_memory_is_not_taken_for_the_residue(tmp_path, capsys):
+    write_table(tmp_path / "s.txt", first_stage=lambda residue, code, previous: -17e-3 * previous)
+    code, values, message = run(tmp_path / "s.txt", capsys)
+    assert values["vy_memory_mv_per_v"] == pytest.approx(-17.0, abs=1e-3)
+    assert values["vy_residue_mv_per_v"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_misfit_is_printed(tmp_path, capsys):
+    write_table(tmp_path / "s.txt", first_stage=lambda residue, code, previous: 4e-3 * residue * residue)
+    code, values, message = run(tmp_path / "s.txt", capsys)
+    assert values["vy_fit_rms_mv"] > 0.1
+
+
+def test_too_few_conversions_for_the_parts_of_vy_fail(tmp_path, capsys):
+    write_table(tmp_path / "s.txt")
+    args = [str(tmp_path / "s.txt"), "--first", "1", "--last", "4", "--settle-conversion", "4",
+            "--settle-final", str(5 * PERIOD + 99e-9), "--end", "96.8e-9", "--supply", "1.8", "--pairs", PAIRS]
+    assert stage_figures.main(args) == 1
+    assert "too few" in capsys.readouterr().err
