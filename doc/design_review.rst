@@ -342,9 +342,11 @@ Figures are from the schematic unless marked extracted.
      - The reading at the C2' break left the Cgd of mon closed inside the core; loop_parallel now
        converts it with C2' and Cd read in the same deck and prints A3 beta', G_p and delta. With
        the cascode, A3 is about gm of mon over the output conductance of mop and A3 beta' runs
-       from 5.02 to 6.10 over the corners, crossings and both output levels (schematic), so G_p
-       is centred for delta within +-0.1 everywhere. The effective gain at fast_hot with 1.71 V
-       reads 95.2 dB on the schematic.
+       from 4.99 to 6.02 over the corners, crossings and both output levels (extracted), and G_p
+       is centred on that span: delta reads 0.031 to 0.055 at the three corners (CI of commit
+       811b4d5) and at most 0.098 at six of the seven crossings, but 0.107 at ff, 1.71 V, 85 C,
+       which stands in signoff/pending. The effective gain at fast_hot with 1.71 V reads 92.7 dB
+       (extracted, CI of commit 811b4d5).
      - loop_parallel (own row parallel_delta) at every corner and crossing; ramp at fast_hot with
        1.71 V (own row dc_gain_fast_hot_1v71); vy_swing on the stage bench
 

@@ -51,39 +51,48 @@ valid rises, because the first p1 edge after reset can come before any comparato
 ## Performance
 
 Every figure below is the worst over the corners and mismatch samples that its row names, from the
-`signoff run` that `.ci/run` made on a clean clone of commit 3c64d57 (2026-12-21, 2027 s). "Extracted
+`signoff run` that `.ci/run` made on a clean clone of commit 811b4d5 (2026-12-21, 1787 s). "Extracted
 core" means rpge_amp from its layout's extraction (capacitance only) with every other cell from its
 schematic.
 
 | row | limit | figure | worst at | source |
 |---|---|---|---|---|
-| settling_error | at most 0.05 % FS | 0.0033 % FS | fast_hot (0.0016 at slow_cold) | extracted core |
-| gain_error_trimmed | at most 0.1 % | 0.029 % | typical and slow_cold, 5 samples a corner | extracted core |
-| gain_error_untrimmed (printed) | none | 0.103 % | fast_hot | extracted core |
-| dc_gain | at least 90 dB | 91.8 dB | fast_hot (105.7 at typical; 110.8 at slow_cold, the ramp deck's lower bound) | extracted core |
-| main_loop_pm | at least 55 deg | 70.2 deg | fast_hot | extracted core |
-| parallel_loop_pm | at least 45 deg | 113.8 deg | slow_cold | extracted core |
-| cmfb_loop_pm | at least 45 deg | 66.4 deg | fast_hot | extracted core |
-| bias_startup | at most 10 us | 2.14 us | slow_cold | extracted core |
+| settling_error | at most 0.05 % FS | 0.0074 % FS | fast_hot (0.0017 at typical, 0.0018 at slow_cold) | extracted core |
+| gain_error_trimmed | at most 0.1 % | 0.029 % | fast_hot sample 3, 5 samples a corner | extracted core |
+| gain_error_untrimmed (printed) | none | 0.115 % | fast_hot sample 1 | extracted core |
+| dc_gain | at least 90 dB | 102.5 dB | fast_hot (115.5 at typical, 122.7 at slow_cold) | extracted core |
+| main_loop_pm | at least 55 deg | 67.5 deg | fast_hot | extracted core |
+| parallel_loop_pm | at least 45 deg | 100.0 deg | slow_cold | extracted core |
+| cmfb_loop_pm | at least 45 deg | 62.3 deg | fast_hot | extracted core |
+| bias_startup | at most 10 us | 2.16 us | slow_cold | extracted core |
 | comparator_offset | sigma at most 12 mV | 6.24 mV | slow_cold, 30 samples | schematic |
 | power | at most 2.5 mW | 1.94 mW | typical | extracted core |
-| function_typical | at most 1 LSB | 0.22 LSB | typical | extracted core |
-| function_corners | at most 2 LSB | 0.48 LSB | fast_hot | extracted core |
-| vy_swing (stretch) | at most 5 mV | 142.4 mV | fast_hot | extracted core |
-| sndr | at least 68 dB | 68.28 dB | typical sample 5 (68.34 at fast_hot, 68.95 at slow_cold) | model |
-| model_agreement | at most 0.03 % | 0.0040 % | typical (model 4.000652, transistors 4.000490) | model and extracted core |
+| function_typical | at most 1 LSB | 0.15 LSB | typical | extracted core |
+| function_corners | at most 2 LSB | 0.47 LSB | fast_hot | extracted core |
+| vy_swing (stretch) | at most 5 mV | 33.4 mV, missed | fast_hot (20.9 at typical, 30.9 at slow_cold) | extracted core |
+| sndr | at least 68 dB | 68.23 dB | fast_hot sample 5 (68.36 at typical, 68.87 at slow_cold) | model |
+| model_agreement | at most 0.03 % | 0.0043 % | typical (model 4.000714, transistors 4.000540) | model and extracted core |
 | logic_failures | 0 | 0 | | logic in Icarus |
 | logic_unknowns | 0 | 0 | | logic in Icarus |
 | flow_setup_slow, flow_setup_fast | at least 0 ns | 4.83, 4.90 ns | | routed logic |
 | flow_hold_slow, flow_hold_fast | at least 0 ns | 0.86, 0.22 ns | | routed logic |
 | flow_violations | 0 | 0 | | routed logic |
-| dc_gain_fast_hot_1v71 (own row) | at least 90 dB | 81.5 dB | fast_hot at 1.71 V | extracted core, not met |
-| sndr_typical (own row) | at least 68 dB | 68.28 dB | typical sample 5, on the sndr row's runs | model |
+| dc_gain_fast_hot_1v71 (own row) | at least 90 dB | 92.7 dB | fast_hot at 1.71 V | extracted core |
+| parallel_delta (own row) | magnitude at most 0.1 | 0.055 | slow_cold (0.031 at typical, 0.037 at fast_hot) | extracted core |
+| sndr_typical (own row) | at least 68 dB | 68.36 dB | typical sample 1, on the sndr row's runs | model |
+| sndr_margin (own row) | at least 69.5 dB | 68.23 dB, not met | fast_hot sample 5, on the sndr row's runs | model |
 
-The main loop crosses over at 25.1 MHz at slow_cold, below the 40 MHz that "pelmdac architecture"
+Every stage-1 and output device stays saturated at +0.8 and -0.8 V of residue at the end of phase
+2. The headroom bench (benches/headroom.sp, schematic, commit 811b4d5) reads a least Vds - Vdsat of
+49.9 mV at typical (mon), 41.5 mV at slow_cold (the tail) and 46.9 mV at fast_hot (mon), and 22.7 to
+53.0 mV at the seven crossings (doc/crossings.md). vy_ref is the buffered midpoint of an NMOS-floor
+and a PMOS-ceiling replica of the stack, so it carries no PMOS threshold, and the NMOS cascode gates
+and the tail replica come from res_high_po drops that follow the NMOS Vdsat.
+
+The main loop crosses over at 23.8 MHz at slow_cold, below the 40 MHz that "pelmdac architecture"
 (section Budgets) planned for settling, because the Miller capacitors were raised to 1.05 pF to
-lower the amplifier's noise. The settling error still stays 30 times under its limit. The stage
-draws 1.94 mW at typical and 2.84 mW at fast_hot.
+lower the amplifier's noise. The settling error still stays 28 times under its limit at slow_cold
+and 6.8 times at fast_hot. The stage draws 1.94 mW at typical and 2.84 mW at fast_hot.
 
 ![residue against input for the stage bench's conversions](stage_transfer.png)
 
@@ -94,10 +103,81 @@ draws 1.94 mW at typical and 2.84 mW at fast_hot.
 ![spectrum of the model's sine at fast_hot, sample 5](model_spectrum.png)
 
 The plots are made by `make plots` (tools/plot_datasheet.py, tools/plot_loop.py,
-tools/plot_spectrum.py); the ones above were drawn from the stage, loop_main and model_sndr run
-folders of the CI run of commit 38d29ee. The first-stage output vy moves by 57 to 142 mV over the
-output range, against the 5 mV of the stretch row. The parallel loop's A3 beta' was 2.2 to 3.1 over
-the corners at commit e6f0fc5, short of the 4 that would cancel that movement.
+tools/plot_spectrum.py). The ones above were drawn from the stage, loop_main and model_sndr runs
+that `make plots` made at commit cb15a29, whose circuit is the one of the CI run above.
+
+## Parallel loop
+
+Each side's parallel array samples the input on six DAC units, C2' and an input-only unit, and feeds
+back to the output through C2' alone. The pull NMOS mon is cascoded (moc), so its Cgd no longer
+couples the parallel summing node vx2 to the output, and the whole feedback capacitance of vx2 is C2'
+plus 0.16 fF of extracted wiring. Each DAC unit is G_p/8 of that capacitance, so the parallel loop's
+target is G_p/4 times the main loop's at every code. The main loop's static error is then the plain
+two-stage error times
+
+    delta = 1 - A3 beta' (G_p/4 - 1)
+
+where A3 is the gain from vx2 to the output and beta' the parallel feedback factor ("pelmdac
+architecture", section RPGE loop). With mon cascoded, A3 is about gm of mon over the output
+conductance of mop, and A3 beta' runs from 4.99 to 6.02 over the corners, the crossings and the two
+output levels of benches/loop_parallel.sp. G_p is therefore about 4.72
+instead of the 5 of the plan ("pelmdac architecture", section RPGE loop). It is set by the length of
+C2' on the extracted core, where par_caps reads it from the core's pins, to centre delta over that
+span. A higher, flatter A3 with a lower G_p was taken in place of a larger array because the
+cascode removes the fixed Cgd that otherwise made G_p follow the MIM corner.
+
+loop_parallel converts its loop gain, read at the C2' break, into A3 beta' with C2' and the
+remaining vx2-to-output capacitance read in the same deck, and prints delta with G_p read from the
+core. Own row parallel_delta holds |delta| at or under 0.1 at every corner.
+
+| corner or crossing | A3 beta' at 0 / 0.4 V | G_p | delta at 0 / 0.4 V | vy_swing (mV) | source |
+|---|---|---|---|---|---|
+| typical | 5.71 / 5.64 | 4.722 | -0.031 / -0.018 | 20.9 | CI |
+| slow_cold | 5.79 / 5.73 | 4.729 | -0.055 / -0.044 | 30.9 | CI |
+| fast_hot | 5.49 / 5.39 | 4.715 | +0.019 / +0.037 | 33.4 | CI |
+| ss_hot | 5.79 / 5.63 | 4.729 | -0.055 / -0.026 | 16.1 | crossings |
+| ff_cold | 5.52 / 5.48 | 4.715 | +0.012 / +0.020 | 29.7 | crossings |
+| ff_hot_1v71 | 5.25 / 4.99 | 4.716 | +0.061 / +0.107 | 48.4 | crossings |
+| ss_cold_1v89 | 6.02 / 5.99 | 4.729 | -0.098 / -0.093 | 8.1 | crossings |
+| ss_passives_low | 5.40 / 5.32 | 4.717 | +0.032 / +0.046 | 20.3 | crossings |
+| ss_hot_passives_low | 5.28 / 5.05 | 4.717 | +0.054 / +0.096 | 37.3 | crossings |
+| ff_passives_high | 5.85 / 5.78 | 4.728 | -0.065 / -0.051 | 15.5 | crossings |
+
+"CI" is the sign-off run of commit 811b4d5, "crossings" the make crossings run of commit 9f05a51
+(doc/crossings.md), with the same circuit. Both simulate the extracted core. delta misses 0.1 at one
+crossing, ff, 1.71 V, 85 C, where mop runs at a small Vsd at the 0.4 V output level and A3 beta'
+falls to 4.99. A3 beta' spans a ratio of 1.21, and
+G_p is 0.3% higher at cap high, where A3 beta' is highest too, so no G_p brings delta under 0.1 at
+both ends (the best centring leaves 0.103). A longer mop would flatten A3. The miss stands in
+signoff/pending.
+
+vy_swing, the stretch row of 5 mV, is missed at every corner and crossing, by the least at ss,
+1.89 V, -20 C (8.1 mV). tools/stage_figures.py fits the settled vy of the stage bench's 16
+conversions to the residue, the code and the previous conversion's residue (for the crossings, on the
+stage tables of the make crossings run):
+
+| corner or crossing | per volt of residue (mV/V) | per code (mV) | per volt of the previous residue (mV/V) | misfit rms (mV) |
+|---|---|---|---|---|
+| typical (CI) | -10.9 | -0.39 | +0.5 | 0.6 |
+| slow_cold (CI) | -4.9 | +1.14 | -21.3 | 1.6 |
+| fast_hot (CI) | -16.6 | -0.78 | +1.5 | 0.8 |
+| ss_hot | -6.7 | +0.37 | -11.5 | 1.1 |
+| ff_cold | -15.3 | -0.64 | +1.3 | 0.6 |
+| ff_hot_1v71 | -23.5 | -0.89 | +1.3 | 1.6 |
+| ss_cold_1v89 | -5.0 | -0.13 | -2.1 | 0.4 |
+| ss_passives_low | -13.9 | +0.12 | -5.7 | 1.0 |
+| ss_hot_passives_low | -19.5 | -0.51 | -1.8 | 1.3 |
+| ff_passives_high | -8.0 | -0.23 | +0.8 | 0.5 |
+
+The part that follows the residue is what the 5 mV needs to be nearly zero, and it does not follow
+loop_parallel's delta: at ss, 1.89 V, -20 C delta is -0.098 and the residue term -5.0 mV/V, at ff,
+1.89 V, -20 C delta is +0.02 and the term -15.3 mV/V. The static delta of the transient stage,
+where the output swings to 0.5 and 1.3 V a side, is therefore not the small-signal one of the loop
+bench at 0 and 0.4 V, and this difference is not traced. The code steps stay near 1 mV a code or
+under, because the parallel DAC weight is within 0.22% of G_p/4 times the main one on the extracted
+core (par_caps). At slow_cold the largest part is memory, about -21 mV per volt of the previous
+conversion's residue, the same memory that moves vx by about 2.2 uV/V (doc/failures.md, section
+Benches), whose source is not traced either.
 
 ## Model
 
@@ -170,21 +250,37 @@ benches/model_chords.sp runs the multiplying DAC (pelmdac_mdac in spice/pelmdac.
 sub-ADC: the bench sets each conversion's thermometer code through 100 ohm with 200 ps edges, in
 phase 1, where the DAC switches ignore it. The comparators' clock load on p1e is then absent.
 
-The model's figures in the CI run of commit 3c64d57:
+The model's figures in the CI run of commit 811b4d5, over the five samples of each corner:
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR, worst of 5 samples (dB) | 68.28 | 68.95 | 68.34 |
-| SNDR with noise only (dB) | 69.11 to 69.47 | 69.82 to 70.28 | 68.42 to 68.75 |
-| SNDR with distortion only (dB) | 71.00 to 71.41 | 71.32 to 71.97 | 72.18 to 72.98 |
-| amplifier output noise, differential (uV) | 386 to 388 | 348 to 352 | 425 to 431 |
+| SNDR (dB) | 68.36 to 68.58 | 68.87 to 69.30 | 68.23 to 68.43 |
+| SNDR with noise only (dB) | 69.02 to 69.49 | 69.77 to 70.38 | 68.31 to 68.69 |
+| SNDR with distortion only (dB) | 70.85 to 71.41 | 71.02 to 71.91 | 72.11 to 72.92 |
+| amplifier output noise, differential (uV) | 374 to 381 | 334 to 341 | 430 to 437 |
 | trim code chosen on the model | 15 to 16 | 13 to 14 | 17 to 18 |
 
-The distortion-only figure includes the 12-bit quantisation of the ideal back end (73.5 dB alone).
-At typical it is set by the input switches' tracking (third harmonic -74.7 dBc), at fast_hot by the
-noise. The amplifier's noise is about twice the 50 uV at the input that the plan's budget allowed
-("pelmdac architecture", section Budgets): the input pair gives 62% of it, the output NMOS 15% and
-the stage-1 loads 10%. The margin of the sndr row is therefore 0.3 dB.
+The noise budget as run, in uV rms at the stage input (the records of the same samples):
+
+| error | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| quantisation and static errors | 115 to 126 | 113 to 128 | 114 to 128 |
+| kT/C | 95 to 103 | 79 to 87 | 114 to 118 |
+| amplifier noise | 88 to 94 | 79 to 88 | 103 to 112 |
+| tracking of the input switches | 85 to 87 | 70 to 77 | 35 to 40 |
+| gain droop over the output range | 0 to 2 | 0 to 15 | 0 |
+| total | 199 to 204 | 183 to 192 | 202 to 207 |
+
+At -0.5 dBFS the sndr limit of 68 dB allows 213 uV in all, and 69.5 dB (own row sndr_margin)
+179 uV. Quantisation with the static errors and kT/C alone take about 155 uV at typical and 167 uV
+at fast_hot, and the tracking error of the bootstrap-free input switches another 85 uV at typical,
+so even a noiseless amplifier would read about 69.5 dB at typical. The amplifier's noise is about
+twice the 50 uV that the plan's budget allowed ("pelmdac architecture", section Budgets). In the
+.noise breakdown of the circuit before the output cascode (doc/failures.md) the input pair gave 62%
+of it, the output NMOS 15% and the stage-1 loads 10%; it was not broken down again. Wider input pairs and Miller
+capacitors of 1.40 pF, tried on the schematic, gained at most 0.2 dB and cost the settling at
+slow_cold (doc/failures.md, section Amplifier core), so the sndr row keeps 0.23 dB of margin and
+sndr_margin stands in signoff/pending.
 
 ## Logic and its routed block
 
@@ -198,7 +294,7 @@ kit) and a 5% derate, then times the routed block at each corner alone in OpenST
 
 The logic bench reported no failure over 1,423 checks and no unknown output after reset. The routed
 block has 0 routing violations, and setup and hold slack of 4.83 and 0.86 ns at the slow corner and
-4.90 and 0.22 ns at the fast corner (CI run of commit 3c64d57). Setup is set by the 5 ns bound on the
+4.90 and 0.22 ns at the fast corner (CI run of commit 811b4d5, the same as in the run of commit 3c64d57). Setup is set by the 5 ns bound on the
 release of rst_n; the paths from t have about 46 ns of slack.
 
 ## Views
@@ -232,10 +328,10 @@ No GDS, waveform or extraction is kept in the repository. The plots in this data
 
 ## Trim
 
-`make trim` at commit 6fbc4fc (benches/ramp_codes.sp) measured a residue gain of 4.03262 at code 0,
-4.00046 at code 16 and 3.97078 at code 31 at typical, so one LSB is about 0.050% of gain and code 16
+`make trim` at commit 811b4d5 (benches/ramp_codes.sp, extracted core) measured a residue gain of
+4.03268 at code 0, 4.00052 at code 16 and 3.97083 at code 31 at typical, so one LSB is about 0.050% of gain and code 16
 is written to trim/typical.spice. The trim bench of sign-off finds each sample's own code at 1.8 V and 27 C and
-chose codes 15 to 18 over the 15 samples of the CI run of commit 3c64d57. On the model the same
+chose codes 15 to 19 over the 15 samples of the CI run of commit 811b4d5. On the model the same
 search chose codes 13 to 18 (section Model).
 
 ## Switches
@@ -290,7 +386,7 @@ The core rpge_amp is drawn by layout/rpge_amp.tcl with the kit's device generato
 95.25 by 93.86 um (8940 um2, `signoff run signoff/rpge_amp.toml`). The input pair is a
 common-centroid row with dummies, and the cascodes and loads are interdigitated or common-centroid.
 Each side's parallel array has two columns of three DAC units (4.85 by 4.85 um) either side of a
-centre column that holds C2' (2.72 by 14.50 um), the input-only unit above it (2.57 by 2.57 um) and
+centre column that holds C2' (2.72 by 14.39 um), the input-only unit above it (2.57 by 2.57 um) and
 a dummy of the same size below it. C2' is centred on the centroid of the six DAC units, and a ring of
 dummies on vss surrounds the array. The top plates face the summing node and are joined on metal4
 above the columns, and vx2 leaves through a gap in the ring, so the extracted wiring
@@ -303,10 +399,12 @@ about the pair's axis. Cc is 18.52 by 27.78 um (1.05 pF), drawn taller than Cls 
 footprint. No metal runs under a MIM capacitor. Every other cell is simulated from its schematic.
 
 C2' was shortened from 14.69 to 14.50 um because the wiring of the drawn array lowered G_p at
-typical from 4.686 to 4.692 on the schematic to 4.643 to 4.649 on the extracted core
-(par_caps). With 14.50 um the extracted core reads 4.690 to 4.696. The extracted array then
-reads 52.7 fF a DAC unit, 89.4 fF for C2' and 16.0 fF for the input-only unit. C2' and the input-only unit
-together are 2.1% smaller in area than two DAC units and have 15% more perimeter.
+typical from 4.686 to 4.692 on the schematic to 4.643 to 4.649 on the extracted core (par_caps),
+and then to 14.39 um to centre delta over the corners and crossings (section Parallel loop). At
+14.39 um the extracted core reads G_p 4.715 to 4.729 over the corners and crossings, 52.7 fF a DAC
+unit, 88.7 fF for C2' and 16.0 fF for the input-only unit at typical, and a parallel DAC weight
+1.0022 times G_p/4 times the main one. C2' and the input-only unit together are 2.8% smaller in area
+than two DAC units and have 15% more perimeter.
 
 ![layout of the drawn core](rpge_amp_layout.png)
 

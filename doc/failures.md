@@ -119,6 +119,8 @@ Attempt 3 (schematic, with the output cascode and the re-centred parallel array)
 
 **Ramp figure voided at slow_cold after the Miller capacitors grew.** With Cc at 1.05 pF the read error at slow_cold rose to 0.144 uV against chords of 0.52 to 1.01 uV, the worst chord (111.96 dB) lay 1.16 dB above the bound (110.80 dB), and the deck printed 0 (clean-clone CI run of commit 38d29ee). The deck now prints the bound, a lower limit of the gain, whenever the read error moves the worst chord by more than 0.5 dB.
 
+**make plots stopped by a missed own row.** The model run in make plots exits non-zero once a row misses, and the own row sndr_margin misses at every corner, so make stopped before the plots were drawn. That run now carries make's ignore prefix, as the run in make trim does; a run that leaves no record still stops the spectrum plot.
+
 ## Switches and capacitor arrays
 
 **Wire loads on a floating net.** The array's wire loads were tied to a local vss label, but mdac_array has no ground pin. Each load now sits in the switch cell that drives its net.
