@@ -111,7 +111,7 @@ that `make plots` made at commit cb15a29, whose circuit is the one of the CI run
 Each side's parallel array samples the input on six DAC units, C2' and an input-only unit, and feeds
 back to the output through C2' alone. The pull NMOS mon is cascoded (moc), so its Cgd no longer
 couples the parallel summing node vx2 to the output, and the whole feedback capacitance of vx2 is C2'
-plus 0.16 fF of extracted wiring. Each DAC unit is G_p/8 of that capacitance, so the parallel loop's
+plus 0.16 fF of wiring (extraction of commit 327d1e4). Each DAC unit is G_p/8 of that capacitance, so the parallel loop's
 target is G_p/4 times the main loop's at every code. The main loop's static error is then the plain
 two-stage error times
 
@@ -390,7 +390,7 @@ centre column that holds C2' (2.72 by 14.39 um), the input-only unit above it (2
 a dummy of the same size below it. C2' is centred on the centroid of the six DAC units, and a ring of
 dummies on vss surrounds the array. The top plates face the summing node and are joined on metal4
 above the columns, and vx2 leaves through a gap in the ring, so the extracted wiring
-capacitance from vx2 to vout is 0.16 fF a side.
+capacitance from vx2 to vout is 0.16 fF a side (extraction of commit 327d1e4).
 
 The output NMOS mon and its cascode moc (W 44 um, L 0.35 um, 8 fingers) share one substrate tap
 row, with the cascode on the side away from the vx2 line. The cascode gates run on a metal4 line
@@ -401,8 +401,9 @@ footprint. No metal runs under a MIM capacitor. Every other cell is simulated fr
 C2' was shortened from 14.69 to 14.50 um because the wiring of the drawn array lowered G_p at
 typical from 4.686 to 4.692 on the schematic to 4.643 to 4.649 on the extracted core (par_caps),
 and then to 14.39 um to centre delta over the corners and crossings (section Parallel loop). At
-14.39 um the extracted core reads G_p 4.715 to 4.729 over the corners and crossings, 52.7 fF a DAC
-unit, 88.7 fF for C2' and 16.0 fF for the input-only unit at typical, and a parallel DAC weight
+14.39 um the extracted core reads G_p 4.715 to 4.729 over the corners and crossings (loop_parallel in
+the CI run of commit 811b4d5 and in make crossings). par_caps at typical (commit e2b9840) reads
+52.7 fF a DAC unit, 88.7 fF for C2' and 16.0 fF for the input-only unit, and a parallel DAC weight
 1.0022 times G_p/4 times the main one. C2' and the input-only unit together are 2.8% smaller in area
 than two DAC units and have 15% more perimeter.
 
