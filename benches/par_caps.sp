@@ -32,43 +32,12 @@ foreach level 0 0.8
   alterparam vres = $level
   reset
   op
-  alter vfvxp dc = v(vxp)
-  alter vfvxn dc = v(vxn)
-  alter vfpo dc = v(voutpa)
-  alter vfno dc = v(voutna)
-  alter vfp1 dc = v(bp1)
-  alter vfp2 dc = v(bp2)
-  alter vfp3 dc = v(bp3)
-  alter vfp4 dc = v(bp4)
-  alter vfp5 dc = v(bp5)
-  alter vfp6 dc = v(bp6)
-  alter vfpf dc = v(bfpa)
-  alter vfpx dc = v(bxp)
-  alter vfn1 dc = v(bn1)
-  alter vfn2 dc = v(bn2)
-  alter vfn3 dc = v(bn3)
-  alter vfn4 dc = v(bn4)
-  alter vfn5 dc = v(bn5)
-  alter vfn6 dc = v(bn6)
-  alter vfnf dc = v(bfna)
-  alter vfnx dc = v(bxn)
-  alter vfp1b dc = v(p1b)
-  alter vfp1b_n dc = v(p1b_n)
-  alter vfp1eb dc = v(p1eb)
-  alter vfp1eb_n dc = v(p1eb_n)
-  alter vfiamp dc = v(iamp)
-  alter vfvcmc dc = v(vcmc)
-  alter vfvbpl dc = v(vbpl)
-  alter vfvbnc1 dc = v(vbnc1)
-  alter vfvbnc2 dc = v(vbnc2)
-  alter vfvbpc1 dc = v(vbpc1)
-  alter vfvbpc2 dc = v(vbpc2)
-  alter vfvy_ref dc = v(vy_ref)
-  alter vfvbp_out dc = v(vbp_out)
-  alter vfvbn_out dc = v(vbn_out)
-  alter vfvbn_casc dc = v(vbn_casc)
-  alter vfx2p dc = v(xamp.vx2p)
-  alter vfx2n dc = v(xamp.vx2n)
+  let k = 1
+  foreach source $fixture_sources
+    set node = $fixture_nodes[$&k]
+    alter $source dc = v($node)
+    let k = k + 1
+  end
   destroy all
 
   foreach side p n

@@ -88,3 +88,9 @@ vfmtn3 fmtn3 0 dc 0.9 ac 0
 vfmnt fmnt 0 dc 0.9 ac 0
 lfmtbp fmtbp fmxp 1e15
 lfmtbn fmtbn fmxn 1e15
+
+* pins of the core copy and the live nodes whose dc levels the decks copy into them, in the same order
+.control
+set fixture_sources = ( vfvxp vfvxn vfpo vfno vfp1 vfp2 vfp3 vfp4 vfp5 vfp6 vfpf vfpx vfn1 vfn2 vfn3 vfn4 vfn5 vfn6 vfnf vfnx vfp1b vfp1b_n vfp1eb vfp1eb_n vfiamp vfvcmc vfvbpl vfvbnc1 vfvbnc2 vfvbpc1 vfvbpc2 vfvy_ref vfvbp_out vfvbn_out vfvbn_casc vfx2p vfx2n )
+set fixture_nodes = ( vxp vxn voutpa voutna bp1 bp2 bp3 bp4 bp5 bp6 bfpa bxp bn1 bn2 bn3 bn4 bn5 bn6 bfna bxn p1b p1b_n p1eb p1eb_n iamp vcmc vbpl vbnc1 vbnc2 vbpc1 vbpc2 vy_ref vbp_out vbn_out vbn_casc xamp.vx2p xamp.vx2n )
+.endc
