@@ -165,18 +165,18 @@ C {lab_pin.sym} 1480 1270 0 0 {name=l280 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 1240 2 0 {name=l281 sig_type=std_logic lab=iamp}
 C {lab_pin.sym} 1480 1240 0 0 {name=l282 sig_type=std_logic lab=vss}
 T {nine iamp units, 45 ua, so mop carries about 200 ua at typical} 1510 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1240 0 0 {name=mdop L=0.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1240 0 0 {name=mdop L=0.5 W=30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1900 1270 0 0 {name=l283 sig_type=std_logic lab=vbp_out}
 C {lab_pin.sym} 1900 1210 0 0 {name=l284 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1860 1240 2 0 {name=l285 sig_type=std_logic lab=vbp_out}
 C {lab_pin.sym} 1900 1240 0 0 {name=l286 sig_type=std_logic lab=vdd}
-T {one finger of mop at a quarter of its current} 1930 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1240 0 0 {name=mrop L=0.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {two fingers of mop at a quarter of its current} 1930 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1240 0 0 {name=mrop L=0.5 W=30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 1270 0 0 {name=l287 sig_type=std_logic lab=vbn_out}
 C {lab_pin.sym} 2320 1210 0 0 {name=l288 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2280 1240 2 0 {name=l289 sig_type=std_logic lab=vbp_out}
 C {lab_pin.sym} 2320 1240 0 0 {name=l290 sig_type=std_logic lab=vdd}
-T {one finger of mop feeds mdon, so mon copies the current of mop at the reset level} 2350 1280 0 0 0.2 0.2 {}
+T {two fingers of mop feed mdon, so mon copies the current of mop at the reset level} 2350 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1500 0 0 {name=cvy model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1470 0 0 {name=l291 sig_type=std_logic lab=vy_ref}
 C {lab_pin.sym} 200 1530 0 0 {name=l292 sig_type=std_logic lab=vss}

@@ -129,12 +129,12 @@ C {lab_pin.sym} 1060 690 0 0 {name=l58 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 720 2 0 {name=l59 sig_type=std_logic lab=vcmc}
 C {lab_pin.sym} 1060 720 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {5 units, 25 ua on the cmfb} 1090 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 720 0 0 {name=mopp L=0.5 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 720 0 0 {name=mopp L=0.5 W=120 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 750 0 0 {name=l61 sig_type=std_logic lab=voutp}
 C {lab_pin.sym} 1480 690 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1440 720 2 0 {name=l63 sig_type=std_logic lab=gpp}
 C {lab_pin.sym} 1480 720 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {200 ua push, l 0.5 halves gds for a2 and a3} 1510 760 0 0 0.2 0.2 {}
+T {200 ua push, wide for vsd room at 1.3 v, so a3 holds over the output range} 1510 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 720 0 0 {name=monp L=0.35 W=22 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 690 0 0 {name=l65 sig_type=std_logic lab=onp}
 C {lab_pin.sym} 1900 750 0 0 {name=l66 sig_type=std_logic lab=vss}
@@ -154,12 +154,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 620 980 0 0 {name=ccp model=cap_mim_m3_1 W=18.
 C {lab_pin.sym} 620 950 0 0 {name=l74 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 620 1010 0 0 {name=l75 sig_type=std_logic lab=voutp}
 T {miller cap 1.05 pf, larger than settling needs, to lower the noise} 650 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 980 0 0 {name=mopn L=0.5 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 980 0 0 {name=mopn L=0.5 W=120 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 1010 0 0 {name=l76 sig_type=std_logic lab=voutn}
 C {lab_pin.sym} 1060 950 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 980 2 0 {name=l78 sig_type=std_logic lab=gpn}
 C {lab_pin.sym} 1060 980 0 0 {name=l79 sig_type=std_logic lab=vdd}
-T {200 ua push, l 0.5 halves gds for a2 and a3} 1090 1020 0 0 0.2 0.2 {}
+T {200 ua push, wide for vsd room at 1.3 v, so a3 holds over the output range} 1090 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 980 0 0 {name=monn L=0.35 W=22 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 950 0 0 {name=l80 sig_type=std_logic lab=onn}
 C {lab_pin.sym} 1480 1010 0 0 {name=l81 sig_type=std_logic lab=vss}
@@ -297,15 +297,15 @@ C {lab_pin.sym} 1900 2310 0 0 {name=l167 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1900 2250 0 0 {name=l168 sig_type=std_logic lab=vbn_out}
 C {lab_pin.sym} 1860 2280 2 0 {name=l169 sig_type=std_logic lab=p1eb_n}
 C {lab_pin.sym} 1900 2280 0 0 {name=l170 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 2540 0 0 {name=mocp L=0.35 W=44 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2540 0 0 {name=mocp L=0.35 W=88 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 2510 0 0 {name=l171 sig_type=std_logic lab=voutp}
 C {lab_pin.sym} 1480 2570 0 0 {name=l172 sig_type=std_logic lab=onp}
 C {lab_pin.sym} 1440 2540 2 0 {name=l173 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1480 2540 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {takes the cgd of mon off vout, twice its fingers for low vdsat} 1510 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 2540 0 0 {name=mocn L=0.35 W=44 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {takes the cgd of mon off vout, four times its fingers, so it stays saturated at 0.5 v} 1510 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 2540 0 0 {name=mocn L=0.35 W=88 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 2510 0 0 {name=l175 sig_type=std_logic lab=voutn}
 C {lab_pin.sym} 1900 2570 0 0 {name=l176 sig_type=std_logic lab=onn}
 C {lab_pin.sym} 1860 2540 2 0 {name=l177 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1900 2540 0 0 {name=l178 sig_type=std_logic lab=vss}
-T {takes the cgd of mon off vout, twice its fingers for low vdsat} 1930 2580 0 0 0.2 0.2 {}
+T {takes the cgd of mon off vout, four times its fingers, so it stays saturated at 0.5 v} 1930 2580 0 0 0.2 0.2 {}
