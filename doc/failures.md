@@ -83,6 +83,14 @@ Attempt 3 (schematic, with the output cascode and the re-centred parallel array)
 
 **delta just over 0.1 at two crossings on the extracted core.** With C2' at 14.50 um the extracted G_p (4.687 at cap low, 4.701 at cap high) left delta at 0.137 at ff, 1.71 V, 85 C and 0.126 at ss, 1.71 V, 85 C with res and cap low (loop_parallel, extracted core), where A3 beta' falls to 5.02 at the 0.4 V output level because mop runs at a small Vsd. Over the three corners, seven crossings and both levels A3 beta' spans 5.02 to 6.06, a ratio of 1.21, and G_p is 0.3% higher at cap high, where A3 beta' is highest too. The best centring of G_p then leaves 0.103 at both ends. C2' is 14.39 um, which reads 0.107 at the first crossing and -0.098 at ss, 1.89 V, -20 C. A narrower C2' of the same area (2.60 by 15.07 um), meant to cancel the MIM corner through its perimeter, moved G_p's corner spread by about 0.002 only and was not kept. The crossing stands in signoff/pending; a flatter A3 needs a longer mop.
 
+**A3 falling at the 0.8 V output level.** With vy held and the gates floating, A3 beta' on the schematic read 5.41 / 5.35 / 4.98 at 0, 0.4 and 0.8 V of differential output at typical, 5.17 / 5.08 / 4.58 at fast_hot and 5.54 / 5.48 / 5.11 at slow_cold, a spread of 1.21, and 4.95 / 4.71 / 3.41 at fast_hot with a 1.71 V supply. An operating point at fast_hot showed both ends of the swing. At voutp = 1.3 V the push PMOS (W 60, L 0.5) had 0.59 V of Vsd against a Vdsat of 0.31 V and its output conductance rose 21%, and at voutn = 0.5 V the cascode moc kept 0.25 V of Vds against 0.15 V of Vdsat, so the cascoded pull lost most of its gain. Four changes were run with the vy-held opening on the schematic (A3 beta' at fast_hot, then slow_cold):
+- mop L 0.75 um, W 90 um (copies alike): 8.65 / 8.45 / 7.33 and 9.05 / 8.91 / 7.99, spread 1.24. A3 rose, and the pull's loss at 0.5 V became the larger part.
+- mop L 1 um, W 120 um: 13.73 / 13.25 / 10.85 and 14.15 / 13.80 / 11.74, spread 1.30.
+- moc W 88 um in sixteen fingers: 5.57 / 5.48 / 4.98 and 5.82 / 5.76 / 5.38 (5.76 / 5.69 / 5.31 at typical), spread 1.17.
+- moc W 88 um with mop W 120 um at L 0.5: 4.23 / 4.20 / 3.99 and 4.58 / 4.55 / 4.39 (4.44 / 4.41 / 4.25 at typical), spread 1.15, and 4.11 / 4.02 / 3.43 at fast_hot with 1.71 V. With mop W 90 um instead the spread was also 1.15, and 3.60 at fast_hot with 1.71 V.
+
+The last is kept, with mop as eight 15 um fingers and the output bias copies as two of them. Within one corner A3 beta' now moves by 4 to 6% over the output range, and the rest of the spread is the corner itself (gm of mon over the output conductance of mop is 8% lower at fast_hot than at slow_cold). At 1.71 V and 85 C the 1.3 V output leaves mop only 0.41 V and A3 beta' still drops 17% at the 0.8 V level. With mop in four 30 um fingers the main loop's phase margin at fast_hot rose from 67.3 to 69.5 deg (loop_main, schematic). With the kept sizes the headroom bench's least margin at fast_hot is 50.3 mV and the stage draws 2.00 mW at typical (schematic runs of commit db4f164).
+
 ## Sub-ADC, clocks and bias
 
 **Comparator offset depended on the timestep.** A 2/0.15 tail drove the input pairs into triode within 0.3 ns, before the latch engaged. The tail is 3/0.5, so the pairs integrate first.
