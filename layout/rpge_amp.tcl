@@ -16,7 +16,18 @@ proc v2 {x y} { cbox $x $y 0.28; sky130::via2_draw }
 proc v3 {x y} { cbox $x $y 0.32; sky130::via3_draw }
 proc lab {net layer x y} { box values [um $x] [um $y] [um $x] [um $y]; label $net c $layer }
 
-# device cells, one per size
+# bounding box of some layers of the cell being edited
+proc extent {layers} {
+    box values -1000um -1000um 1000um 1000um
+    select clear
+    select area $layers
+    set scale [expr {round([cif scale out] * 1000.0) / 1000.0}]
+    set b [lmap v [select bbox] {sn [expr {$v * $scale}]}]
+    select clear
+    return $b
+}
+
+# device cells, one per size; w is the width of one finger
 proc unit {name dev params} {
     global info
     load $name
@@ -26,6 +37,11 @@ proc unit {name dev params} {
     set l [dict get $p l]
     set info($name) [dict create nf [dict get $p nf] w [dict get $p w] fp [expr {$l + 0.29}] \
         pad [expr {[string match *pfet* $dev] ? 0.32 : 0.275}] l $l]
+    if {[string match *fet* $dev]} {
+        dict set info($name) all [extent *]
+        dict set info($name) diff [extent allactive]
+        dict set info($name) pc [extent pc]
+    }
 }
 proc put {cell x y {orient 0}} {
     box values [um $x] [um $y] [um $x] [um $y]
@@ -41,8 +57,12 @@ unit pcm sky130_fd_pr__pfet_01v8_lvt {w 5.71 l 1 nf 1 topc 0 botc 1}
 unit pout sky130_fd_pr__pfet_01v8_lvt {w 15 l 0.5 nf 4 topc 0 botc 1}
 unit nout sky130_fd_pr__nfet_01v8 {w 5.5 l 0.35 nf 4 topc 1 botc 0}
 unit ncasc sky130_fd_pr__nfet_01v8 {w 5.5 l 0.35 nf 8 topc 1 botc 0}
-unit nsw sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.35 nf 1 topc 1 botc 0}
-unit psw sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 1 topc 1 botc 0}
+unit reset_gate_n sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.35 nf 1 topc 1 botc 0}
+unit reset_gate_p sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 1 topc 1 botc 0}
+unit reset_vx2_n sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.35 nf 1 topc 1 botc 0}
+unit reset_vx2_p sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 1 topc 1 botc 0}
+unit reset_vy_n sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.35 nf 1 topc 1 botc 0}
+unit reset_vy_p sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 1 topc 1 botc 0}
 unit rz sky130_fd_pr__res_high_po_1p41 {l 1.0 nf 1 guard 0}
 foreach {name w l} {cls 15.62 15.62 cc 18.52 27.78 c2 2.72 14.39 cd 4.85 4.85 cx 2.57 2.57 dside 2 4.85 drow 4.85 2 dmid 2.72 2 dcorner 2 2} {
     unit $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nf 1]
@@ -299,74 +319,153 @@ proc island {u y} {
     v2 [X $u] $y
     v3 [X $u] $y
 }
-# switch strip to a metal3 line
-proc swtap {u y um} {
-    v1 [X $u] $y
-    uh m2 $y $u $um
-    v2 [X $um] $y
-}
-
 set ybus {45.2 45.7 46.2 46.7 47.2 47.7 48.2}
 set busnets {p1b p1eb vy_ref vbp_out vbn_out p1eb_n p1b_n}
 proc busy {net} { global ybus busnets; return [lindex $ybus [lsearch $busnets $net]] }
 
+# source and drain strips of a unit placed at u, or the centres of its fingers
+proc ustrips {cell u parity} {
+    global info
+    set nf [dict get $info($cell) nf]
+    set fp [dict get $info($cell) fp]
+    set us {}
+    for {set k $parity} {$k <= $nf} {incr k 2} { lappend us [expr {$u + ($k - $nf / 2.0) * $fp}] }
+    return $us
+}
+proc ufingers {cell u} {
+    global info
+    set nf [dict get $info($cell) nf]
+    set fp [dict get $info($cell) fp]
+    set us {}
+    for {set k 0} {$k < $nf} {incr k} { lappend us [expr {$u + ($k + 0.5 - $nf / 2.0) * $fp}] }
+    return $us
+}
+# extent of a unit in y, flipped for orientation v
+proc yspan {cell key y flip} {
+    global info
+    lassign [dict get $info($cell) $key] x1 y1 x2 y2
+    return [expr {$flip ? [list [expr {$y - $y2}] [expr {$y - $y1}]] : [list [expr {$y + $y1}] [expr {$y + $y2}]]}]
+}
+# gate pads of a unit joined in metal1, returns the pad row
+proc ugatebar {cell u y flip} {
+    global info
+    set half [expr {([dict get $info($cell) l] - 0.04) / 2.0}]
+    lassign [yspan $cell pc $y $flip] p1 p2
+    set yb [expr {($p1 + $p2) / 2.0}]
+    set us [ufingers $cell $u]
+    ur m1 [expr {[lmin $us] - $half}] [expr {$yb - 0.115}] [expr {[lmax $us] + $half}] [expr {$yb + 0.115}]
+    return $yb
+}
+# strips of one parity to a metal3 column through a metal2 line at y
+proc ustrap {cell u parity y ucol} {
+    set us [ustrips $cell $u $parity]
+    foreach x $us { v1 [X $x] $y }
+    uh m2 $y [expr {min($ucol, [lmin $us])}] [expr {max($ucol, [lmax $us])}]
+    v2 [X $ucol] $y
+}
+
+# reset transmission gates in a row from u = 17.2 outwards, n device under the bus and p over it;
+# odd strips are the reset node, even strips the reference
+proc resets {} {
+    global info ybus reset
+    set ucol 17.2
+    foreach {node ref ngate pgate} {gate vbp_out p1b p1b_n vx2 vbn_out p1eb p1eb_n vy vy_ref p1b p1b_n} {
+        set n reset_${node}_n
+        set p reset_${node}_p
+        set half 0
+        foreach cell [list $n $p] {
+            set half [expr {max($half, [dict get $info($cell) nf] * [dict get $info($cell) fp] / 2.0 + 0.48)}]
+        }
+        set u [expr {$ucol + $half}]
+        set uref $ucol
+        set usig [expr {$u + $half}]
+        set ucol [expr {$usig + 0.8}]
+
+        set yn [expr {[lindex $ybus 0] - 1.115 - [lindex [dict get $info($n) all] 3]}]
+        set yp [expr {[lindex $ybus end] + 0.48 + [lindex [dict get $info($p) all] 3]}]
+        uput $n $u $yn
+        uput $p $u $yp v
+        set levels {}
+        foreach cell [list $n $p] y [list $yn $yp] flip {0 1} gate [list $ngate $pgate] {
+            lassign [yspan $cell diff $y $flip] d1 d2
+            set mid [expr {($d1 + $d2) / 2.0}]
+            set off [expr {min(0.3, ($d2 - $d1) / 2.0 - 0.2)}]
+            ustrap $cell $u 1 [expr {$mid - $off}] $usig
+            ustrap $cell $u 0 [expr {$mid + $off}] $uref
+            lappend levels [expr {$mid - $off}] [expr {$mid + $off}]
+            set yb [ugatebar $cell $u $y $flip]
+            uv m1 $u $yb [busy $gate] 0.26
+            v1 [X $u] [busy $gate]
+        }
+        set low [expr {[lmin $levels] - 0.2}]
+        set high [expr {[lmax $levels] + 0.2}]
+        uv m3 $uref $low $high
+        uv m3 $usig $low $high
+        v2 [X $uref] [busy $ref]
+        lassign [yspan $p all $yp 1] p1 p2
+        dict set reset $node [dict create sig $usig low $low high $high top $p2 right [expr {$u + $half}]]
+    }
+}
+
 proc side {sign vy gp vout z vx2 b} {
-    global s yc2 yr0 xt ycasc ucasc
+    global s yc2 yr0 xt ycasc ubias info reset ubus
     set s $sign
 
     # reset switches across the bus
-    set yn 43.3
-    set yp 50.0
-    set k 0
-    foreach {u ref ngate pgate} {18.0 vbp_out p1b p1b_n 20.4 vbn_out p1eb p1eb_n 22.8 vy_ref p1b p1b_n} {
-        uput nsw $u $yn
-        uput psw $u $yp v
-        foreach y [list $yn $yp] {
-            swtap [expr {$u + 0.32}] $y [expr {$u + 0.8}]
-            swtap [expr {$u - 0.32}] $y [expr {$u - 0.8}]
-        }
-        uv m3 [expr {$u - 0.8}] [expr {$yn - 0.2}] [expr {$yp + 0.2}]
-        uv m3 [expr {$u + 0.8}] [expr {$yn - 0.2}] [expr {$yp + 0.2}]
-        v2 [X [expr {$u - 0.8}]] [busy $ref]
-        uv m1 $u [expr {$yn + 0.66}] [busy $ngate] 0.26
-        v1 [X $u] [busy $ngate]
-        uv m1 $u [busy $pgate] [expr {$yp - 1.205}] 0.26
-        v1 [X $u] [busy $pgate]
-        set sigu([incr k]) [expr {$u + 0.8}]
-    }
-    set usg $sigu(1)
-    set usx $sigu(2)
-    set usy $sigu(3)
-    set uout 24.4
+    resets
+    set usg [dict get $reset gate sig]
+    set usx [dict get $reset vx2 sig]
+    set usy [dict get $reset vy sig]
+    set ubus [expr {max(23.9, $usy + 0.3)}]
+    set ytg [expr {max([dict get $reset gate top], [dict get $reset vx2 top], [dict get $reset vy top])}]
+    set utg [dict get $reset vy right]
 
-    # push pmos
-    set ym 60.32
-    uput pout 19.5 $ym
-    set yg [expr {$ym - 7.82}]
-    ur m1 18.085 [expr {$yg - 0.115}] 20.915 [expr {$yg + 0.115}]
-    foreach k {0 2 4} { uv m1 [expr {19.5 + ($k - 2) * 0.79}] [expr {$ym + 7.0}] 68.9 0.23 }
-    tap n [X 14.0] 68.65 [X 22.2] 69.15 0.35
-    ur nwell 16.0 46.5 25.2 69.7
-    set yd 62.0
-    foreach k {1 3} { v1 [X [expr {19.5 + ($k - 2) * 0.79}]] $yd }
-    uh m2 $yd 18.5 26.6
-    v2 [X $uout] $yd
-    v1 [X 20.685] $yg
-    uh m2 $yg [expr {$usg - 0.15}] 26.6
+    # an n tap along the p resets keeps a grown row within the latch-up distance of vdd
+    tap n [X 14.0] $ytg [X [expr {$utg + 0.2}]] [expr {$ytg + 0.5}] 0.35
+
+    # vout rises between the resets and Cls, shielded from Cls by vss and from mop's gate by vdd
+    set half [lindex [dict get $info(pout) all] 2]
+    set umop [expr {17.6 + $half}]
+    set uout [expr {max(24.4, $usy + 0.8, $umop + $half + 1.2)}]
+    set ushield [expr {$uout + 0.7}]
+    set uvdd [expr {$uout - 0.75}]
+
+    # push pmos, gate bar at the bottom, drains strapped above the fingers clear of the poly
+    set yg [expr {max(52.5, $ytg + 1.0)}]
+    lassign [yspan pout pc 0 0] p1 p2
+    set ym [expr {$yg - ($p1 + $p2) / 2.0}]
+    uput pout $umop $ym
+    ugatebar pout $umop $ym 0
+    lassign [yspan pout diff $ym 0] d1 d2
+    set yd [expr {$d2 + 0.7}]
+    set yvdd [expr {$yd + 0.9}]
+    foreach x [ustrips pout $umop 0] { uv m1 $x [expr {$d2 - 0.68}] $yvdd 0.23 }
+    foreach x [ustrips pout $umop 1] {
+        uv m1 $x [expr {$d2 - 0.68}] $yd 0.23
+        v1 [X $x] $yd
+    }
+    set utap [expr {max($umop + $half + 0.8, $uvdd + 0.4)}]
+    tap n [X 14.0] [expr {$yvdd - 0.25}] [X $utap] [expr {$yvdd + 0.25}] 0.35
+    uv m3 $uvdd $yg $yvdd
+    v2 [X $uvdd] $yvdd
+    v1 [X $uvdd] $yvdd
+    ur nwell 16.0 46.5 [expr {max(25.2, $utg + 0.6, $utap + 0.3)}] [expr {$yvdd + 0.8}]
+    v1 [X [lmax [ufingers pout $umop]]] $yg
     v2 [X $usg] $yg
-    uv m3 $usg [expr {$yp - 0.2}] [expr {$yg + 0.2}]
+    uv m3 $usg [dict get $reset gate high] [expr {$yg + 0.2}]
 
     # pull nmos mon and its cascode moc, sources outermost
     set yo 35.85
     set um 22.9
     set ucasc 27.63
+    set ux2 21.2
     uput nout $um $yo
     uput ncasc $ucasc $yo
     set ygo [expr {$yo + 3.025}]
     ur m1 [expr {$um - 1.115}] [expr {$ygo - 0.115}] [expr {$um + 1.115}] [expr {$ygo + 0.115}]
     ur m1 [expr {$ucasc - 2.395}] [expr {$ygo - 0.115}] [expr {$ucasc + 2.395}] [expr {$ygo + 0.115}]
     set ytap [expr {$yo - 3.9}]
-    tap p [X 14.0] [expr {$ytap - 0.25}] [X 30.8] [expr {$ytap + 0.25}] 0.35
+    tap p [X 14.0] [expr {$ytap - 0.25}] [X [expr {max(30.8, $ushield + 0.4)}]] [expr {$ytap + 0.25}] 0.35
     foreach k {0 2 4} { uv m1 [expr {$um + ($k - 2) * 0.64}] $ytap [expr {$yo - 2.0}] 0.23 }
     set yon [expr {$yo - 1.0}]
     foreach k {1 3} { v1 [X [expr {$um + ($k - 2) * 0.64}]] $yon }
@@ -374,44 +473,74 @@ proc side {sign vy gp vout z vx2 b} {
     uh m2 $yon [expr {$um - 0.77}] [expr {$ucasc + 2.69}]
     set yov [expr {$yo + 1.0}]
     foreach k {1 3 5 7} { v1 [X [expr {$ucasc + ($k - 4) * 0.64}]] $yov }
-    uh m2 $yov [expr {$uout - 0.15}] [expr {$ucasc + 2.05}]
+    uh m2 $yov [expr {min($uout, $ucasc - 1.92) - 0.15}] [expr {max($uout, $ucasc + 1.92) + 0.13}]
     v2 [X $uout] $yov
     uv m3 $uout [expr {$yov - 0.2}] [expr {$yd + 0.2}]
     ulab $vout m3 $uout 50.0
     v1 [X [expr {$um - 0.96}]] $ygo
-    uh m2 $ygo [expr {$usx - 0.15}] [expr {$um - 0.8}]
-    v2 [X $usx] $ygo
+    uh m2 $ygo [expr {$ux2 - 0.15}] [expr {$um - 0.8}]
+    v2 [X $ux2] $ygo
     set ycasc [expr {$ygo + 1.025}]
-    v1 [X $ucasc] $ygo
-    uv m2 $ucasc $ygo $ycasc
-    island $ucasc $ycasc
+    foreach ubias [list $ucasc [expr {$ucasc + 1.28}] [expr {$ucasc - 1.28}]] {
+        if {abs($ubias - $ushield) > 0.8 && abs($ubias - $uout) > 0.8} break
+    }
+    v1 [X $ubias] $ygo
+    uv m2 $ubias $ygo $ycasc
+    island $ubias $ycasc
+
+    # vx2 up from the array, stepped over to its reset when the row has grown
+    set yjog 40.3
+    if {$usx != $ux2} { uh m3 $yjog [expr {$ux2 - 0.15}] [expr {$usx + 0.15}] }
+    uv m3 $usx [expr {$yjog - 0.15}] [dict get $reset vx2 low]
 
     # vy to switch, Rz and Cls
     set yv [expr {$yc2 + 3.0}]
-    uh m2 $yv $xt 33.3
+    foreach node {gate vx2 vy} {
+        if {[dict get $reset $node low] < $yv + 0.5} { error "reset of $node reaches the vy line" }
+    }
+    set ucls [expr {$ushield + 0.15 + 1.1 + 9.47}]
+    set uvy [expr {$ucls - 3.87}]
+    uh m2 $yv $xt [expr {max(33.3, $uvy + 0.3)}]
     v2 [X $usy] $yv
-    uv m3 $usy [expr {$yv - 0.2}] [expr {$yn + 0.2}]
+    uv m3 $usy [expr {$yv - 0.2}] [dict get $reset vy low]
     uput rz 34.5 39.2 90
     uv m1 33.0 39.5 [expr {$yv + 0.2}] 0.3
     v1 [X 33.0] $yv
 
-    # Cls and Cc
-    set ucls [expr {25.4 + 1.66 + 7.81}]
+    # Cls and Cc, a vss shield between them; gp passes under vout in metal1 beneath a vdd plate
     set ycls [expr {42.9 + 7.81}]
     cap cls $ucls $ycls
-    island 31.0 $yv
-    uv m4 31.0 [expr {$yv - 0.16}] 43.3 0.5
-    v2 [X 26.3] $yg
-    ulab $gp m2 26.3 $yg
+    island $uvy $yv
+    uv m4 $uvy [expr {$yv - 0.16}] 43.3 0.5
+    set ugp [expr {$ucls - 8.73}]
+    set ucross [expr {$ushield + 0.75}]
+    uh m2 $yg [expr {$usg - 0.15}] [expr {[lmax [ufingers pout $umop]] + 0.15}]
+    uh m1 $yg [lmax [ufingers pout $umop]] [expr {$ucross + 0.15}] 0.23
+    v1 [X $ucross] $yg
+    uh m2 $yg $ucross [expr {$ugp + 0.3}]
+    v2 [X $ugp] $yg
+    v2 [X $uvdd] $yg
+    uh m2 $yg [expr {$uvdd - 0.2}] [expr {$ushield + 0.35}]
+    ulab $gp m2 $ugp $yg
     ulab $vy m2 30.0 $yv
-    set ucc [expr {25.4 + 1.66 + 9.26}]
-    set ycc [expr {61.0 + 13.89}]
+    set yshield [expr {$ycls + 7.81 + 1.34 + 0.25}]
+    set ucc [expr {$uout + 11.92}]
+    set ycc [expr {$yshield + 0.15 + 1.34 + 13.89}]
     cap cc $ucc $ycc
-    v2 [X 26.3] $yd
-    island 47.2 $yd
-    uh m4 $yd 45.2 47.3 0.5
-    uv m2 47.2 39.2 $yd
-    uh m2 39.2 36.5 47.3
+    uh m2 $yd [lmin [ustrips pout $umop 1]] [expr {$ucc - 9.8}]
+    v2 [X $uout] $yd
+    v2 [X [expr {$ucc - 10.1}]] $yd
+    uv m3 $ushield [expr {$ytap + 1.0}] $yshield
+    uh m3 $yshield [expr {$ushield - 0.15}] [expr {$ucls + 8.5}]
+    v2 [X $ushield] [expr {$ytap + 1.0}]
+    uv m2 $ushield $ytap [expr {$ytap + 1.0}]
+    v1 [X $ushield] $ytap
+    set yz [expr {$ycc - 12.89}]
+    set uz [expr {$ucc + 10.88}]
+    island $uz $yz
+    uh m4 $yz [expr {$ucc + 8.88}] [expr {$uz + 0.1}] 0.5
+    uv m2 $uz 39.2 $yz
+    uh m2 39.2 36.5 [expr {$uz + 0.1}]
     v1 [X 36.5] 39.2
     ulab $z m2 40.0 39.2
 
@@ -447,7 +576,7 @@ proc side {sign vy gp vout z vx2 b} {
     set yj [expr {$y0 + 12.25}]
     foreach u [list $ua $uc] { uv m4 $u [expr {$y0 - $py}] $yj 0.5 }
     uv m4 $ub $y0 $yj 0.5
-    uh m4 $yj $usx $uc 0.5
+    uh m4 $yj $ux2 $uc 0.5
 
     # dummy ring on vss
     set ui [expr {$ua - 6.44}]
@@ -467,8 +596,8 @@ proc side {sign vy gp vout z vx2 b} {
         }
     }
     uh m4 $yb [expr {$ui - 2.75}] $uo 0.5
-    uh m4 $yt [expr {$ui - 2.75}] [expr {$usx - 0.6}] 0.5
-    uh m4 $yt [expr {$usx + 0.6}] $uo 0.5
+    uh m4 $yt [expr {$ui - 2.75}] [expr {$ux2 - 0.6}] 0.5
+    uh m4 $yt [expr {$ux2 + 0.6}] $uo 0.5
     uv m4 $ui $yb $yt 0.5
     uv m4 $uo $yb $yt 0.5
     set ug [expr {$ui - 2.4}]
@@ -478,22 +607,22 @@ proc side {sign vy gp vout z vx2 b} {
 
     # vx2 out through the gap in the ring, clear of the ring's plates, up past mon to its switch
     set yx [expr {$yt + 2.65}]
-    uv m4 $usx $yj $yx 0.5
-    ur m3 [expr {$usx - 0.25}] [expr {$yx - 0.25}] [expr {$usx + 0.25}] [expr {$yx + 0.25}]
-    v3 [X $usx] $yx
-    uv m3 $usx $yx [expr {$yp + 0.2}]
-    ulab $vx2 m3 $usx 40.0
+    uv m4 $ux2 $yj $yx 0.5
+    ur m3 [expr {$ux2 - 0.25}] [expr {$yx - 0.25}] [expr {$ux2 + 0.25}] [expr {$yx + 0.25}]
+    v3 [X $ux2] $yx
+    uv m3 $ux2 $yx [expr {$yjog + 0.15}]
+    ulab $vx2 m3 $ux2 40.0
 }
 
 rail p $yr0 -47.5 47.5
 side -1 vyn gpn voutn zn vx2n n
 side 1 vyp gpp voutp zp vx2p p
 foreach net $busnets y $ybus {
-    hw m2 $y -23.9 23.9
-    lab $net m2 -23.9 $y
+    hw m2 $y -$ubus $ubus
+    lab $net m2 -$ubus $y
 }
-hw m4 $ycasc -$ucasc $ucasc 0.5
-lab vbn_casc m4 [expr {1.0 - $ucasc}] $ycasc
+hw m4 $ycasc -$ubias $ubias 0.5
+lab vbn_casc m4 [expr {1.0 - $ubias}] $ycasc
 
 # supply columns
 set xc 14.0
