@@ -23,7 +23,8 @@ xdut vdd 0 vinp vinn voutp voutn refp refn vcm p1 p1e p2 trim0 trim1 trim2 trim3
 + t0 t1 t2 t3 t4 t5 pelmdac
 
 .control
-save vdd vinp vinn voutp voutn refp refn t0 t1 t2 t3 t4 t5 v(xdut.xmdac.xamp.vyp) v(xdut.xmdac.xamp.vyn) i(vsupply)
+save vdd vinp vinn voutp voutn refp refn t0 t1 t2 t3 t4 t5 v(xdut.xmdac.xamp.vyp) v(xdut.xmdac.xamp.vyn)
++ v(xdut.xmdac.xamp.gpp) v(xdut.xmdac.xamp.gpn) v(xdut.xmdac.xamp.vx2p) v(xdut.xmdac.xamp.vx2n) i(vsupply)
 tran 0.5n 1900n 0 0.25n
 
 * supply power, printed only when both measures ran
@@ -39,8 +40,10 @@ else
 end
 
 linearize vinp vinn voutp voutn refp refn t0 t1 t2 t3 t4 t5 v(xdut.xmdac.xamp.vyp) v(xdut.xmdac.xamp.vyn)
++ v(xdut.xmdac.xamp.gpp) v(xdut.xmdac.xamp.gpn) v(xdut.xmdac.xamp.vx2p) v(xdut.xmdac.xamp.vx2n)
 set wr_singlescale
 set wr_vecnames
 wrdata stage.txt vinp vinn voutp voutn refp refn t0 t1 t2 t3 t4 t5 v(xdut.xmdac.xamp.vyp) v(xdut.xmdac.xamp.vyn)
++ v(xdut.xmdac.xamp.gpp) v(xdut.xmdac.xamp.gpn) v(xdut.xmdac.xamp.vx2p) v(xdut.xmdac.xamp.vx2n)
 .endc
 .end

@@ -4,14 +4,24 @@
 Prints recon_error_lsb, settle_error_pct, vy_swing_mv and step_error_mv as "name = value" lines, and the
 parts of vy's movement: a least-squares fit of the settled vy to the residue, the code and the previous
 conversion's residue (vy_residue_mv_per_v, vy_code_mv, vy_memory_mv_per_v, vy_fit_rms_mv).
+The phase-1 resets: what vy, the output PMOS gates and vx2 keep of the previous residue at the end of
+phase 1 (vy_reset_mv_per_v, gp_reset_mv_per_v, vx2_reset_mv_per_v) and vy's settling time constant in
+phase 1 (vy_reset_tau_ns).
 Fails unless the two conversions of every threshold pair are exactly one code apart.
 """
 import argparse
+import math
 import os
 import sys
 
 FULL_SCALE = 1.6
 LSB = FULL_SCALE / 4096
+
+RESET_NODES = (("vy", "v(xdut.xmdac.xamp.vyp)", "v(xdut.xmdac.xamp.vyn)"),
+               ("gp", "v(xdut.xmdac.xamp.gpp)", "v(xdut.xmdac.xamp.gpn)"),
+               ("vx2", "v(xdut.xmdac.xamp.vx2p)", "v(xdut.xmdac.xamp.vx2n)"))
+PHASE1_STEP = 0.5e-9
+RESOLVED_SLOPE = 1e-3
 
 
 class DataError(Exception):
@@ -97,8 +107,79 @@ def vy_parts(samples):
     return per_residue * 1000, per_code * 1000, per_previous * 1000, rms * 1000
 
 
+def slope(inputs, outputs):
+    count = len(inputs)
+    mean_input = sum(inputs) / count
+    mean_output = sum(outputs) / count
+    spread = sum((value - mean_input) ** 2 for value in inputs)
+    if spread <= 0:
+        raise DataError("the previous residues are all equal, so no reset error can be fitted to them")
+    return sum((x - mean_input) * (y - mean_output) for x, y in zip(inputs, outputs)) / spread
+
+
+def crossing(instants, magnitudes, start, level):
+    """First instant after index start where the magnitude falls to level, interpolated in log."""
+    for index in range(start + 1, len(instants)):
+        if magnitudes[index] <= level:
+            before, after = magnitudes[index - 1], magnitudes[index]
+            if after <= 0:
+                return instants[index]
+            share = math.log(before / level) / math.log(before / after)
+            return instants[index - 1] + share * (instants[index] - instants[index - 1])
+    return None
+
+
+def decay_time(instants, slopes):
+    """Time constant of a phase-1 slope from its fall between 1/e and 1/e^3 of its peak.
+
+    The window skips the first nanoseconds, where the reset's own mode mixes with the jumps of vout
+    and the bottom plates. A slope still above 1/e^3 at the end of phase 1 is timed from its last sample.
+    """
+    magnitudes = [abs(value) for value in slopes]
+    peak = max(range(len(magnitudes)), key=lambda index: magnitudes[index])
+    if magnitudes[peak] < RESOLVED_SLOPE:
+        raise DataError(f"the phase-1 error of vy moves by at most {magnitudes[peak] * 1000:.3g} mV per volt "
+                        "of the previous residue, too little to time its decay")
+    level = magnitudes[peak] / math.e
+    first = crossing(instants, magnitudes, peak, level)
+    if first is None:
+        raise DataError("the phase-1 error of vy does not fall to 1/e of its peak before the end of phase 1")
+    last = crossing(instants, magnitudes, peak, magnitudes[peak] / math.e ** 3)
+    if last is not None:
+        return (last - first) / 2
+    final = magnitudes[-1]
+    if not 0 < final < level:
+        raise DataError("the phase-1 error of vy does not decay after falling to 1/e of its peak")
+    return (instants[-1] - first) / math.log(level / final)
+
+
+def reset_figures(columns, time, residue, period, end, conversions, reset_end):
+    """Differential error of each reset node in phase 1 of conversion k, fitted to the residue of k - 1.
+
+    Both halves of a node reset to one shared level, so the node's own difference is its error. Fitting
+    a slope at each instant leaves out every error that does not follow the previous residue, such as
+    clock feedthrough, so vy's time constant comes from the slope on the wrdata grid.
+    """
+    starts = [index * period for index in conversions]
+    previous = [at(time, residue, start - period + end) for start in starts]
+    steps = int(round(reset_end / PHASE1_STEP))
+    instants = [PHASE1_STEP * step for step in range(1, steps)] + [reset_end]
+    results = {}
+    for name, plus, minus in RESET_NODES:
+        difference = [p - n for p, n in zip(column(columns, plus), column(columns, minus))]
+        if name == "vy":
+            vy_slopes = [slope(previous, [at(time, difference, start + instant) for start in starts])
+                         for instant in instants]
+            held = vy_slopes[-1]
+        else:
+            held = slope(previous, [at(time, difference, start + reset_end) for start in starts])
+        results[f"{name}_reset_mv_per_v"] = held * 1000
+    results["vy_reset_tau_ns"] = decay_time(instants, vy_slopes) * 1e9
+    return results
+
+
 def figures(columns, period, sample, reference_time, end, conversions, settle_conversion, settle_final,
-            supply, pairs=()):
+            supply, pairs=(), reset_end=47e-9):
     time = column(columns, "time")
     vinp, vinn = column(columns, "vinp"), column(columns, "vinn")
     voutp, voutn = column(columns, "voutp"), column(columns, "voutn")
@@ -156,6 +237,8 @@ def figures(columns, period, sample, reference_time, end, conversions, settle_co
     results.update(zip(names, vy_parts(parts)))
     if steps:
         results["step_error_mv"] = max(steps) * 1000
+    difference = [p - n for p, n in zip(voutp, voutn)]
+    results.update(reset_figures(columns, time, difference, period, end, conversions, reset_end))
     return rows, results
 
 
@@ -185,13 +268,15 @@ def build_parser():
     parser.add_argument("--pairs", type=parse_pairs, default=parse_pairs("1:3,4:2,5:7,8:6,9:11,12:10"),
                         help="conversions either side of each threshold, the higher input first")
     parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    parser.add_argument("--reset-end", type=float, default=47e-9,
+                        help="end of phase 1 in a cycle, just before p1e falls")
     return parser
 
 
 def figures_for(columns, args):
     return figures(columns, args.period, args.sample, args.reference_time, args.end,
                    range(args.first, args.last + 1), args.settle_conversion, args.settle_final,
-                   args.supply, args.pairs)
+                   args.supply, args.pairs, args.reset_end)
 
 
 def main(argv=None):

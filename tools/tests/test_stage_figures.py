@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -12,16 +13,24 @@ PAIRS = "1:3,4:2"
 THRESHOLDS = [-0.5, -0.3, -0.1, 0.1, 0.3, 0.5]
 
 
+def phase1_default(node, previous, instant):
+    gain = {"vy": 0.3, "gp": -0.2, "vx2": 0.1}[node]
+    return gain * previous * math.exp(-instant / 3e-9)
+
+
 def write_table(path, residue_error=lambda index, ideal: 0.0, final_shift=0.0, columns=None,
                 thresholds=THRESHOLDS, reference=0.8, late_reference=None, swap_references=False,
-                first_stage=None):
+                first_stage=None, phase1=phase1_default):
     """Piecewise-constant stage: input held per cycle, residue valid from 60 ns.
 
     The references hold `reference` up to the sampling instant at 47.5 ns and
-    `late_reference` after it, when given.
+    `late_reference` after it, when given. Up to 47.5 ns the differential vy, gp and vx2
+    follow phase1(node, previous residue, time in the cycle) on a 0.5 ns grid.
     """
     names = ["time", "vinp", "vinn", "voutp", "voutn", "refp", "refn"] + [f"t{i}" for i in range(6)] + [
-        "v(xdut.xmdac.xamp.vyp)", "v(xdut.xmdac.xamp.vyn)"]
+        "v(xdut.xmdac.xamp.vyp)", "v(xdut.xmdac.xamp.vyn)", "v(xdut.xmdac.xamp.gpp)",
+        "v(xdut.xmdac.xamp.gpn)", "v(xdut.xmdac.xamp.vx2p)", "v(xdut.xmdac.xamp.vx2n)"]
+    offsets = sorted(set([0.0, 47.5e-9, 50e-9, 60e-9, 97e-9, 99e-9] + [step * 0.5e-9 for step in range(1, 95)]))
     rows = []
     last = len(INPUTS) - 1
     previous = 0.0
@@ -31,19 +40,22 @@ def write_table(path, residue_error=lambda index, ideal: 0.0, final_shift=0.0, c
         ideal = 4 * vin - code * reference
         residue = ideal + residue_error(index, ideal)
         settled_vy = 1e-3 * residue if first_stage is None else first_stage(residue, code, previous)
-        previous = residue
-        for offset in (0.0, 47.5e-9, 50e-9, 60e-9, 97e-9, 99e-9):
+        for offset in offsets:
             out = residue if offset >= 60e-9 else 0.0
             if index == last and offset == 99e-9:
                 out = residue + final_shift
             vy = settled_vy if offset >= 60e-9 else 0.0
+            gp = vx2 = 0.0
+            if offset <= 47.5e-9:
+                vy, gp, vx2 = (phase1(node, previous, offset) for node in ("vy", "gp", "vx2"))
             span = reference if late_reference is None or offset <= 47.5e-9 else late_reference
             refp, refn = 0.9 + span / 2, 0.9 - span / 2
             if swap_references:
                 refp, refn = refn, refp
             rows.append([index * PERIOD + offset, 0.9 + vin / 2, 0.9 - vin / 2, 0.9 + out / 2,
                          0.9 - out / 2, refp, refn] + [1.8 if bit else 0.0 for bit in bits] +
-                        [0.9 + vy / 2, 0.9 - vy / 2])
+                        [0.9 + vy / 2, 0.9 - vy / 2, 1.0 + gp / 2, 1.0 - gp / 2, 0.8 + vx2 / 2, 0.8 - vx2 / 2])
+        previous = residue
     if columns is not None:
         keep = [names.index(name) for name in columns]
         names = columns
@@ -207,7 +219,8 @@ def test_swapped_references_fail(tmp_path, capsys):
 
 def test_missing_reference_column_fails(tmp_path, capsys):
     names = ["time", "vinp", "vinn", "voutp", "voutn", "refp"] + [f"t{i}" for i in range(6)] + [
-        "v(xdut.xmdac.xamp.vyp)", "v(xdut.xmdac.xamp.vyn)"]
+        "v(xdut.xmdac.xamp.vyp)", "v(xdut.xmdac.xamp.vyn)", "v(xdut.xmdac.xamp.gpp)",
+        "v(xdut.xmdac.xamp.gpn)", "v(xdut.xmdac.xamp.vx2p)", "v(xdut.xmdac.xamp.vx2n)"]
     write_table(tmp_path / "s.txt", columns=names)
     code, values, message = run(tmp_path / "s.txt", capsys)
     assert code == 1 and not values
@@ -243,3 +256,73 @@ def test_too_few_conversions_for_the_parts_of_vy_fail(tmp_path, capsys):
             "--settle-final", str(5 * PERIOD + 99e-9), "--end", "96.8e-9", "--supply", "1.8", "--pairs", PAIRS]
     assert stage_figures.main(args) == 1
     assert "too few" in capsys.readouterr().err
+
+
+def reset_stage(vy_gain=0.4, vy_tau=10e-9, gp_gain=-0.5, gp_tau=8e-9, vx2_slope=2.5e-3):
+    def phase1(node, previous, instant):
+        if node == "vy":
+            return 2e-3 + vy_gain * previous * math.exp(-instant / vy_tau)
+        if node == "gp":
+            return -1e-3 + gp_gain * previous * math.exp(-instant / gp_tau)
+        return 0.5e-3 + vx2_slope * previous
+    return phase1
+
+
+def test_reset_errors_follow_the_previous_residue(tmp_path, capsys):
+    write_table(tmp_path / "s.txt", phase1=reset_stage())
+    code, values, message = run(tmp_path / "s.txt", capsys)
+    assert code == 0, message
+    assert values["vy_reset_mv_per_v"] == pytest.approx(400 * math.exp(-4.7), rel=1e-3)
+    assert values["gp_reset_mv_per_v"] == pytest.approx(-500 * math.exp(-47 / 8), rel=1e-3)
+    assert values["vx2_reset_mv_per_v"] == pytest.approx(2.5, rel=1e-3)
+
+
+def test_reset_errors_keep_their_sign(tmp_path, capsys):
+    write_table(tmp_path / "s.txt", phase1=reset_stage(vy_gain=-0.4, gp_gain=0.5, vx2_slope=-2.5e-3))
+    code, values, message = run(tmp_path / "s.txt", capsys)
+    assert values["vy_reset_mv_per_v"] == pytest.approx(-400 * math.exp(-4.7), rel=1e-3)
+    assert values["gp_reset_mv_per_v"] == pytest.approx(500 * math.exp(-47 / 8), rel=1e-3)
+    assert values["vx2_reset_mv_per_v"] == pytest.approx(-2.5, rel=1e-3)
+
+
+def test_vy_time_constant(tmp_path, capsys):
+    for tau in (2e-9, 10e-9, 25e-9):
+        for gain in (0.4, -0.4):
+            write_table(tmp_path / "s.txt", phase1=reset_stage(vy_gain=gain, vy_tau=tau))
+            code, values, message = run(tmp_path / "s.txt", capsys)
+            assert code == 0, message
+            assert values["vy_reset_tau_ns"] == pytest.approx(tau * 1e9, rel=2e-3)
+
+
+def test_vy_time_constant_skips_the_first_jump(tmp_path, capsys):
+    # a fast mode of opposite sign and a slow one of 6 ns
+    def phase1(node, previous, instant):
+        return previous * (0.3 * math.exp(-instant / 6e-9) - 0.3 * math.exp(-instant / 0.7e-9))
+    write_table(tmp_path / "s.txt", phase1=phase1)
+    code, values, message = run(tmp_path / "s.txt", capsys)
+    assert code == 0, message
+    assert values["vy_reset_tau_ns"] == pytest.approx(6.0, rel=0.03)
+
+
+def test_vy_that_never_settles_fails(tmp_path, capsys):
+    write_table(tmp_path / "s.txt", phase1=lambda node, previous, instant: 0.05 * previous)
+    code, values, message = run(tmp_path / "s.txt", capsys)
+    assert code == 1 and not values
+    assert "1/e" in message
+
+
+def test_vy_blind_to_the_previous_residue_fails(tmp_path, capsys):
+    write_table(tmp_path / "s.txt", phase1=lambda node, previous, instant: 1e-3 * math.exp(-instant / 3e-9))
+    code, values, message = run(tmp_path / "s.txt", capsys)
+    assert code == 1 and not values
+
+
+def test_missing_reset_column_fails(tmp_path, capsys):
+    names = ["time", "vinp", "vinn", "voutp", "voutn", "refp", "refn"] + [f"t{i}" for i in range(6)] + [
+        "v(xdut.xmdac.xamp.vyp)", "v(xdut.xmdac.xamp.vyn)", "v(xdut.xmdac.xamp.gpp)",
+        "v(xdut.xmdac.xamp.gpn)", "v(xdut.xmdac.xamp.vx2p)", "v(xdut.xmdac.xamp.vx2n)"]
+    for missing in ("v(xdut.xmdac.xamp.gpn)", "v(xdut.xmdac.xamp.vx2p)"):
+        write_table(tmp_path / "s.txt", columns=[name for name in names if name != missing])
+        code, values, message = run(tmp_path / "s.txt", capsys)
+        assert code == 1 and not values
+        assert "no column" in message
