@@ -233,66 +233,68 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1760 0 0 {name=cxn model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 1880 1730 0 0 {name=l121 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1880 1790 0 0 {name=l122 sig_type=std_logic lab=bxn}
 T {input-only, with c2 about two units} 1910 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 1760 0 0 {name=sypn L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 1760 0 0 {name=sypn L=0.35 W=5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 1730 0 0 {name=l123 sig_type=std_logic lab=vyp}
 C {lab_pin.sym} 2320 1790 0 0 {name=l124 sig_type=std_logic lab=vy_ref}
-C {lab_pin.sym} 2280 1760 2 0 {name=l125 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 2280 1760 2 0 {name=l125 sig_type=std_logic lab=p1eb}
 C {lab_pin.sym} 2320 1760 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {lvt near 1 v} 2350 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2020 0 0 {name=sypp L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt near 1 v, wide against cc and cls for a tau near 3 ns at slow_cold} 2350 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2020 0 0 {name=sypp L=0.35 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 2050 0 0 {name=l127 sig_type=std_logic lab=vyp}
 C {lab_pin.sym} 220 1990 0 0 {name=l128 sig_type=std_logic lab=vy_ref}
-C {lab_pin.sym} 180 2020 2 0 {name=l129 sig_type=std_logic lab=p1b_n}
+C {lab_pin.sym} 180 2020 2 0 {name=l129 sig_type=std_logic lab=p1eb_n}
 C {lab_pin.sym} 220 2020 0 0 {name=l130 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 2020 0 0 {name=sgpn L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 2020 0 0 {name=sgpn L=0.35 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 1990 0 0 {name=l131 sig_type=std_logic lab=gpp}
 C {lab_pin.sym} 640 2050 0 0 {name=l132 sig_type=std_logic lab=vbp_out}
-C {lab_pin.sym} 600 2020 2 0 {name=l133 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 600 2020 2 0 {name=l133 sig_type=std_logic lab=p1eb}
 C {lab_pin.sym} 640 2020 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2020 0 0 {name=sgpp L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {opens on p1e with vy, before the bottom plates and vout move, so cls keeps no signal charge} 670 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2020 0 0 {name=sgpp L=0.35 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 2050 0 0 {name=l135 sig_type=std_logic lab=gpp}
 C {lab_pin.sym} 1060 1990 0 0 {name=l136 sig_type=std_logic lab=vbp_out}
-C {lab_pin.sym} 1020 2020 2 0 {name=l137 sig_type=std_logic lab=p1b_n}
+C {lab_pin.sym} 1020 2020 2 0 {name=l137 sig_type=std_logic lab=p1eb_n}
 C {lab_pin.sym} 1060 2020 0 0 {name=l138 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 2020 0 0 {name=sxpn L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 2020 0 0 {name=sxpn L=0.35 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 1990 0 0 {name=l139 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 1480 2050 0 0 {name=l140 sig_type=std_logic lab=vbn_out}
 C {lab_pin.sym} 1440 2020 2 0 {name=l141 sig_type=std_logic lab=p1eb}
 C {lab_pin.sym} 1480 2020 0 0 {name=l142 sig_type=std_logic lab=vss}
 T {opens with the sampling edge} 1510 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 2020 0 0 {name=sxpp L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 2020 0 0 {name=sxpp L=0.35 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1900 2050 0 0 {name=l143 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 1900 1990 0 0 {name=l144 sig_type=std_logic lab=vbn_out}
 C {lab_pin.sym} 1860 2020 2 0 {name=l145 sig_type=std_logic lab=p1eb_n}
 C {lab_pin.sym} 1900 2020 0 0 {name=l146 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 2020 0 0 {name=synn L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 2020 0 0 {name=synn L=0.35 W=5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 1990 0 0 {name=l147 sig_type=std_logic lab=vyn}
 C {lab_pin.sym} 2320 2050 0 0 {name=l148 sig_type=std_logic lab=vy_ref}
-C {lab_pin.sym} 2280 2020 2 0 {name=l149 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 2280 2020 2 0 {name=l149 sig_type=std_logic lab=p1eb}
 C {lab_pin.sym} 2320 2020 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {lvt near 1 v} 2350 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2280 0 0 {name=synp L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt near 1 v, wide against cc and cls for a tau near 3 ns at slow_cold} 2350 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2280 0 0 {name=synp L=0.35 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 2310 0 0 {name=l151 sig_type=std_logic lab=vyn}
 C {lab_pin.sym} 220 2250 0 0 {name=l152 sig_type=std_logic lab=vy_ref}
-C {lab_pin.sym} 180 2280 2 0 {name=l153 sig_type=std_logic lab=p1b_n}
+C {lab_pin.sym} 180 2280 2 0 {name=l153 sig_type=std_logic lab=p1eb_n}
 C {lab_pin.sym} 220 2280 0 0 {name=l154 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 2280 0 0 {name=sgnn L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 2280 0 0 {name=sgnn L=0.35 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 2250 0 0 {name=l155 sig_type=std_logic lab=gpn}
 C {lab_pin.sym} 640 2310 0 0 {name=l156 sig_type=std_logic lab=vbp_out}
-C {lab_pin.sym} 600 2280 2 0 {name=l157 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 600 2280 2 0 {name=l157 sig_type=std_logic lab=p1eb}
 C {lab_pin.sym} 640 2280 0 0 {name=l158 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2280 0 0 {name=sgnp L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {opens on p1e with vy, before the bottom plates and vout move, so cls keeps no signal charge} 670 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2280 0 0 {name=sgnp L=0.35 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 2310 0 0 {name=l159 sig_type=std_logic lab=gpn}
 C {lab_pin.sym} 1060 2250 0 0 {name=l160 sig_type=std_logic lab=vbp_out}
-C {lab_pin.sym} 1020 2280 2 0 {name=l161 sig_type=std_logic lab=p1b_n}
+C {lab_pin.sym} 1020 2280 2 0 {name=l161 sig_type=std_logic lab=p1eb_n}
 C {lab_pin.sym} 1060 2280 0 0 {name=l162 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 2280 0 0 {name=sxnn L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 2280 0 0 {name=sxnn L=0.35 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 2250 0 0 {name=l163 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1480 2310 0 0 {name=l164 sig_type=std_logic lab=vbn_out}
 C {lab_pin.sym} 1440 2280 2 0 {name=l165 sig_type=std_logic lab=p1eb}
 C {lab_pin.sym} 1480 2280 0 0 {name=l166 sig_type=std_logic lab=vss}
 T {opens with the sampling edge} 1510 2320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 2280 0 0 {name=sxnp L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 2280 0 0 {name=sxnp L=0.35 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1900 2310 0 0 {name=l167 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1900 2250 0 0 {name=l168 sig_type=std_logic lab=vbn_out}
 C {lab_pin.sym} 1860 2280 2 0 {name=l169 sig_type=std_logic lab=p1eb_n}
