@@ -54,15 +54,15 @@ unit ncas sky130_fd_pr__nfet_01v8 {w 12 l 0.5 nf 2 topc 0 botc 1}
 unit pcas sky130_fd_pr__pfet_01v8_lvt {w 10 l 0.5 nf 2 topc 0 botc 1}
 unit pload sky130_fd_pr__pfet_01v8_lvt {w 5.71 l 1 nf 4 topc 0 botc 1}
 unit pcm sky130_fd_pr__pfet_01v8_lvt {w 5.71 l 1 nf 1 topc 0 botc 1}
-unit pout sky130_fd_pr__pfet_01v8_lvt {w 15 l 0.5 nf 4 topc 0 botc 1}
+unit pout sky130_fd_pr__pfet_01v8_lvt {w 15 l 0.5 nf 8 topc 0 botc 1}
 unit nout sky130_fd_pr__nfet_01v8 {w 5.5 l 0.35 nf 4 topc 1 botc 0}
-unit ncasc sky130_fd_pr__nfet_01v8 {w 5.5 l 0.35 nf 8 topc 1 botc 0}
-unit reset_gate_n sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.35 nf 1 topc 1 botc 0}
-unit reset_gate_p sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 1 topc 1 botc 0}
-unit reset_vx2_n sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.35 nf 1 topc 1 botc 0}
-unit reset_vx2_p sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 1 topc 1 botc 0}
-unit reset_vy_n sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.35 nf 1 topc 1 botc 0}
-unit reset_vy_p sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 1 topc 1 botc 0}
+unit ncasc sky130_fd_pr__nfet_01v8 {w 5.5 l 0.35 nf 16 topc 1 botc 0}
+unit reset_gate_n sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.35 nf 4 topc 1 botc 0}
+unit reset_gate_p sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 4 topc 1 botc 0}
+unit reset_vx2_n sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.35 nf 2 topc 1 botc 0}
+unit reset_vx2_p sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 2 topc 1 botc 0}
+unit reset_vy_n sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.35 nf 5 topc 1 botc 0}
+unit reset_vy_p sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 5 topc 1 botc 0}
 unit rz sky130_fd_pr__res_high_po_1p41 {l 1.0 nf 1 guard 0}
 foreach {name w l} {cls 15.62 15.62 cc 18.52 27.78 c2 2.72 14.39 cd 4.85 4.85 cx 2.57 2.57 dside 2 4.85 drow 4.85 2 dmid 2.72 2 dcorner 2 2} {
     unit $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nf 1]
@@ -365,21 +365,22 @@ proc ustrap {cell u parity y ucol} {
 }
 
 # reset transmission gates in a row from u = 17.2 outwards, n device under the bus and p over it;
-# odd strips are the reset node, even strips the reference
+# odd strips are the reset node, even strips the reference, on metal3 columns along the unit's edges
 proc resets {} {
     global info ybus reset
     set ucol 17.2
-    foreach {node ref ngate pgate} {gate vbp_out p1b p1b_n vx2 vbn_out p1eb p1eb_n vy vy_ref p1b p1b_n} {
+    foreach {node ref ngate pgate} {gate vbp_out p1eb p1eb_n vx2 vbn_out p1eb p1eb_n vy vy_ref p1eb p1eb_n} {
         set n reset_${node}_n
         set p reset_${node}_p
         set half 0
         foreach cell [list $n $p] {
-            set half [expr {max($half, [dict get $info($cell) nf] * [dict get $info($cell) fp] / 2.0 + 0.48)}]
+            set half [expr {max($half, [dict get $info($cell) nf] * [dict get $info($cell) fp] / 2.0 + 0.15)}]
         }
         set u [expr {$ucol + $half}]
         set uref $ucol
         set usig [expr {$u + $half}]
-        set ucol [expr {$usig + 0.8}]
+        # 0.7 between columns clears the via2 pads
+        set ucol [expr {$usig + 0.7}]
 
         set yn [expr {[lindex $ybus 0] - 1.115 - [lindex [dict get $info($n) all] 3]}]
         set yp [expr {[lindex $ybus end] + 0.48 + [lindex [dict get $info($p) all] 3]}]
@@ -423,12 +424,14 @@ proc side {sign vy gp vout z vx2 b} {
     # an n tap along the p resets keeps a grown row within the latch-up distance of vdd
     tap n [X 14.0] $ytg [X [expr {$utg + 0.2}]] [expr {$ytg + 0.5}] 0.35
 
-    # vout rises between the resets and Cls, shielded from Cls by vss and from mop's gate by vdd
+    # vout rises between the resets and Cls, shielded from Cls by vss, then steps in beside mop
+    # above the gate line so that Cc sits against mop; vdd shields it from mop's gate
     set half [lindex [dict get $info(pout) all] 2]
     set umop [expr {17.6 + $half}]
-    set uout [expr {max(24.4, $usy + 0.8, $umop + $half + 1.2)}]
+    set utop [expr {max(24.4, $umop + $half + 1.2)}]
+    set uout [expr {max($utop, $usy + 0.8)}]
     set ushield [expr {$uout + 0.7}]
-    set uvdd [expr {$uout - 0.75}]
+    set uvdd [expr {$utop - 0.75}]
 
     # push pmos, gate bar at the bottom, drains strapped above the fingers clear of the poly
     set yg [expr {max(52.5, $ytg + 1.0)}]
@@ -457,33 +460,44 @@ proc side {sign vy gp vout z vx2 b} {
     # pull nmos mon and its cascode moc, sources outermost
     set yo 35.85
     set um 22.9
-    set ucasc 27.63
     set ux2 21.2
+    set ucasc [expr {[lmax [ustrips nout $um 0]] + 0.89 + [lmax [ustrips ncasc 0 0]]}]
     uput nout $um $yo
     uput ncasc $ucasc $yo
     set ygo [expr {$yo + 3.025}]
-    ur m1 [expr {$um - 1.115}] [expr {$ygo - 0.115}] [expr {$um + 1.115}] [expr {$ygo + 0.115}]
-    ur m1 [expr {$ucasc - 2.395}] [expr {$ygo - 0.115}] [expr {$ucasc + 2.395}] [expr {$ygo + 0.115}]
+    foreach cell {nout ncasc} u [list $um $ucasc] {
+        set us [ufingers $cell $u]
+        set pad [expr {([dict get $info($cell) l] - 0.04) / 2.0}]
+        ur m1 [expr {[lmin $us] - $pad}] [expr {$ygo - 0.115}] [expr {[lmax $us] + $pad}] [expr {$ygo + 0.115}]
+    }
+    set sources [ustrips ncasc $ucasc 0]
+    set drains [ustrips ncasc $ucasc 1]
     set ytap [expr {$yo - 3.9}]
-    tap p [X 14.0] [expr {$ytap - 0.25}] [X [expr {max(30.8, $ushield + 0.4)}]] [expr {$ytap + 0.25}] 0.35
-    foreach k {0 2 4} { uv m1 [expr {$um + ($k - 2) * 0.64}] $ytap [expr {$yo - 2.0}] 0.23 }
+    tap p [X 14.0] [expr {$ytap - 0.25}] [X [expr {max([lmax $sources] + 0.61, $ushield + 0.4)}]] [expr {$ytap + 0.25}] 0.35
+    foreach u [ustrips nout $um 0] { uv m1 $u $ytap [expr {$yo - 2.0}] 0.23 }
     set yon [expr {$yo - 1.0}]
-    foreach k {1 3} { v1 [X [expr {$um + ($k - 2) * 0.64}]] $yon }
-    foreach k {0 2 4 6 8} { v1 [X [expr {$ucasc + ($k - 4) * 0.64}]] $yon }
-    uh m2 $yon [expr {$um - 0.77}] [expr {$ucasc + 2.69}]
+    foreach u [concat [ustrips nout $um 1] $sources] { v1 [X $u] $yon }
+    uh m2 $yon [expr {$um - 0.77}] [expr {[lmax $sources] + 0.13}]
     set yov [expr {$yo + 1.0}]
-    foreach k {1 3 5 7} { v1 [X [expr {$ucasc + ($k - 4) * 0.64}]] $yov }
-    uh m2 $yov [expr {min($uout, $ucasc - 1.92) - 0.15}] [expr {max($uout, $ucasc + 1.92) + 0.13}]
+    # a 0.4 um strap holds the via1 and via2 pads without notches
+    foreach u $drains { v1 [X $u] $yov }
+    uh m2 $yov [expr {min($uout, [lmin $drains]) - 0.2}] [expr {max($uout, [lmax $drains]) + 0.2}] 0.4
     v2 [X $uout] $yov
-    uv m3 $uout [expr {$yov - 0.2}] [expr {$yd + 0.2}]
+    set ystep [expr {$yg + 1.5}]
+    uv m3 $uout [expr {$yov - 0.2}] [expr {$ystep + 0.15}]
+    uh m3 $ystep [expr {min($utop, $uout) - 0.15}] [expr {max($utop, $uout) + 0.15}]
+    uv m3 $utop [expr {$ystep - 0.15}] [expr {$yd + 0.2}]
     ulab $vout m3 $uout 50.0
-    v1 [X [expr {$um - 0.96}]] $ygo
+    v1 [X [lmin [ufingers nout $um]]] $ygo
     uh m2 $ygo [expr {$ux2 - 0.15}] [expr {$um - 0.8}]
     v2 [X $ux2] $ygo
     set ycasc [expr {$ygo + 1.025}]
-    foreach ubias [list $ucasc [expr {$ucasc + 1.28}] [expr {$ucasc - 1.28}]] {
-        if {abs($ubias - $ushield) > 0.8 && abs($ubias - $uout) > 0.8} break
+    set ubias ""
+    foreach k {0 2 -2 4 -4 6 -6} {
+        set u [expr {$ucasc + $k * [dict get $info(ncasc) fp]}]
+        if {abs($u - $ushield) > 0.8 && abs($u - $uout) > 0.8} { set ubias $u; break }
     }
+    if {$ubias eq ""} { error "no room for the cascode gate beside vout" }
     v1 [X $ubias] $ygo
     uv m2 $ubias $ygo $ycasc
     island $ubias $ycasc
@@ -503,8 +517,9 @@ proc side {sign vy gp vout z vx2 b} {
     uh m2 $yv $xt [expr {max(33.3, $uvy + 0.3)}]
     v2 [X $usy] $yv
     uv m3 $usy [expr {$yv - 0.2}] [dict get $reset vy low]
-    uput rz 34.5 39.2 90
-    uv m1 33.0 39.5 [expr {$yv + 0.2}] 0.3
+    set yrz [expr {$ygo + 1.25}]
+    uput rz 34.5 $yrz 90
+    uv m1 33.0 [expr {$yrz + 0.3}] [expr {$yv + 0.2}] 0.3
     v1 [X 33.0] $yv
 
     # Cls and Cc, a vss shield between them; gp passes under vout in metal1 beneath a vdd plate
@@ -524,11 +539,11 @@ proc side {sign vy gp vout z vx2 b} {
     ulab $gp m2 $ugp $yg
     ulab $vy m2 30.0 $yv
     set yshield [expr {$ycls + 7.81 + 1.34 + 0.25}]
-    set ucc [expr {$uout + 11.92}]
+    set ucc [expr {$utop + 11.92}]
     set ycc [expr {$yshield + 0.15 + 1.34 + 13.89}]
     cap cc $ucc $ycc
     uh m2 $yd [lmin [ustrips pout $umop 1]] [expr {$ucc - 9.8}]
-    v2 [X $uout] $yd
+    v2 [X $utop] $yd
     v2 [X [expr {$ucc - 10.1}]] $yd
     uv m3 $ushield [expr {$ytap + 1.0}] $yshield
     uh m3 $yshield [expr {$ushield - 0.15}] [expr {$ucls + 8.5}]
@@ -539,10 +554,10 @@ proc side {sign vy gp vout z vx2 b} {
     set uz [expr {$ucc + 10.88}]
     island $uz $yz
     uh m4 $yz [expr {$ucc + 8.88}] [expr {$uz + 0.1}] 0.5
-    uv m2 $uz 39.2 $yz
-    uh m2 39.2 36.5 [expr {$uz + 0.1}]
-    v1 [X 36.5] 39.2
-    ulab $z m2 40.0 39.2
+    uv m2 $uz $yrz $yz
+    uh m2 $yrz 36.5 [expr {$uz + 0.1}]
+    v1 [X 36.5] $yrz
+    ulab $z m2 40.0 $yrz
 
     # parallel array: dac columns either side of C2', cx above C2' and a dummy of its size below
     set ua 25.86
