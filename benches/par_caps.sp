@@ -3,6 +3,14 @@ capacitances of the parallel array at the core's pins in phase 2, with the main 
 .include ../spice/amp_phase2.spice
 .include ../spice/par_fixture.spice
 
+* gate coupling reads: the copy's vy and output gates held through 1 f, the gate current read on its source
+cgreadp xcore.gpp greadp 1e-18
+cgreadn xcore.gpn greadn 1e-18
+vgreadp greadp 0 dc 0 ac 0
+vgreadn greadn 0 dc 0 ac 0
+cyreadp xcore.vyp 0 1e-18
+cyreadn xcore.vyn 0 1e-18
+
 .control
 let omega = 2*pi*1e6
 
@@ -52,7 +60,22 @@ foreach level 0 0.8
     alter vfx2{$side} ac = 1
     ac lin 1 1e6 1e6
     let ctot = -imag(i(vfx2{$side}))/omega
+    set ctot = "$&ctot"
     alter vfx2{$side} ac = 0
+    destroy all
+
+    alter cgread{$side} = 1
+    alter cyread{$side} = 1
+    alter vf{$side}o ac = 1
+    ac lin 1 1e6 1e6
+    let gate_ff = imag(i(vgread{$side}))/omega*1e15
+    set gate_ff = "$&gate_ff"
+    alter vf{$side}o ac = 0
+    alter cgread{$side} = 1e-18
+    alter cyread{$side} = 1e-18
+    destroy all
+
+    let ctot = $ctot
 
     let cdac = ($c1 + $c2 + $c3 + $c4 + $c5 + $c6)/6
     let cfb = $cf + $co
@@ -67,6 +90,7 @@ foreach level 0 0.8
     let total_ff = ctot*1e15
     echo "level $level side $side: unit $&unit_ff ff, bf $&bf_ff ff, bx $&bx_ff ff, vout $&out_ff ff, vx2 total $&total_ff ff"
     echo "level $level side $side: gp $&gp, beta $&beta, weight ratio $&ratio against gp/4 $&target"
+    echo "level $level side $side: gate to output $gate_ff ff in all, device and wiring"
     if gp < $gp_min
       set gp_min = "$&gp"
     end

@@ -1,5 +1,6 @@
 * chords of settled conversions in every code region, at the trim code the including deck sets
-* the including deck sets the vector period, raises {cycles} to 27 and saves vdd and the probe vx_read
+* the including deck sets the vector period and the variable pass_name, raises {cycles} to 27 and saves vdd
+* and the probe vx_read. it prints the chords and leaves the figures to the including deck
 * a 0.5 ns step limit reads every chord within 0.005 dB of a 0.25 ns limit
 let count = 28
 let tstop = count * period
@@ -64,7 +65,10 @@ while chord < length(chord_first)
   let chord = chord + 1
 end
 
-* chords: gain as read, and with the read error set against it
+* chords: gain as read, and with the read error set against it both ways
+let chord_gain = vector(length(chord_first))
+let chord_low = vector(length(chord_first))
+let chord_high = vector(length(chord_first))
 let worst = 1e30
 let bound = 1e30
 let step_min = 1e30
@@ -88,7 +92,7 @@ while chord < length(chord_first)
   let gain = abs((res_second - res_first) / step)
   let gain_db = 20 * log10(gain)
   let slope = (res_second - res_first) / (in_second - in_first)
-  echo "chord in code $&region: input $&in_first to $&in_second V, codes $&code_first and $&code_second, residue $&res_first to $&res_second V, vx step $&step_uv uV, residue gain $&slope, amplifier gain $&gain_db dB"
+  echo "$pass_name, chord in code $&region: input $&in_first to $&in_second V, codes $&code_first and $&code_second, residue $&res_first to $&res_second V, vx step $&step_uv uV, residue gain $&slope, amplifier gain $&gain_db dB"
   if gain < worst
     let worst = gain
   end
@@ -96,6 +100,13 @@ while chord < length(chord_first)
   if low < bound
     let bound = low
   end
+  let high = -1
+  if abs(step) > read_error
+    let high = abs(res_second - res_first) / (abs(step) - read_error)
+  end
+  let chord_gain[chord] = gain
+  let chord_low[chord] = low
+  let chord_high[chord] = high
   if abs(step) < step_min
     let step_min = abs(step)
   end
@@ -104,27 +115,27 @@ end
 let vx_step_min_uv = step_min * 1e6
 let vx_error_uv = read_error * 1e6
 let dc_gain_bound_db = 20 * log10(bound)
-echo "vx_step_min_uv = $&vx_step_min_uv"
-echo "vx_error_uv = $&vx_error_uv"
-echo "dc_gain_bound_db = $&dc_gain_bound_db"
 
 * staircase chords in codes 0 and +1 give the residue gain, as in the trim search
 let gain_low = (residue[2] - residue[1]) / (input[2] - input[1])
 let gain_high = (residue[4] - residue[3]) / (input[4] - input[3])
 let residue_gain = (gain_low + gain_high) / 2
 let amp_gain_db = 20 * log10(worst)
+let failed = 0
 if missing > 0
-  echo "ramp: a conversion was not measured"
+  echo "ramp, $pass_name: a conversion was not measured"
+  let failed = 1
   let residue_gain = 0
   let amp_gain_db = 0
 end
 if wrong_code > 0
-  echo "ramp: a chord does not lie inside its code region"
+  echo "ramp, $pass_name: a chord does not lie inside its code region"
+  let failed = 1
   let residue_gain = 0
   let amp_gain_db = 0
 end
 * where the read error moves the worst chord by more than 0.5 dB, the lower bound is the figure
 if amp_gain_db - dc_gain_bound_db > 0.5
-  echo "ramp: the vx read error moves the worst chord by more than 0.5 dB, so the figure is the lower bound"
+  echo "ramp, $pass_name: the vx read error moves the worst chord by more than 0.5 dB, so the figure is the lower bound"
   let amp_gain_db = dc_gain_bound_db
 end
