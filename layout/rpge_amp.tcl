@@ -64,7 +64,7 @@ unit reset_vx2_p sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 2 topc 1 botc 0}
 unit reset_vy_n sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.35 nf 5 topc 1 botc 0}
 unit reset_vy_p sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 5 topc 1 botc 0}
 unit rz sky130_fd_pr__res_high_po_1p41 {l 1.0 nf 1 guard 0}
-foreach {name w l} {cls 15.62 15.62 cc 18.52 27.78 c2 2.72 14.39 cd 4.85 4.85 cx 2.57 2.57 dside 2 4.85 drow 4.85 2 dmid 2.72 2 dcorner 2 2} {
+foreach {name w l} {cls 15.62 15.62 cc 18.52 27.78 c2 2.72 11.85 cd 4.60 4.60 cx 2.72 3.35 cxd 2.72 3.00 dside 2 4.85 drow 4.85 2 dmid 2.72 2 dcorner 2 2} {
     unit $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nf 1]
 }
 
@@ -565,12 +565,12 @@ proc side {sign vy gp vout z vx2 b} {
     set uc [expr {$ub + 6.8}]
     set y0 16.225
     set py 7.725
-    set dx 10.185
+    set dx 9.79
     set ylow 1.0
     set units [list \
-        $ua $py cd 1 -3.85   $ua 0 cd 2 -3.35   $ua -$py cd 3 -2.85 \
-        $uc -$py cd 4 -2.85  $uc 0 cd 5 -3.35   $uc $py cd 6 -3.85 \
-        $ub $dx cx x -2.75   $ub 0 c2 f -2.25   $ub -$dx cx d -1.75]
+        $ua $py cd 1 -3.725   $ua 0 cd 2 -3.225   $ua -$py cd 3 -2.725 \
+        $uc -$py cd 4 -2.725  $uc 0 cd 5 -3.225   $uc $py cd 6 -3.725 \
+        $ub $dx cx x -2.75   $ub 0 c2 f -2.25   $ub -$dx cxd d -1.75]
     foreach {u dy cell port off} $units {
         set yc [expr {$y0 + $dy}]
         cap $cell $u $yc

@@ -179,57 +179,57 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1240 0 0 {name=ccn model=cap_mim_m3_1 W=18
 C {lab_pin.sym} 200 1210 0 0 {name=l89 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 200 1270 0 0 {name=l90 sig_type=std_logic lab=voutn}
 T {miller cap 1.05 pf, larger than settling needs, to lower the noise} 230 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1240 0 0 {name=c2p model=cap_mim_m3_1 W=2.72 L=14.39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1240 0 0 {name=c2p model=cap_mim_m3_1 W=2.72 L=11.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 620 1210 0 0 {name=l91 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 620 1270 0 0 {name=l92 sig_type=std_logic lab=bfp}
-T {length set on the extracted core, so the routing counts and delta is centred over the corners and crossings} 650 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1240 0 0 {name=cdp1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+T {length set on the extracted core, so the stage's vy slope is centred over the corners} 650 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1240 0 0 {name=cdp1 model=cap_mim_m3_1 W=4.60 L=4.60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1210 0 0 {name=l93 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 1040 1270 0 0 {name=l94 sig_type=std_logic lab=bp1}
 T {gp/8 of the whole feedback capacitance of vx2} 1070 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1240 0 0 {name=cdp2 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1240 0 0 {name=cdp2 model=cap_mim_m3_1 W=4.60 L=4.60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 1210 0 0 {name=l95 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 1460 1270 0 0 {name=l96 sig_type=std_logic lab=bp2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1240 0 0 {name=cdp3 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1240 0 0 {name=cdp3 model=cap_mim_m3_1 W=4.60 L=4.60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1880 1210 0 0 {name=l97 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 1880 1270 0 0 {name=l98 sig_type=std_logic lab=bp3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1240 0 0 {name=cdp4 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1240 0 0 {name=cdp4 model=cap_mim_m3_1 W=4.60 L=4.60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2300 1210 0 0 {name=l99 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 2300 1270 0 0 {name=l100 sig_type=std_logic lab=bp4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1500 0 0 {name=cdp5 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1500 0 0 {name=cdp5 model=cap_mim_m3_1 W=4.60 L=4.60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1470 0 0 {name=l101 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 200 1530 0 0 {name=l102 sig_type=std_logic lab=bp5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1500 0 0 {name=cdp6 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1500 0 0 {name=cdp6 model=cap_mim_m3_1 W=4.60 L=4.60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 0 {name=l103 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 620 1530 0 0 {name=l104 sig_type=std_logic lab=bp6}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1500 0 0 {name=cxp model=cap_mim_m3_1 W=2.57 L=2.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1500 0 0 {name=cxp model=cap_mim_m3_1 W=2.72 L=3.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1470 0 0 {name=l105 sig_type=std_logic lab=vx2p}
 C {lab_pin.sym} 1040 1530 0 0 {name=l106 sig_type=std_logic lab=bxp}
 T {input-only, with c2 about two units} 1070 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1500 0 0 {name=c2n model=cap_mim_m3_1 W=2.72 L=14.39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1500 0 0 {name=c2n model=cap_mim_m3_1 W=2.72 L=11.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 1470 0 0 {name=l107 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1460 1530 0 0 {name=l108 sig_type=std_logic lab=bfn}
-T {length set on the extracted core, so the routing counts and delta is centred over the corners and crossings} 1490 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1500 0 0 {name=cdn1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+T {length set on the extracted core, so the stage's vy slope is centred over the corners} 1490 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1500 0 0 {name=cdn1 model=cap_mim_m3_1 W=4.60 L=4.60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1880 1470 0 0 {name=l109 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1880 1530 0 0 {name=l110 sig_type=std_logic lab=bn1}
 T {gp/8 of the whole feedback capacitance of vx2} 1910 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1500 0 0 {name=cdn2 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1500 0 0 {name=cdn2 model=cap_mim_m3_1 W=4.60 L=4.60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2300 1470 0 0 {name=l111 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 2300 1530 0 0 {name=l112 sig_type=std_logic lab=bn2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1760 0 0 {name=cdn3 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1760 0 0 {name=cdn3 model=cap_mim_m3_1 W=4.60 L=4.60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1730 0 0 {name=l113 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 200 1790 0 0 {name=l114 sig_type=std_logic lab=bn3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1760 0 0 {name=cdn4 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1760 0 0 {name=cdn4 model=cap_mim_m3_1 W=4.60 L=4.60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 620 1730 0 0 {name=l115 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 620 1790 0 0 {name=l116 sig_type=std_logic lab=bn4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1760 0 0 {name=cdn5 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1760 0 0 {name=cdn5 model=cap_mim_m3_1 W=4.60 L=4.60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1730 0 0 {name=l117 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1040 1790 0 0 {name=l118 sig_type=std_logic lab=bn5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1760 0 0 {name=cdn6 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1760 0 0 {name=cdn6 model=cap_mim_m3_1 W=4.60 L=4.60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1460 1730 0 0 {name=l119 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1460 1790 0 0 {name=l120 sig_type=std_logic lab=bn6}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1760 0 0 {name=cxn model=cap_mim_m3_1 W=2.57 L=2.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1760 0 0 {name=cxn model=cap_mim_m3_1 W=2.72 L=3.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1880 1730 0 0 {name=l121 sig_type=std_logic lab=vx2n}
 C {lab_pin.sym} 1880 1790 0 0 {name=l122 sig_type=std_logic lab=bxn}
 T {input-only, with c2 about two units} 1910 1800 0 0 0.2 0.2 {}
