@@ -398,3 +398,91 @@ schematics, and ran no simulation. Four faults were reported. Each was run on th
        tail 36.9 mV or more at every crossing of make crossings (ss, 1.71 V, -20 C with res and cap
        low), so the resistor keeps its length.
      - headroom at every corner and crossing
+
+Review of the parallel loop as drawn
+------------------------------------
+
+The stage after the parallel loop's repair (commit b829233) was run with the core extracted: the
+loop bench with vy held instead of the output PMOS gates, the stage bench, and the ramp with vx2
+held. Rows 38 to 40 came from those runs. A reading of the repair plan against the specification,
+the netlists and the benches, with no simulation, added rows 41 to 45. Figures of the fixes are from
+the extracted core at commit 20a95c2 (loop_parallel, stage and par_caps, one run a corner) unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - loop_parallel held the output PMOS gates through 1 F, but in phase 2 they float on Cls, and
+       the Cgd of mop with 4.2 fF of drawn wiring from gpp to voutp feeds vout back into them.
+       With vy held the drawn core read delta +0.13 to +0.19 over the corners while the bench
+       printed -0.031, so parallel_delta passed falsely and C2' was centred on the wrong figure.
+     - blocks the stretch row, erodes dc_gain; parallel_delta passed falsely
+     - loop_parallel holds vy and lets the gates float, and prints A2 and the predicted vy slope
+       delta/A2 at each level. The gate wiring was redrawn clear of vout (a vdd column between
+       mop and the vout column, a vss column between vout and Cls, gp under vout in metal1
+       beneath a vdd plate): 0.30 fF outside mop's transistor cell. Inside the kit's own cell the
+       gate poly couples 4.37 fF to the drain contacts, which no routing reaches, so par_caps
+       prints 4.67 fF from gpp to voutp in all. C2' was set again on the extracted core.
+     - loop_parallel (own row parallel_delta), par_caps (gate_wiring_ff)
+   * - 39
+     - At slow_cold vy returned to vy_ref in phase 1 with a time constant of about 12.7 ns, and
+       Cls stored the error: -21 mV of vy per volt of the previous residue.
+     - blocks the stretch row at slow_cold, adds memory to the residue
+     - The vy and gp resets are 5 and 4 times wider and open on p1e with vx2, at the sampling
+       instant, because on p1 they took a signal-dependent charge from the bottom plates' edge.
+       The vx2 reset is twice as wide. vy settles with 3.35 ns at slow_cold, and vy, gp and vx2
+       keep at most 0.013 mV per volt of the previous residue at the end of phase 1.
+     - stage at every corner (vy_reset_tau_ns, vy_reset_mv_per_v, gp_reset_mv_per_v,
+       vx2_reset_mv_per_v)
+   * - 40
+     - loop_parallel read 0 and 0.4 V of differential output, half of the stage's 0.8 V, where
+       mop has its least Vsd and A3 is lowest.
+     - flatters delta at the crossings
+     - Levels 0, 0.4 and 0.8 V, each printed, the worst taken.
+     - loop_parallel at every corner and crossing
+   * - 41
+     - No C2' holds delta near the stretch row's 0.026 while A3 beta' spans a ratio of 1.21 over
+       the corners, the crossings and the output levels.
+     - blocks the stretch row and parallel_delta at the crossings
+     - mop twice as wide (W 120 um) for Vsd room at 1.3 V and moc twice as wide (W 88 um) so the
+       cascode keeps its gain at 0.5 V. Within a corner A3 beta' now moves by 3.5 to 5.5% over the
+       levels, and over the three corners it spans 3.22 to 3.66 (ratio 1.14). The aim of 1.06
+       was not reached. The attempts are in doc/failures.md.
+     - loop_parallel (a3_beta_ratio) at every corner and crossing
+   * - 42
+     - The stretch budget did not close: each part could pass while vy_swing failed.
+     - every part can pass while the row fails
+     - stage_figures prints the four parts beside vy_swing (slope, code step, memory, misfit),
+       and doc/datasheet.md holds them against the budget of 1.5 mV/V, 0.15 mV, 0.3 mV/V and
+       1 mV. vy_swing reads 3.20 mV at typical and 2.96 mV at slow_cold, and 12.98 mV at
+       fast_hot, where the residue term is -6.0 mV/V.
+     - stage at every corner
+   * - 43
+     - delta/A2 at the worst level is not what the stage's fitted slope measures.
+     - C2' centred on the bench could leave the stage off by the whole budget
+     - C2' was set on the stage's measured slope (-0.87, +1.82 and -6.05 mV/V at typical,
+       slow_cold and fast_hot), with loop_parallel's delta, A2 and delta/A2 at each level beside
+       it in doc/datasheet.md.
+     - stage and loop_parallel at every corner
+   * - 44
+     - An enhancement read as the difference of two worst chords at typical alone could pass
+       falsely.
+     - passes falsely, misleads the datasheet
+     - The ramp runs its chords again with vx2 held on its operating point by a large capacitor,
+       and prints the difference chord by chord. Own row rpge_enhancement holds the least
+       difference at 20 dB or more at every corner.
+     - ramp at every corner (own row rpge_enhancement)
+   * - 45
+     - Holding vy turns Cc into a load from vout to ground, so the phase margin of that opening
+       alone describes neither the stage nor the parallel loop.
+     - could flatter parallel_loop_pm
+     - A3 beta', delta and A2 come from the vy-held opening at 1 kHz; parallel_loop_pm and the
+       crossover are the worse of the two openings, and the deck names which.
+     - loop_parallel at every corner
