@@ -91,6 +91,16 @@ Attempt 3 (schematic, with the output cascode and the re-centred parallel array)
 
 The last is kept, with mop as eight 15 um fingers and the output bias copies as two of them. Within one corner A3 beta' now moves by 4 to 6% over the output range, and the rest of the spread is the corner itself (gm of mon over the output conductance of mop is 8% lower at fast_hot than at slow_cold). At 1.71 V and 85 C the 1.3 V output leaves mop only 0.41 V and A3 beta' still drops 17% at the 0.8 V level. With mop in four 30 um fingers the main loop's phase margin at fast_hot rose from 67.3 to 69.5 deg (loop_main, schematic). With the kept sizes the headroom bench's least margin at fast_hot is 50.3 mV and the stage draws 2.00 mW at typical (schematic runs of commit db4f164).
 
+**Memory of vy held on Cls.** The vy and gp resets (W 1 and W 2 um at L 0.35) left vy relaxing with a time constant of 12.1 ns at slow_cold on the schematic, so at the end of phase 1 vy kept -12.3 mV and gp +8.3 mV per volt of the previous residue, and Cls carried about -20 mV/V into the next conversion (fitted memory -17.2 mV/V). Widening both resets on p1 removed it, but raised the code step of vy at typical from -1.40 to -1.55 mV and vy_swing at fast_hot from 18.6 to 23.4 mV, because those resets opened on the same edge as the bottom plates and the output reset, when vx2 had already moved 16 mV and vout 4 mV between the two full-scale conversions, and the wider devices let that signal-dependent charge onto Cls. The vy and gp resets now open on p1e with vx2 (vy n W 5 nf 5 and p W 10 nf 5, gp n W 4 nf 4 and p W 8 nf 4, vx2 n W 2 nf 2 and p W 4 nf 2). With vx2 at W 1 and 2 um, vy settled with 2.48 instead of 1.89 ns at typical, since vy's decay follows vx2's. On the schematic the time constant at slow_cold is 3.25 ns and the memory under 0.02 mV/V at the three corners (stage, schematic, commit 28bc5d4). The settling error at typical rose from 0.00105 to 0.0066 % FS on the schematic with a tail of about 100 uV and a time constant near 60 ns at the end of the long hold, whose cause was not found. It stays at least seven times under the limit at every corner.
+
+**Memory term left by unequal code steps.** On the extracted core the stage's fit gives a memory of +0.87 to +1.34 mV/V (commit 20a95c2), while vy, gp and vx2 hold at most 0.013 mV per volt of the previous residue at the end of phase 1. On the drawn core of commit b829233 the per-code offsets of vy at fast_hot were 2.81, 1.99, 1.57, 1.77, 1.29, -0.73 and -2.84 mV, not equal steps, and both full-scale previous residues of the bench are -0.8 V, so the linear fit moves the uneven steps and a cubic term of the residue into its memory coefficient. A refit with one offset per code, the residue, its cube and the previous residue gave -0.006 mV/V with 0.018 mV of misfit.
+
+**Gate coupling inside the push PMOS cell.** The first redraw of the gate wiring brought the coupling from gpp to voutp from 4.21 to 2.39 fF. Of the 4.21 fF, 1.60 fF came from Cls's bottom plate 0.8 um from the vout column and 0.48 fF from the gp line and the drain strap across the fingers. The 2.18 fF left lies inside the kit's transistor cell of mop, between the gate poly and the cell's own drain contacts (extracted from the cell alone with its gate pads joined), and it grows with the device: 4.37 fF for the W 120 um mop. Drawing the drain contacts sparser or without metal1 raised it. The wiring outside the cell is 0.30 fF.
+
+**Parallel DAC units heavy after C2' was shortened.** To raise G_p from 4.73 to about 5.1 for the new output stage, C2' was first shortened to 13.08 um with the input-only plate grown only to 2.72 by 3.00 um, since a larger plate broke the MIM spacing rules of the array (capm.11 to the dummy ring's bottom plates, capm.2b to C2', capm.8 to the dummy's via). The DAC units were then 1.3% heavier than G_p/8 of the feedback capacitance (par_caps), and the stage's code term of vy read -2.8 to -3.8 mV a code (extracted). The DAC units are now 4.60 um squares, C2' 2.72 by 11.85 um and the input-only plate 2.72 by 3.35 um, so the weight ratio is within 0.3% of G_p/4 and the code term is -0.27 to +0.06 mV (extracted, commit 20a95c2).
+
+**C2' centred on the loop bench against the stage.** With C2' at 12.12 um, loop_parallel read delta at most 0.126 (fast_hot) and the stage's vy slope -2.4, -5.5 and -11.1 mV/V at slow_cold, typical and fast_hot. C2' at 11.85 um centres the stage's slope at typical (-0.87 mV/V, +1.82 at slow_cold, -6.05 at fast_hot) and leaves loop_parallel's delta at 0.043, 0.083 and 0.068 (extracted, commit 20a95c2). The slope at fast_hot is what remains of the corner spread of A3.
+
 ## Sub-ADC, clocks and bias
 
 **Comparator offset depended on the timestep.** A 2/0.15 tail drove the input pairs into triode within 0.3 ns, before the latch engaged. The tail is 3/0.5, so the pairs integrate first.
@@ -152,6 +162,8 @@ The last is kept, with mop as eight 15 um fingers and the output bias copies as 
 **vx2 coupled to vout.** The earlier layout ran the vx2 and vout metal3 lines 0.8 um apart from the pull NMOS up to the resets, which gave feedback capacitance that samples nothing. The vx2 reset is now the innermost switch, vx2 rises from the array beside mon, and the vout line leaves from the far side of the cascode, so the extracted wiring capacitance between them is 0.16 fF a side.
 
 **Extracted G_p under the schematic's.** With C2' at 14.69 um, par_caps at typical read G_p from 4.643 to 4.649 on the extracted core against 4.686 to 4.692 on the schematic. The array's wiring adds 2.7 fF to each DAC unit, 5.4 fF to C2' and 1.2 fF to the input-only unit, and the cascode leaves 0.46 fF from vout to vx2. C2' is now 14.50 um long, and the extracted core reads 4.690 to 4.696.
+
+**Layout of the new output stage and resets.** Redrawing the gate wiring and then the wider output devices and resets met these DRC and LVS faults, each mended in layout/rpge_amp.tcl: a vss shield between Cls and Cc broke the MIM rule capm.11 (Cc moved up 0.6 um); the shield's via sat too close to a dummy of the array's ring (it lands 1 um higher); the wider reset row left the p resets beyond the latch-up distance of a tap (LU.3, an n tap now runs along them); the grown row ran the vdd column into Cc's plate, which is vout (Cc and the z column now follow the vout column); sixteen fingers of moc ran its gate line into Rz (Rz lifted 1.25 um); the reset columns at 0.6 um broke the metal3 spacing at their via2 pads (0.7 um now); and a via2 on moc's drain strap landed 0.08 um from a via1 pad (the strap is 0.4 um wide). A plain resize made the core 105.14 um wide; with the columns along the device edges and vout stepping in beside mop it is 97.64 um.
 
 ## Model and its block decks
 
