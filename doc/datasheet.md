@@ -43,7 +43,7 @@ valid rises, because the first p1 edge after reset can come before any comparato
 | time (ns) | event |
 |---|---|
 | 0 | p1 and p1e rise: bottom plates on vin, top plates on vcmi, every amplifier node on its reset level; the logic registers the previous conversion's t as d |
-| 47.5 | p1e falls: sampling instant, comparators decide |
+| 47.5 | p1e falls: sampling instant, comparators decide; the top plates and the resets of vx2, vy and the output PMOS gates open |
 | 48 | p1 falls |
 | 49 | p2 rises: DAC plates to refp or refn, Cf and C2' to the outputs |
 | 97 | p2 falls: end of the amplify phase |
@@ -111,73 +111,65 @@ that `make plots` made at commit cb15a29, whose circuit is the one of the CI run
 Each side's parallel array samples the input on six DAC units, C2' and an input-only unit, and feeds
 back to the output through C2' alone. The pull NMOS mon is cascoded (moc), so its Cgd no longer
 couples the parallel summing node vx2 to the output, and the whole feedback capacitance of vx2 is C2'
-plus 0.16 fF of wiring (extraction of commit 327d1e4). Each DAC unit is G_p/8 of that capacitance, so the parallel loop's
-target is G_p/4 times the main loop's at every code. The main loop's static error is then the plain
-two-stage error times
+plus about 0.4 fF of wiring and cascode. Each DAC unit is G_p/8 of that capacitance, so the parallel
+loop's target is G_p/4 times the main loop's at every code. The main loop's static error is then
+the plain two-stage error times
 
     delta = 1 - A3 beta' (G_p/4 - 1)
 
 where A3 is the gain from vx2 to the output and beta' the parallel feedback factor ("pelmdac
-architecture", section RPGE loop). With mon cascoded, A3 is about gm of mon over the output
-conductance of mop, and A3 beta' runs from 4.99 to 6.02 over the corners, the crossings and the two
-output levels of benches/loop_parallel.sp. G_p is therefore about 4.72
-instead of the 5 of the plan ("pelmdac architecture", section RPGE loop). It is set by the length of
-C2' on the extracted core, where par_caps reads it from the core's pins, to centre delta over that
-span. A higher, flatter A3 with a lower G_p was taken in place of a larger array because the
-cascode removes the fixed Cgd that otherwise made G_p follow the MIM corner.
+architecture", section RPGE loop), and the first-stage output vy moves by about delta/A2 per volt
+of residue, A2 being the gain from vy to the output with vx2 held.
 
-loop_parallel converts its loop gain, read at the C2' break, into A3 beta' with C2' and the
-remaining vx2-to-output capacitance read in the same deck, and prints delta with G_p read from the
-core. Own row parallel_delta holds |delta| at or under 0.1 at every corner.
+In phase 2 the output PMOS gates float on Cls. A3 is therefore read with vy held and the gates
+floating, as the stage runs them: any capacitance from a gate to its output feeds the output back
+into the gate and adds gm of mop times the capacitive division to the output conductance. The wiring
+from gpp to voutp is 0.30 fF, and the kit's transistor cell of mop adds 4.37 fF between its gate
+poly and its drain contacts (par_caps prints 4.67 fF in all). That coupling lowers A3 by a fixed
+ratio of gm of mop to gm of mon, which helps to hold A3 over the corners.
 
-| corner or crossing | A3 beta' at 0 / 0.4 V | G_p | delta at 0 / 0.4 V | vy_swing (mV) | source |
+benches/loop_parallel.sp converts its loop gain, read at the C2' break, into A3 beta' with C2' and
+the remaining vx2-to-output capacitance read in the same deck, at 0, 0.4 and 0.8 V of differential
+output. mop is 120 um wide for Vsd room at the 1.3 V end of the swing, and moc 88 um wide so the
+cascode keeps its gain at the 0.5 V end. Within a corner A3 beta' then moves by 3.5 to 5.5% over the
+three levels. Over the three corners it spans 3.22 to 3.66, a ratio of 1.14, so delta still moves by
+about 0.13 from slow_cold to fast_hot. G_p is 5.16 to 5.18. C2' (2.72 by 11.85 um) was set on the
+stage's measured vy slope, as the next table shows, and the DAC units (4.60 um squares) with the
+input-only plate (2.72 by 3.35 um) keep each unit at G_p/8 of the feedback capacitance, within 0.3%.
+
+| corner | level (V) | A3 beta' | delta | A2 | delta/A2 (mV/V) |
 |---|---|---|---|---|---|
-| typical | 5.71 / 5.64 | 4.722 | -0.031 / -0.018 | 20.9 | CI |
-| slow_cold | 5.79 / 5.73 | 4.729 | -0.055 / -0.044 | 30.9 | CI |
-| fast_hot | 5.49 / 5.39 | 4.715 | +0.019 / +0.037 | 33.4 | CI |
-| ss_hot | 5.79 / 5.63 | 4.729 | -0.055 / -0.026 | 16.1 | crossings |
-| ff_cold | 5.52 / 5.48 | 4.715 | +0.012 / +0.020 | 29.7 | crossings |
-| ff_hot_1v71 | 5.25 / 4.99 | 4.716 | +0.061 / +0.107 | 48.4 | crossings |
-| ss_cold_1v89 | 6.02 / 5.99 | 4.729 | -0.098 / -0.093 | 8.1 | crossings |
-| ss_passives_low | 5.40 / 5.32 | 4.717 | +0.032 / +0.046 | 20.3 | crossings |
-| ss_hot_passives_low | 5.28 / 5.05 | 4.717 | +0.054 / +0.096 | 37.3 | crossings |
-| ff_passives_high | 5.85 / 5.78 | 4.728 | -0.065 / -0.051 | 15.5 | crossings |
+| typical | 0 / 0.4 / 0.8 | 3.556 / 3.537 / 3.429 | -0.043 / -0.037 / -0.004 | 13.1 / 13.0 / 12.6 | +3.3 / +2.9 / +0.3 |
+| slow_cold | 0 / 0.4 / 0.8 | 3.665 / 3.647 / 3.539 | -0.083 / -0.077 / -0.044 | 14.6 / 14.5 / 14.1 | +5.7 / +5.3 / +3.2 |
+| fast_hot | 0 / 0.4 / 0.8 | 3.396 / 3.371 / 3.220 | +0.011 / +0.019 / +0.068 | 11.4 / 11.3 / 10.8 | -1.0 / -1.7 / -6.3 |
 
-"CI" is the sign-off run of commit 811b4d5, "crossings" the make crossings run of commit 9f05a51
-(doc/crossings.md), with the same circuit. Both simulate the extracted core. delta misses 0.1 at one
-crossing, ff, 1.71 V, 85 C, where mop runs at a small Vsd at the 0.4 V output level and A3 beta'
-falls to 4.99. A3 beta' spans a ratio of 1.21, and
-G_p is 0.3% higher at cap high, where A3 beta' is highest too, so no G_p brings delta under 0.1 at
-both ends (the best centring leaves 0.103). A longer mop would flatten A3. The miss stands in
-signoff/pending.
+The figures are from loop_parallel on the extracted core at commit 20a95c2, one run a corner. Own
+row parallel_delta holds |delta| at or under 0.1 over the three levels at every corner. The phase
+margin of the parallel loop is the worse of two openings, the gates held and vy held, and the gates
+held set it at 0 V at every corner (102.9 to 104.2 deg).
 
-vy_swing, the stretch row of 5 mV, is missed at every corner and crossing, by the least at ss,
-1.89 V, -20 C (8.1 mV). tools/stage_figures.py fits the settled vy of the stage bench's 16
-conversions to the residue, the code and the previous conversion's residue (for the crossings, on the
-stage tables of the make crossings run):
+### First-stage output
 
-| corner or crossing | per volt of residue (mV/V) | per code (mV) | per volt of the previous residue (mV/V) | misfit rms (mV) |
-|---|---|---|---|---|
-| typical (CI) | -10.9 | -0.39 | +0.5 | 0.6 |
-| slow_cold (CI) | -4.9 | +1.14 | -21.3 | 1.6 |
-| fast_hot (CI) | -16.6 | -0.78 | +1.5 | 0.8 |
-| ss_hot | -6.7 | +0.37 | -11.5 | 1.1 |
-| ff_cold | -15.3 | -0.64 | +1.3 | 0.6 |
-| ff_hot_1v71 | -23.5 | -0.89 | +1.3 | 1.6 |
-| ss_cold_1v89 | -5.0 | -0.13 | -2.1 | 0.4 |
-| ss_passives_low | -13.9 | +0.12 | -5.7 | 1.0 |
-| ss_hot_passives_low | -19.5 | -0.51 | -1.8 | 1.3 |
-| ff_passives_high | -8.0 | -0.23 | +0.8 | 0.5 |
+vy_swing, the stretch row of 5 mV, is the peak-to-peak of the settled differential vy over the stage
+bench's 16 conversions. tools/stage_figures.py fits it to the residue, the code and the previous
+conversion's residue, and prints the four parts of the budget of the design review (row 42) beside
+it. The phase-1 time constant of vy and the error that vy, gp and vx2 keep at the end of phase 1 per
+volt of the previous residue are printed too.
 
-The part that follows the residue is what the 5 mV needs to be nearly zero, and it does not follow
-loop_parallel's delta: at ss, 1.89 V, -20 C delta is -0.098 and the residue term -5.0 mV/V, at ff,
-1.89 V, -20 C delta is +0.02 and the term -15.3 mV/V. The static delta of the transient stage,
-where the output swings to 0.5 and 1.3 V a side, is therefore not the small-signal one of the loop
-bench at 0 and 0.4 V, and this difference is not traced. The code steps stay near 1 mV a code or
-under, because the parallel DAC weight is within 0.22% of G_p/4 times the main one on the extracted
-core (par_caps). At slow_cold the largest part is memory, about -21 mV per volt of the previous
-conversion's residue, the same memory that moves vx by about 2.2 uV/V (doc/failures.md, section
-Benches), whose source is not traced either.
+| corner | vy_swing (mV) | per volt of residue (mV/V) | per code (mV) | per volt of the previous residue (mV/V) | misfit rms (mV) | vy's phase-1 time constant (ns) | largest phase-1 error (mV/V) |
+|---|---|---|---|---|---|---|---|
+| budget | 5 | 1.5 | 0.15 | 0.3 | 1 | 4.7 | |
+| typical | 3.20 | -0.87 | -0.08 | +1.07 | 0.56 | 1.89 | 0.005 (vx2) |
+| slow_cold | 2.96 | +1.82 | +0.06 | +0.87 | 0.47 | 3.35 | 0.013 (vx2) |
+| fast_hot | 12.98 | -6.05 | -0.27 | +1.34 | 0.71 | 1.35 | 0.005 (vx2) |
+
+The figures are from the stage bench on the extracted core at commit 20a95c2, one run a corner.
+vy_swing meets the stretch row at typical and slow_cold and misses it at fast_hot, where A3 is
+lowest and the slope term dominates. The residue term follows loop_parallel's delta/A2 at the 0.8 V
+level, which the fit weights most. The memory term of the fit is not memory: vy, gp and vx2 keep
+at most 0.013 mV per volt of the previous residue at the end of phase 1, and the term comes from
+the uneven code steps and a cubic term that the linear fit takes up, because both full-scale
+previous residues of the bench are -0.8 V (doc/failures.md, section Amplifier core).
 
 ## Model
 
@@ -383,29 +375,28 @@ switch that is off at fast_hot leaks, and lvt PMOS mirrors lose headroom margin 
 ## Layout
 
 The core rpge_amp is drawn by layout/rpge_amp.tcl with the kit's device generators and measures
-95.25 by 93.86 um (8940 um2, `signoff run signoff/rpge_amp.toml`). The input pair is a
-common-centroid row with dummies, and the cascodes and loads are interdigitated or common-centroid.
-Each side's parallel array has two columns of three DAC units (4.85 by 4.85 um) either side of a
-centre column that holds C2' (2.72 by 14.39 um), the input-only unit above it (2.57 by 2.57 um) and
-a dummy of the same size below it. C2' is centred on the centroid of the six DAC units, and a ring of
-dummies on vss surrounds the array. The top plates face the summing node and are joined on metal4
-above the columns, and vx2 leaves through a gap in the ring, so the extracted wiring
-capacitance from vx2 to vout is 0.16 fF a side (extraction of commit 327d1e4).
+97.64 by 93.86 um (9164 um2, `signoff run signoff/rpge_amp.toml` at commit 20a95c2). The input pair
+is a common-centroid row with dummies, and the cascodes and loads are interdigitated or
+common-centroid. Each side's parallel array has two columns of three DAC units (4.60 by 4.60 um)
+either side of a centre column that holds C2' (2.72 by 11.85 um), the input-only unit above it
+(2.72 by 3.35 um) and a dummy below it (2.72 by 3.00 um). C2' is centred on the centroid of the six
+DAC units, and a ring of dummies on vss surrounds the array. The top plates face the summing node
+and are joined on metal4 above the columns, and vx2 leaves through a gap in the ring, so the
+extracted wiring capacitance from vx2 to vout is 0.08 fF a side. The input-only unit is as tall as
+the MIM spacing rules allow between C2' and the ring (capm.2b and capm.11).
 
-The output NMOS mon and its cascode moc (W 44 um, L 0.35 um, 8 fingers) share one substrate tap
-row, with the cascode on the side away from the vx2 line. The cascode gates run on a metal4 line
-across the core to the vbn_casc pin. Cls, Cc, Rz, the output devices and the resets are mirrored
-about the pair's axis. Cc is 18.52 by 27.78 um (1.05 pF), drawn taller than Cls in the same
-footprint. No metal runs under a MIM capacitor. Every other cell is simulated from its schematic.
-
-C2' was shortened from 14.69 to 14.50 um because the wiring of the drawn array lowered G_p at
-typical from 4.686 to 4.692 on the schematic to 4.643 to 4.649 on the extracted core (par_caps),
-and then to 14.39 um to centre delta over the corners and crossings (section Parallel loop). At
-14.39 um the extracted core reads G_p 4.715 to 4.729 over the corners and crossings (loop_parallel in
-the CI run of commit 811b4d5 and in make crossings). par_caps at typical (commit e2b9840) reads
-52.7 fF a DAC unit, 88.7 fF for C2' and 16.0 fF for the input-only unit, and a parallel DAC weight
-1.0022 times G_p/4 times the main one. C2' and the input-only unit together are 2.8% smaller in area
-than two DAC units and have 15% more perimeter.
+The push PMOS mop (W 120 um, L 0.5 um, eight fingers) sits beside the reset row, its gate bar at
+the bottom and its drains strapped above the fingers, clear of the poly. The vout column rises
+between a vdd column on mop's side and a vss column on Cls's side, and gp passes under it in metal1
+beneath a vdd plate, so the wiring from gp to vout is 0.30 fF a side. The output NMOS mon and its
+cascode moc (W 88 um, L 0.35 um, sixteen fingers) share one substrate tap row, with the cascode on
+the side away from the vx2 line. The cascode gates run on a metal4 line across the core to the
+vbn_casc pin. The resets of vy (n W 5, p W 10 um), gp (n W 4, p W 8 um) and vx2 (n W 2, p W 4 um)
+sit in one row across the clock and bias bus, each placed from its own unit size, with an n tap
+along the PMOS devices for the latch-up rule. Cls, Cc, Rz, the output devices and the resets are
+mirrored about the pair's axis. Cc is 18.52 by 27.78 um (1.05 pF). No metal runs under a MIM
+capacitor. Every other cell is simulated from its schematic. The couplings above are from the
+extraction of commit b35bb1b, whose wiring is that of commit 20a95c2.
 
 ![layout of the drawn core](rpge_amp_layout.png)
 
