@@ -3,7 +3,9 @@
 
 Prints recon_error_lsb, settle_error_pct, vy_swing_mv and step_error_mv as "name = value" lines, and the
 parts of vy's movement: a least-squares fit of the settled vy to the residue, the code and the previous
-conversion's residue (vy_residue_mv_per_v, vy_code_mv, vy_memory_mv_per_v, vy_fit_rms_mv).
+conversion's residue (vy_residue_mv_per_v, vy_code_mv, vy_memory_mv_per_v, vy_fit_rms_mv), and a
+second fit with one offset per code and the residue's cube (vy_memory_coded_mv_per_v,
+vy_residue_coded_mv_per_v, vy_cubic_mv_per_v3, vy_code_step_max_mv, vy_fit_coded_rms_mv).
 The phase-1 resets: what vy, the output PMOS gates and vx2 keep of the previous residue at the end of
 phase 1 (vy_reset_mv_per_v, gp_reset_mv_per_v, vx2_reset_mv_per_v) and vy's settling time constant in
 phase 1 (vy_reset_tau_ns).
@@ -25,6 +27,10 @@ RESOLVED_SLOPE = 1e-3
 
 
 class DataError(Exception):
+    pass
+
+
+class TooFewConversions(DataError):
     pass
 
 
@@ -105,6 +111,42 @@ def vy_parts(samples):
               for t, sample in zip(terms, samples)]
     rms = (sum(value * value for value in misfit) / len(misfit)) ** 0.5
     return per_residue * 1000, per_code * 1000, per_previous * 1000, rms * 1000
+
+
+def vy_coded_parts(samples):
+    """Least-squares fit vy = offset[code] + b residue + c residue^3 + d previous residue, one offset for
+    each code that occurs; returns d and b in mV/V, c in mV/V^3, the largest step between the offsets
+    of two adjacent codes in mV and the rms misfit in mV.
+
+    Unequal code steps and a cubic residue term land in the memory of the linear fit whenever the
+    full-scale previous residues share one sign, as they do on the stage bench.
+    """
+    codes = sorted({code for _, code, _, _ in samples})
+    unknowns = len(codes) + 3
+    if len(samples) <= unknowns:
+        raise TooFewConversions(f"{len(samples)} conversions are too few to fit an offset to each of "
+                                f"{len(codes)} codes with the residue, its cube and the previous residue")
+    adjacent = [(low, high) for low, high in zip(codes, codes[1:]) if high - low == 1]
+    if not adjacent:
+        raise DataError(f"no two adjacent codes occur among {codes}, so no code step of vy can be read")
+
+    terms = [[1.0 if code == each else 0.0 for each in codes] + [residue, residue ** 3, previous]
+             for residue, code, previous, _ in samples]
+    normal = [[sum(t[i] * t[j] for t in terms) for j in range(unknowns)] for i in range(unknowns)]
+    right = [sum(t[i] * sample[3] for t, sample in zip(terms, samples)) for i in range(unknowns)]
+    try:
+        solution = solve(normal, right)
+    except DataError:
+        raise DataError("the conversions do not separate the offsets of codes "
+                        f"{', '.join(f'{code:+d}' for code in codes)}, the residue, its cube and the previous residue")
+
+    offsets = dict(zip(codes, solution))
+    per_residue, per_cube, per_previous = solution[len(codes):]
+    step = max(abs(offsets[high] - offsets[low]) for low, high in adjacent)
+    misfit = [sample[3] - sum(weight * value for weight, value in zip(solution, t))
+              for t, sample in zip(terms, samples)]
+    rms = (sum(value * value for value in misfit) / len(misfit)) ** 0.5
+    return per_previous * 1000, per_residue * 1000, per_cube * 1000, step * 1000, rms * 1000
 
 
 def slope(inputs, outputs):
@@ -235,6 +277,14 @@ def figures(columns, period, sample, reference_time, end, conversions, settle_co
     results = {"recon_error_lsb": recon, "settle_error_pct": settle, "vy_swing_mv": swing}
     names = ("vy_residue_mv_per_v", "vy_code_mv", "vy_memory_mv_per_v", "vy_fit_rms_mv")
     results.update(zip(names, vy_parts(parts)))
+
+    # a run with too few conversions for the coded fit keeps the other figures and says so on stderr
+    coded = ("vy_memory_coded_mv_per_v", "vy_residue_coded_mv_per_v", "vy_cubic_mv_per_v3",
+             "vy_code_step_max_mv", "vy_fit_coded_rms_mv")
+    try:
+        results.update(zip(coded, vy_coded_parts(parts)))
+    except TooFewConversions as error:
+        print(f"stage_figures: {error}; the coded figures of vy are not printed", file=sys.stderr)
     if steps:
         results["step_error_mv"] = max(steps) * 1000
     difference = [p - n for p, n in zip(voutp, voutn)]

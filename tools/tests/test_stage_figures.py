@@ -20,7 +20,7 @@ def phase1_default(node, previous, instant):
 
 def write_table(path, residue_error=lambda index, ideal: 0.0, final_shift=0.0, columns=None,
                 thresholds=THRESHOLDS, reference=0.8, late_reference=None, swap_references=False,
-                first_stage=None, phase1=phase1_default):
+                first_stage=None, phase1=phase1_default, inputs=INPUTS):
     """Piecewise-constant stage: input held per cycle, residue valid from 60 ns.
 
     The references hold `reference` up to the sampling instant at 47.5 ns and
@@ -32,9 +32,9 @@ def write_table(path, residue_error=lambda index, ideal: 0.0, final_shift=0.0, c
         "v(xdut.xmdac.xamp.gpn)", "v(xdut.xmdac.xamp.vx2p)", "v(xdut.xmdac.xamp.vx2n)"]
     offsets = sorted(set([0.0, 47.5e-9, 50e-9, 60e-9, 97e-9, 99e-9] + [step * 0.5e-9 for step in range(1, 95)]))
     rows = []
-    last = len(INPUTS) - 1
+    last = len(inputs) - 1
     previous = 0.0
-    for index, vin in enumerate(INPUTS):
+    for index, vin in enumerate(inputs):
         bits = [vin > threshold for threshold in thresholds]
         code = sum(bits) - 3
         ideal = 4 * vin - code * reference
@@ -66,9 +66,9 @@ def write_table(path, residue_error=lambda index, ideal: 0.0, final_shift=0.0, c
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def run(path, capsys, pairs=PAIRS):
-    args = [str(path), "--first", "1", "--last", str(len(INPUTS) - 1), "--settle-conversion",
-            str(len(INPUTS) - 1), "--settle-final", str((len(INPUTS) - 1) * PERIOD + 99e-9),
+def run(path, capsys, pairs=PAIRS, inputs=INPUTS):
+    args = [str(path), "--first", "1", "--last", str(len(inputs) - 1), "--settle-conversion",
+            str(len(inputs) - 1), "--settle-final", str((len(inputs) - 1) * PERIOD + 99e-9),
             "--end", "96.8e-9", "--supply", "1.8", "--pairs", pairs]
     code = stage_figures.main(args)
     captured = capsys.readouterr()
@@ -257,6 +257,73 @@ def test_too_few_conversions_for_the_parts_of_vy_fail(tmp_path, capsys):
     assert stage_figures.main(args) == 1
     assert "too few" in capsys.readouterr().err
 
+
+
+# the stage bench's inputs, conversion 0 and 15 at -0.8 V
+BENCH_INPUTS = [-0.8, 0.55, -0.55, 0.45, -0.45, 0.35, -0.35, 0.25, -0.25, 0.15, -0.15, 0.05, -0.05,
+                0.7, -0.7, -0.8, 0.8]
+BOWED = {-3: 0.7e-3, -2: 0.5e-3, -1: 0.6e-3, 0: 1.2e-3, 1: 1.5e-3, 2: 0.5e-3, 3: -0.7e-3}
+RISING = {-3: -0.3e-3, -2: -0.2e-3, -1: -0.1e-3, 0: 0.0, 1: 0.9e-3, 2: 1.0e-3, 3: 1.1e-3}
+
+
+def coded_stage(offsets, per_residue, per_cube, per_previous):
+    return lambda residue, code, previous: (offsets[code] + per_residue * residue + per_cube * residue ** 3
+                                            + per_previous * previous)
+
+
+@pytest.mark.parametrize("offsets, step", [(BOWED, 1.2), (RISING, 0.9)])
+@pytest.mark.parametrize("memory", [4e-3, -4e-3])
+def test_coded_parts_of_vy_are_recovered(tmp_path, capsys, offsets, step, memory):
+    write_table(tmp_path / "s.txt", inputs=BENCH_INPUTS, first_stage=coded_stage(offsets, -3e-3, -2e-3, memory))
+    code, values, message = run(tmp_path / "s.txt", capsys, inputs=BENCH_INPUTS)
+    assert code == 0, message
+    assert values["vy_memory_coded_mv_per_v"] == pytest.approx(memory * 1000, abs=1e-3)
+    assert values["vy_residue_coded_mv_per_v"] == pytest.approx(-3.0, abs=1e-3)
+    assert values["vy_cubic_mv_per_v3"] == pytest.approx(-2.0, abs=2e-3)
+    assert values["vy_code_step_max_mv"] == pytest.approx(step, abs=1e-3)
+    assert values["vy_fit_coded_rms_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_unequal_code_steps_pass_for_memory_in_the_linear_fit(tmp_path, capsys):
+    # both full-scale previous residues are -0.8 V, so the bow of the offsets reads as memory
+    write_table(tmp_path / "s.txt", inputs=BENCH_INPUTS, first_stage=coded_stage(BOWED, 0.3e-3, -2e-3, 0.0))
+    code, values, message = run(tmp_path / "s.txt", capsys, inputs=BENCH_INPUTS)
+    assert code == 0, message
+    assert abs(values["vy_memory_mv_per_v"]) > 0.5
+    assert values["vy_memory_coded_mv_per_v"] == pytest.approx(0.0, abs=1e-3)
+    assert values["vy_fit_coded_rms_mv"] < values["vy_fit_rms_mv"] / 100
+
+
+def test_cube_that_follows_the_residue_fails(tmp_path, capsys):
+    # every residue is +-0.2 V, where the cube is 0.04 times the residue
+    inputs = BENCH_INPUTS[:13]
+    write_table(tmp_path / "s.txt", inputs=inputs, first_stage=coded_stage(BOWED, -3e-3, -2e-3, 0.0))
+    code, values, message = run(tmp_path / "s.txt", capsys, inputs=inputs)
+    assert code == 1 and not values
+    assert "do not separate the offsets" in message
+
+
+def test_equal_previous_residues_fail():
+    samples = [(residue, code, 0.2, 1e-3 * residue) for code in (-1, 0, 1) for residue in (-0.3, 0.1, 0.5)]
+    with pytest.raises(stage_figures.DataError, match="do not separate"):
+        stage_figures.vy_coded_parts(samples)
+
+
+def test_codes_with_no_neighbour_fail():
+    samples = [(residue, code, -residue, 0.0) for code in (-3, -1, 1) for residue in (-0.6, 0.1, 0.4)]
+    with pytest.raises(stage_figures.DataError, match="adjacent"):
+        stage_figures.vy_coded_parts(samples)
+
+
+def test_short_run_leaves_out_the_coded_figures(tmp_path, capsys):
+    write_table(tmp_path / "s.txt")
+    code, values, message = run(tmp_path / "s.txt", capsys)
+    assert code == 0
+    assert "vy_memory_mv_per_v" in values
+    assert not any("coded" in name or name in ("vy_cubic_mv_per_v3", "vy_code_step_max_mv") for name in values)
+    assert "too few" in message
+    with pytest.raises(stage_figures.TooFewConversions):
+        stage_figures.vy_coded_parts([(0.1 * index, index % 3, 0.0, 0.0) for index in range(6)])
 
 def reset_stage(vy_gain=0.4, vy_tau=10e-9, gp_gain=-0.5, gp_tau=8e-9, vx2_slope=2.5e-3):
     def phase1(node, previous, instant):
