@@ -151,25 +151,27 @@ held set it at 0 V at every corner (102.9 to 104.2 deg).
 ### First-stage output
 
 vy_swing, the stretch row of 5 mV, is the peak-to-peak of the settled differential vy over the stage
-bench's 16 conversions. tools/stage_figures.py fits it to the residue, the code and the previous
-conversion's residue, and prints the four parts of the budget of the design review (row 42) beside
-it. The phase-1 time constant of vy and the error that vy, gp and vx2 keep at the end of phase 1 per
-volt of the previous residue are printed too.
+bench's 16 conversions. tools/stage_figures.py fits vy with one offset per code, the residue, the
+residue's cube and the previous conversion's residue, and prints the parts of the budget of the
+design review (row 42) beside it: the slope, the largest step between the offsets of two adjacent
+codes, the memory and the misfit. It also prints the phase-1 time constant of vy and the error that
+vy, gp and vx2 keep at the end of phase 1 per volt of the previous residue.
 
-| corner | vy_swing (mV) | per volt of residue (mV/V) | per code (mV) | per volt of the previous residue (mV/V) | misfit rms (mV) | vy's phase-1 time constant (ns) | largest phase-1 error (mV/V) |
-|---|---|---|---|---|---|---|---|
-| budget | 5 | 1.5 | 0.15 | 0.3 | 1 | 4.7 | |
-| typical | 3.20 | -0.87 | -0.08 | +1.07 | 0.56 | 1.89 | 0.005 (vx2) |
-| slow_cold | 2.96 | +1.82 | +0.06 | +0.87 | 0.47 | 3.35 | 0.013 (vx2) |
-| fast_hot | 12.98 | -6.05 | -0.27 | +1.34 | 0.71 | 1.35 | 0.005 (vx2) |
+| corner | vy_swing (mV) | slope (mV/V) | largest code step (mV) | memory (mV/V) | cubic (mV/V3) | misfit rms (mV) | vy's phase-1 time constant (ns) | largest phase-1 error (mV/V) |
+|---|---|---|---|---|---|---|---|---|
+| budget | 5 | 1.5 | 0.15 | 0.3 | | 1 | 4.7 | |
+| typical | 3.20 | +0.26 | 1.15 | +0.006 | -2.2 | 0.005 | 1.89 | 0.005 (vx2) |
+| slow_cold | 2.96 | +2.92 | 0.81 | +0.012 | -2.2 | 0.008 | 3.35 | 0.013 (vx2) |
+| fast_hot | 12.98 | -4.55 | 1.62 | -0.005 | -2.9 | 0.009 | 1.35 | 0.005 (vx2) |
 
 The figures are from the stage bench on the extracted core at commit 20a95c2, one run a corner.
 vy_swing meets the stretch row at typical and slow_cold and misses it at fast_hot, where A3 is
-lowest and the slope term dominates. The residue term follows loop_parallel's delta/A2 at the 0.8 V
-level, which the fit weights most. The memory term of the fit is not memory: vy, gp and vx2 keep
-at most 0.013 mV per volt of the previous residue at the end of phase 1, and the term comes from
-the uneven code steps and a cubic term that the linear fit takes up, because both full-scale
-previous residues of the bench are -0.8 V (doc/failures.md, section Amplifier core).
+lowest and the slope dominates. The memory is met at every corner. The code steps miss their part
+of the budget at every corner: the offsets of codes -3 to +3 at typical are +0.70, +0.49, +0.61,
++1.19, +1.54, +0.48 and -0.67 mV, bowed rather than even, which follows the unequal wiring of the
+drawn DAC units to vx2. The offsets of codes -3 and +3 rest on three conversions each, so the outer
+steps depend on the fitted cube. The simpler fit with one term a code, which the script also prints
+(vy_code_mv, vy_memory_mv_per_v), takes the bowed steps up as a memory of +0.87 to +1.34 mV/V.
 
 ## Model
 
