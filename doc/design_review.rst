@@ -461,8 +461,10 @@ another run is named.
      - every part can pass while the row fails
      - stage_figures prints the four parts beside vy_swing (slope, code step, memory, misfit),
        and doc/datasheet.md holds them against the budget of 1.5 mV/V, 0.15 mV, 0.3 mV/V and
-       1 mV. vy_swing reads 3.20 mV at typical and 2.96 mV at slow_cold, and 12.98 mV at
-       fast_hot, where the residue term is -6.0 mV/V.
+       1 mV, from a fit with one offset per code so that uneven code steps do not read as
+       memory. vy_swing reads 3.20 mV at typical and 2.96 mV at slow_cold, and 12.98 mV at
+       fast_hot, where the slope is -4.5 mV/V. The memory is met (at most 0.012 mV/V); the
+       largest code step (0.81 to 1.62 mV) and the slope at slow_cold and fast_hot are not.
      - stage at every corner
    * - 43
      - delta/A2 at the worst level is not what the stage's fitted slope measures.

@@ -93,7 +93,7 @@ The last is kept, with mop as eight 15 um fingers and the output bias copies as 
 
 **Memory of vy held on Cls.** The vy and gp resets (W 1 and W 2 um at L 0.35) left vy relaxing with a time constant of 12.1 ns at slow_cold on the schematic, so at the end of phase 1 vy kept -12.3 mV and gp +8.3 mV per volt of the previous residue, and Cls carried about -20 mV/V into the next conversion (fitted memory -17.2 mV/V). Widening both resets on p1 removed it, but raised the code step of vy at typical from -1.40 to -1.55 mV and vy_swing at fast_hot from 18.6 to 23.4 mV, because those resets opened on the same edge as the bottom plates and the output reset, when vx2 had already moved 16 mV and vout 4 mV between the two full-scale conversions, and the wider devices let that signal-dependent charge onto Cls. The vy and gp resets now open on p1e with vx2 (vy n W 5 nf 5 and p W 10 nf 5, gp n W 4 nf 4 and p W 8 nf 4, vx2 n W 2 nf 2 and p W 4 nf 2). With vx2 at W 1 and 2 um, vy settled with 2.48 instead of 1.89 ns at typical, since vy's decay follows vx2's. On the schematic the time constant at slow_cold is 3.25 ns and the memory under 0.02 mV/V at the three corners (stage, schematic, commit 28bc5d4). The settling error at typical rose from 0.00105 to 0.0066 % FS on the schematic with a tail of about 100 uV and a time constant near 60 ns at the end of the long hold, whose cause was not found. It stays at least seven times under the limit at every corner.
 
-**Memory term left by unequal code steps.** On the extracted core the stage's fit gives a memory of +0.87 to +1.34 mV/V (commit 20a95c2), while vy, gp and vx2 hold at most 0.013 mV per volt of the previous residue at the end of phase 1. On the drawn core of commit b829233 the per-code offsets of vy at fast_hot were 2.81, 1.99, 1.57, 1.77, 1.29, -0.73 and -2.84 mV, not equal steps, and both full-scale previous residues of the bench are -0.8 V, so the linear fit moves the uneven steps and a cubic term of the residue into its memory coefficient. A refit with one offset per code, the residue, its cube and the previous residue gave -0.006 mV/V with 0.018 mV of misfit.
+**Memory term left by unequal code steps.** On the extracted core the stage's fit gives a memory of +0.87 to +1.34 mV/V (commit 20a95c2), while vy, gp and vx2 hold at most 0.013 mV per volt of the previous residue at the end of phase 1. On the drawn core of commit b829233 the per-code offsets of vy at fast_hot were 2.81, 1.99, 1.57, 1.77, 1.29, -0.73 and -2.84 mV, not equal steps, and both full-scale previous residues of the bench are -0.8 V, so the linear fit moves the uneven steps and a cubic term of the residue into its memory coefficient. A refit with one offset per code, the residue, its cube and the previous residue gave -0.006 mV/V with 0.018 mV of misfit. tools/stage_figures.py now prints that fit too: on the extracted core of commit 20a95c2 its memory is +0.006, +0.012 and -0.005 mV/V at typical, slow_cold and fast_hot, and its largest code step 1.15, 0.81 and 1.62 mV, so the uneven steps, not memory, are what the stretch budget still misses.
 
 **Gate coupling inside the push PMOS cell.** The first redraw of the gate wiring brought the coupling from gpp to voutp from 4.21 to 2.39 fF. Of the 4.21 fF, 1.60 fF came from Cls's bottom plate 0.8 um from the vout column and 0.48 fF from the gp line and the drain strap across the fingers. The 2.18 fF left lies inside the kit's transistor cell of mop, between the gate poly and the cell's own drain contacts (extracted from the cell alone with its gate pads joined), and it grows with the device: 4.37 fF for the W 120 um mop. Drawing the drain contacts sparser or without metal1 raised it. The wiring outside the cell is 0.30 fF.
 
