@@ -101,6 +101,8 @@ The last is kept, with mop as eight 15 um fingers and the output bias copies as 
 
 **C2' centred on the loop bench against the stage.** With C2' at 12.12 um, loop_parallel read delta at most 0.126 (fast_hot) and the stage's vy slope -2.4, -5.5 and -11.1 mV/V at slow_cold, typical and fast_hot. C2' at 11.85 um centres the stage's slope at typical (-0.87 mV/V, +1.82 at slow_cold, -6.05 at fast_hot) and leaves loop_parallel's delta at 0.043, 0.083 and 0.068 (extracted, commit 20a95c2). The slope at fast_hot is what remains of the corner spread of A3.
 
+**vy_swing at fast_hot (stretch row, three attempts).** On the extracted core vy_swing read 20.9, 30.9 and 33.4 mV at typical, slow_cold and fast_hot (CI of commit 811b4d5). Attempt 1 widened mop and moc for a flatter A3 (the note above). Attempt 2 sized the resets and opened them on p1e, which removed the memory (the note on Cls). Attempt 3 set the parallel array on the stage's measured slope: with both changes and C2' at 13.08 um vy_swing read 23.3, 17.9 and 34.7 mV, at 12.12 um 7.3, 6.5 and 13.4 mV, and at 11.85 um 3.20, 2.96 and 12.98 mV (stage, extracted core, commit 20a95c2 for the last). The row is met at typical and slow_cold and missed at fast_hot by 8 mV. What remains there is the slope of -4.5 mV/V, which is the corner spread of A3 (A3 beta' 3.22 to 3.40 at fast_hot against 3.54 to 3.66 at slow_cold), and the uneven code steps of the drawn DAC units (up to 1.62 mV). A slope centred between slow_cold and fast_hot would leave about 4 mV/V at both and miss at both.
+
 ## Sub-ADC, clocks and bias
 
 **Comparator offset depended on the timestep.** A 2/0.15 tail drove the input pairs into triode within 0.3 ns, before the latch engaged. The tail is 3/0.5, so the pairs integrate first.
