@@ -47,7 +47,8 @@ echo "dc_gain_bound_held_db = $&dc_gain_bound_db"
 * enhancement chord by chord. where the read error moves either gain by more than 0.5 dB, the difference
 * is taken between the lower bound with the loop on and the upper bound with vx2 held
 let voided = 0
-if {$enhanced}.failed > 0 | failed > 0
+let failed_on = {$enhanced}.failed
+if failed_on > 0 | failed > 0
   echo "ramp: a chord failed in one of the passes, so enhancement_db is void"
   let voided = 1
 end
