@@ -137,7 +137,7 @@ about 0.13 from slow_cold to fast_hot. G_p is 5.16 to 5.18. C2' (2.72 by 11.85 u
 stage's measured vy slope, as the next table shows, and the DAC units (4.60 um squares) with the
 input-only plate (2.72 by 3.35 um) keep each unit at G_p/8 of the feedback capacitance, within 0.3%.
 
-| corner | level (V) | A3 beta' | delta | A2 | delta/A2 (mV/V) |
+| corner | level (V) | A3 beta' | delta | A2 | predicted vy slope, -delta/A2 (mV/V) |
 |---|---|---|---|---|---|
 | typical | 0 / 0.4 / 0.8 | 3.556 / 3.537 / 3.429 | -0.043 / -0.037 / -0.004 | 13.1 / 13.0 / 12.6 | +3.3 / +2.9 / +0.3 |
 | slow_cold | 0 / 0.4 / 0.8 | 3.665 / 3.647 / 3.539 | -0.083 / -0.077 / -0.044 | 14.6 / 14.5 / 14.1 | +5.7 / +5.3 / +3.2 |
