@@ -104,7 +104,7 @@ and 6.8 times at fast_hot. The stage draws 1.94 mW at typical and 2.84 mW at fas
 
 The plots are made by `make plots` (tools/plot_datasheet.py, tools/plot_loop.py,
 tools/plot_spectrum.py). The ones above were drawn from the stage, loop_main and model_sndr runs
-that `make plots` made at commit cb15a29, whose circuit is the one of the CI run above.
+that `make plots` made at commit 30e8088, whose circuit is the one of commit 20a95c2.
 
 ## Parallel loop
 
