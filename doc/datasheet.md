@@ -165,7 +165,9 @@ vy, gp and vx2 keep at the end of phase 1 per volt of the previous residue.
 | fast_hot | 12.98 | -4.55 | 1.62 | -0.005 | -2.9 | 0.009 | 1.35 | 0.005 (vx2) |
 
 The figures are from the stage bench on the extracted core at commit 20a95c2, one run a corner.
-vy_swing meets the stretch row at typical and slow_cold and misses it at fast_hot, where A3 is
+The slope's part of the budget, 1.5 mV/V, asks |delta| of at most 1.5 mV/V times each corner's
+least A2: 0.019 at typical (A2 12.6), 0.021 at slow_cold (14.1) and 0.016 at fast_hot (10.8),
+against the 0.043, 0.083 and 0.068 that loop_parallel reads. vy_swing meets the stretch row at typical and slow_cold and misses it at fast_hot, where A3 is
 lowest and the slope dominates. The memory is met at every corner. The code steps miss their part
 of the budget at every corner: the offsets of codes -3 to +3 at typical are +0.70, +0.49, +0.61,
 +1.19, +1.54, +0.48 and -0.67 mV, bowed rather than even, which follows the unequal wiring of the

@@ -103,6 +103,8 @@ The last is kept, with mop as eight 15 um fingers and the output bias copies as 
 
 **vy_swing at fast_hot (stretch row, three attempts).** On the extracted core vy_swing read 20.9, 30.9 and 33.4 mV at typical, slow_cold and fast_hot (CI of commit 811b4d5). Attempt 1 widened mop and moc for a flatter A3 (the note above). Attempt 2 sized the resets and opened them on p1e, which removed the memory (the note on Cls). Attempt 3 set the parallel array on the stage's measured slope: with both changes and C2' at 13.08 um vy_swing read 23.3, 17.9 and 34.7 mV, at 12.12 um 7.3, 6.5 and 13.4 mV, and at 11.85 um 3.20, 2.96 and 12.98 mV (stage, extracted core, commit 20a95c2 for the last). The row is met at typical and slow_cold and missed at fast_hot by 8 mV. What remains there is the slope of -4.5 mV/V, which is the corner spread of A3 (A3 beta' 3.22 to 3.40 at fast_hot against 3.54 to 3.66 at slow_cold), and the uneven code steps of the drawn DAC units (up to 1.62 mV). A slope centred between slow_cold and fast_hot would leave about 4 mV/V at both and miss at both.
 
+**delta over 0.1 at four crossings.** With C2' set on the stage's slope at the three corners, loop_parallel (vy held, extracted core, make crossings of commit 20a95c2) reads |delta| of 0.177 at ff, 1.71 V, 85 C, 0.207 at ss, 1.71 V, 85 C with res and cap low, 0.122 at ff, 1.89 V, 85 C with res and cap high and 0.116 at ss, 1.89 V, -20 C with res and cap high, against 0.078 at ss, 1.71 V, 85 C and 0.025 at ff, 1.89 V, -20 C. A3 beta' runs from 2.77 to 3.80 over the crossings, a ratio of 1.37 against 1.14 over the three corners. The low end is the 0.8 V level at 1.71 V and 85 C, where mop's Vsd at the 1.3 V output is smallest, and the two ends follow the resistor corner, which sets the bias current of the output stage through the constant-gm reference. The attempts on A3's flatness are the four output stage sizes of the note above, and C2' was tried at 13.08, 12.12 and 11.85 um; no C2' brings both ends under 0.1 while the spread is 1.37.
+
 ## Sub-ADC, clocks and bias
 
 **Comparator offset depended on the timestep.** A 2/0.15 tail drove the input pairs into triode within 0.3 ns, before the latch engaged. The tail is 3/0.5, so the pairs integrate first.
@@ -140,6 +142,14 @@ The last is kept, with mop as eight 15 um fingers and the output bias copies as 
 **Ramp figure voided at slow_cold after the Miller capacitors grew.** With Cc at 1.05 pF the read error at slow_cold rose to 0.144 uV against chords of 0.52 to 1.01 uV, the worst chord (111.96 dB) lay 1.16 dB above the bound (110.80 dB), and the deck printed 0 (clean-clone CI run of commit 38d29ee). The deck now prints the bound, a lower limit of the gain, whenever the read error moves the worst chord by more than 0.5 dB.
 
 **make plots stopped by a missed own row.** The model run in make plots exits non-zero once a row misses, and the own row sndr_margin misses at every corner, so make stopped before the plots were drawn. That run now carries make's ignore prefix, as the run in make trim does; a run that leaves no record still stops the spectrum plot.
+
+**Ramp's second pass moved the first.** The vx2 holding capacitors of the enhancement pass first sat at 1e-18 F in the normal pass, which moved dc_gain_db at typical from 115.474 to 115.494 dB through the solver's tolerances. They are exactly 0 F in the first pass, and the chord lines are again identical to the deck before the change.
+
+**Ramp saving every node.** A `save` issued before `reset` is dropped by the reset, so the deck saved every node. Each pass now saves after its reset.
+
+**Ramp runs voided by their own failure guard.** The first version of the enhancement read the first pass's failure flag as `if {$enhanced}.failed`, which ngspice cannot evaluate across plots. It printed a warning, signoff voided the run, and dc_gain, dc_gain_fast_hot_1v71 and rpge_enhancement read "not measured"; the guard would also never have fired. The flag is now copied into a vector with `let` first (commit c882cd1). The ramp runs of make crossings at commit 20a95c2 carry the old guard, so doc/crossings.md lists them as failed; their logs show both passes complete, and the printed figures are quoted in doc/datasheet.md (section Parallel loop) as read from those logs. They were not rerun.
+
+**loop_parallel timed out at one crossing.** Run at ss, 1.71 V, -20 C with res and cap low while the clean-clone CI run held every core, loop_parallel had not finished after signoff's 30 minutes. It was rerun alone afterwards.
 
 ## Switches and capacitor arrays
 
