@@ -70,7 +70,7 @@ Each block's shortest bench was run once on commit 20a95c2, at the crossings of 
 | ff_cold | extracted core | parallel_loop_pm met (103.768)<br>parallel_delta met (0.0247395) | pm_deg = 103.77, crossover_mhz = 32.953, loop_gain_1khz_db = 10.281, a3_beta = 3.3572, a3_beta_ratio = 1.0192, gp = 5.162, a2_min = 12.208, delta = 0.02474, delta_abs_max = 0.02474 |
 | ff_hot_1v71 | extracted core | parallel_loop_pm met (104.668)<br>parallel_delta missed (0.176536) | pm_deg = 104.67, crossover_mhz = 29.618, loop_gain_1khz_db = 8.8428, a3_beta = 2.8428, a3_beta_ratio = 1.1665, gp = 5.1587, a2_min = 9.4836, delta = 0.17654, delta_abs_max = 0.17654 |
 | ss_cold_1v89 | extracted core | parallel_loop_pm met (102.53)<br>parallel_delta missed (0.115779) | pm_deg = 102.53, crossover_mhz = 25.024, loop_gain_1khz_db = 11.246, a3_beta = 3.7769, a3_beta_ratio = 1.0124, gp = 5.1817, a2_min = 15.144, delta = -0.11578, delta_abs_max = 0.11578 |
-| ss_passives_low | extracted core | none | ngspice had not finished after 30 minutes (patience  =  3 triples every time-out); see build/crossings/loop_parallel.ss_passives_low/spec/loop_parallel/ss_passives_low/run.log |
+| ss_passives_low | extracted core | parallel_loop_pm met (104.182)<br>parallel_delta met (0.0975045) | pm_deg = 104.18, crossover_mhz = 31.61, loop_gain_1khz_db = 9.62, a3_beta = 3.103, a3_beta_ratio = 1.0483, gp = 5.1634, a2_min = 12.172, delta = 0.097504, delta_abs_max = 0.097504 |
 | ss_hot_passives_low | extracted core | parallel_loop_pm met (104.822)<br>parallel_delta missed (0.207477) | pm_deg = 104.82, crossover_mhz = 29.343, loop_gain_1khz_db = 8.5312, a3_beta = 2.7655, a3_beta_ratio = 1.1633, gp = 5.1463, a2_min = 10.1, delta = 0.20748, delta_abs_max = 0.20748 |
 | ff_passives_high | extracted core | parallel_loop_pm met (102.983)<br>parallel_delta missed (0.121931) | pm_deg = 102.98, crossover_mhz = 23.199, loop_gain_1khz_db = 11.085, a3_beta = 3.8003, a3_beta_ratio = 1.0358, gp = 5.1809, a2_min = 12.664, delta = -0.12193, delta_abs_max = 0.12193 |
 
