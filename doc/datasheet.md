@@ -51,48 +51,50 @@ valid rises, because the first p1 edge after reset can come before any comparato
 ## Performance
 
 Every figure below is the worst over the corners and mismatch samples that its row names, from the
-`signoff run` that `.ci/run` made on a clean clone of commit 811b4d5 (2026-12-21, 1787 s). "Extracted
+`signoff run` that `.ci/run` made on a clean clone of commit 1ecf2c6 (started 2026-12-21, 3134 s). "Extracted
 core" means rpge_amp from its layout's extraction (capacitance only) with every other cell from its
 schematic.
 
 | row | limit | figure | worst at | source |
 |---|---|---|---|---|
-| settling_error | at most 0.05 % FS | 0.0074 % FS | fast_hot (0.0017 at typical, 0.0018 at slow_cold) | extracted core |
-| gain_error_trimmed | at most 0.1 % | 0.029 % | fast_hot sample 3, 5 samples a corner | extracted core |
-| gain_error_untrimmed (printed) | none | 0.115 % | fast_hot sample 1 | extracted core |
-| dc_gain | at least 90 dB | 102.5 dB | fast_hot (115.5 at typical, 122.7 at slow_cold) | extracted core |
-| main_loop_pm | at least 55 deg | 67.5 deg | fast_hot | extracted core |
-| parallel_loop_pm | at least 45 deg | 100.0 deg | slow_cold | extracted core |
-| cmfb_loop_pm | at least 45 deg | 62.3 deg | fast_hot | extracted core |
-| bias_startup | at most 10 us | 2.16 us | slow_cold | extracted core |
+| settling_error | at most 0.05 % FS | 0.0042 % FS | fast_hot (0.0002 at typical, 0.0031 at slow_cold) | extracted core |
+| gain_error_trimmed | at most 0.1 % | 0.033 % | slow_cold sample 3, 5 samples a corner | extracted core |
+| gain_error_untrimmed (printed) | none | 0.114 % | fast_hot sample 1 | extracted core |
+| dc_gain | at least 90 dB | 111.7 dB | fast_hot (131.4 at typical, 132.2 at slow_cold) | extracted core |
+| main_loop_pm | at least 55 deg | 68.7 deg | fast_hot (71.5 at typical, 73.7 at slow_cold) | extracted core |
+| parallel_loop_pm | at least 45 deg | 102.9 deg | slow_cold, gates held | extracted core |
+| cmfb_loop_pm | at least 45 deg | 61.8 deg | fast_hot | extracted core |
+| bias_startup | at most 10 us | 2.17 us | slow_cold | extracted core |
 | comparator_offset | sigma at most 12 mV | 6.24 mV | slow_cold, 30 samples | schematic |
-| power | at most 2.5 mW | 1.94 mW | typical | extracted core |
-| function_typical | at most 1 LSB | 0.15 LSB | typical | extracted core |
-| function_corners | at most 2 LSB | 0.47 LSB | fast_hot | extracted core |
-| vy_swing (stretch) | at most 5 mV | 33.4 mV, missed | fast_hot (20.9 at typical, 30.9 at slow_cold) | extracted core |
-| sndr | at least 68 dB | 68.23 dB | fast_hot sample 5 (68.36 at typical, 68.87 at slow_cold) | model |
-| model_agreement | at most 0.03 % | 0.0043 % | typical (model 4.000714, transistors 4.000540) | model and extracted core |
+| power | at most 2.5 mW | 2.01 mW | typical | extracted core |
+| function_typical | at most 1 LSB | 0.17 LSB | typical | extracted core |
+| function_corners | at most 2 LSB | 0.48 LSB | fast_hot | extracted core |
+| vy_swing (stretch) | at most 5 mV | 12.98 mV, missed | fast_hot (3.20 at typical, 2.96 at slow_cold) | extracted core |
+| sndr | at least 68 dB | 68.21 dB | fast_hot sample 5 (68.36 at typical, up to 69.28 at slow_cold) | model |
+| model_agreement | at most 0.03 % | 0.0057 % | typical (model 4.000738, transistors 4.000510) | model and extracted core |
 | logic_failures | 0 | 0 | | logic in Icarus |
 | logic_unknowns | 0 | 0 | | logic in Icarus |
 | flow_setup_slow, flow_setup_fast | at least 0 ns | 4.83, 4.90 ns | | routed logic |
 | flow_hold_slow, flow_hold_fast | at least 0 ns | 0.86, 0.22 ns | | routed logic |
 | flow_violations | 0 | 0 | | routed logic |
-| dc_gain_fast_hot_1v71 (own row) | at least 90 dB | 92.7 dB | fast_hot at 1.71 V | extracted core |
-| parallel_delta (own row) | magnitude at most 0.1 | 0.055 | slow_cold (0.031 at typical, 0.037 at fast_hot) | extracted core |
-| sndr_typical (own row) | at least 68 dB | 68.36 dB | typical sample 1, on the sndr row's runs | model |
-| sndr_margin (own row) | at least 69.5 dB | 68.23 dB, not met | fast_hot sample 5, on the sndr row's runs | model |
+| dc_gain_fast_hot_1v71 (own row) | at least 90 dB | 99.9 dB | fast_hot at 1.71 V | extracted core |
+| parallel_delta (own row) | magnitude at most 0.1 | 0.083 | slow_cold (0.043 at typical, 0.068 at fast_hot) | extracted core |
+| rpge_enhancement (own row) | at least 20 dB | 21.5 dB | fast_hot (31.1 at typical, 26.9 at slow_cold) | extracted core |
+| sndr_typical (own row) | at least 68 dB | 68.36 dB | typical, on the sndr row's runs | model |
+| sndr_margin (own row) | at least 69.5 dB | 68.21 dB, not met | fast_hot sample 5, on the sndr row's runs | model |
 
 Every stage-1 and output device stays saturated at +0.8 and -0.8 V of residue at the end of phase
-2. The headroom bench (benches/headroom.sp, schematic, commit 811b4d5) reads a least Vds - Vdsat of
-49.9 mV at typical (mon), 41.5 mV at slow_cold (the tail) and 46.9 mV at fast_hot (mon), and 22.7 to
-53.0 mV at the seven crossings (doc/crossings.md). vy_ref is the buffered midpoint of an NMOS-floor
-and a PMOS-ceiling replica of the stack, so it carries no PMOS threshold, and the NMOS cascode gates
-and the tail replica come from res_high_po drops that follow the NMOS Vdsat.
+2. The headroom bench (benches/headroom.sp, schematic) reads a least Vds - Vdsat of 30.2 to 53.5 mV
+at the seven crossings (make crossings at commit 20a95c2, doc/crossings.md) and 50.3 mV at
+fast_hot (commit db4f164, the wider output stage before the resets and the array were changed).
+vy_ref is the buffered midpoint of an NMOS-floor and a PMOS-ceiling replica of the stack, so it
+carries no PMOS threshold, and the NMOS cascode gates and the tail replica come from res_high_po
+drops that follow the NMOS Vdsat.
 
-The main loop crosses over at 23.8 MHz at slow_cold, below the 40 MHz that "pelmdac architecture"
+The main loop crosses over at 24.3 MHz at slow_cold, below the 40 MHz that "pelmdac architecture"
 (section Budgets) planned for settling, because the Miller capacitors were raised to 1.05 pF to
-lower the amplifier's noise. The settling error still stays 28 times under its limit at slow_cold
-and 6.8 times at fast_hot. The stage draws 1.94 mW at typical and 2.84 mW at fast_hot.
+lower the amplifier's noise. The settling error still stays 16 times under its limit at slow_cold
+and 12 times at fast_hot. The stage draws 2.01 mW at typical and 2.97 mW at fast_hot.
 
 ![residue against input for the stage bench's conversions](stage_transfer.png)
 
@@ -147,6 +149,30 @@ The figures are from loop_parallel on the extracted core at commit 20a95c2, one 
 row parallel_delta holds |delta| at or under 0.1 over the three levels at every corner. The phase
 margin of the parallel loop is the worse of two openings, the gates held and vy held, and the gates
 held set it at 0 V at every corner (102.9 to 104.2 deg).
+
+### Enhancement
+
+The ramp bench (benches/ramp.sp) runs its chords twice, the second time with vx2 held on its
+operating point by a large capacitor, and the own row rpge_enhancement takes the least difference
+of the amplifier gain chord by chord. The chords in codes -2 to +2 span -0.2 to +0.2 V of residue,
+those in codes -3 and +3 span 0.4 to 0.8 V in magnitude, so the table sets each against
+-20 log|delta| of loop_parallel at the matching levels.
+
+| corner | codes -2 to +2: least difference (dB) | -20 log\|delta\| at 0 V (dB) | codes -3 and +3: least difference (dB) | -20 log\|delta\| at 0.4 / 0.8 V (dB) |
+|---|---|---|---|---|
+| typical | 54.1 (bound) | 27.3 | 31.1 | 28.6 / 48.2 |
+| slow_cold | 26.9 (bound) | 21.7 | 38.9 (bound) | 22.2 / 27.0 |
+| fast_hot | 25.5 | 38.9 | 21.5 | 34.3 / 23.3 |
+
+The figures are from the CI run of commit 1ecf2c6 (ramp and loop_parallel, extracted core).
+"bound" marks a chord whose vx step is so small with the parallel loop working that the deck's read
+error moves its gain by more than 0.5 dB, so the lower bound of the gain is taken. With vx2 held the
+ramp reads 100.3, 105.0 and 90.1 dB at typical, slow_cold and fast_hot, the plain two-stage gain.
+The least enhancement is close to the loop bench's where |delta| is largest (fast_hot at 0.8 V, 21.5
+against 23.3 dB). Elsewhere the two differ by up to 27 dB in either direction (codes -2 to +2 read
+54.1 dB at typical against 27.3 dB, and 25.5 dB at fast_hot against 38.9 dB). The small-signal
+delta at three output levels is not the static error over a chord's span, and this difference was
+not traced.
 
 ### First-stage output
 

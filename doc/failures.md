@@ -214,3 +214,5 @@ A model_sndr sample at fast_hot now takes about 205 s with two samples running (
 Tried and not kept: 200 ns conversions in the chords deck read the chord at +0.6 V 5.6 to 11 dB high at typical (the vx memory of the ramp bench, as in the first cut); a 0.5 ns step limit in the trim bench moved the residue gain by 0.025%; a 0.1 ns step limit in comp_offset moved the trip points of six samples at typical by 0.75 to 2.9 mV; KLU was 15% slower than the default solver on the whole stage.
 
 **Tail replica rising twice as fast as the tail's Vdsat.** The triode device under the vcmi replica drops a voltage that goes with I/mu, while the tail's Vdsat goes with the square root of I/mu. The tail node sat 156 mV up at slow_cold and 301 mV up at ss, 85 C, 1.71 V with res and cap low, so the tail held 128 mV of margin there while the floor and the ceiling of vy met. n1 and n2 came from diodes near threshold, so n1 fell when hot and the input pair had 49 mV at fast_hot. The replica tail, n1 and n2 now come from res_high_po resistors fed by iamp copies. With the constant-gm core on the same resistor, I times R follows the NMOS Vdsat over process, temperature and the resistor corner. The tail margin is now 37 to 78 mV over the corners and crossings, and the least stack margin at that crossing went from -23.8 to 30.1 mV.
+
+**CI over its 45 minutes again.** The clean-clone `.ci/run` of commit 1ecf2c6 passed in 3134 s: spec 2516 s, faults 586 s. The ramp now runs its chords twice (about 30 minutes a corner), and signoff hands out the runs of the locked rows first, so the run of the own row dc_gain_fast_hot_1v71 (the ramp at fast_hot with 1.71 V) started about 29 minutes in and ended the spec check alone. A deck that runs the first pass only for that row, or a coarser step for the held pass, would shorten it; neither was made or run.
