@@ -426,7 +426,8 @@ sit in one row across the clock and bias bus, each placed from its own unit size
 along the PMOS devices for the latch-up rule. Cls, Cc, Rz, the output devices and the resets are
 mirrored about the pair's axis. Cc is 18.52 by 27.78 um (1.05 pF). No metal runs under a MIM
 capacitor. Every other cell is simulated from its schematic. The couplings above are from the
-extraction of commit b35bb1b, whose wiring is that of commit 20a95c2.
+extraction of commit 20a95c2 (par_caps at typical), where each DAC unit is about 1.0015 times G_p/8
+of the feedback capacitance.
 
 ![layout of the drawn core](rpge_amp_layout.png)
 
