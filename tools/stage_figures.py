@@ -195,15 +195,15 @@ def decay_time(instants, slopes):
     return (instants[-1] - first) / math.log(level / final)
 
 
-def reset_figures(columns, time, residue, period, end, conversions, reset_end):
-    """Differential error of each reset node in phase 1 of conversion k, fitted to the residue of k - 1.
+def reset_figures(columns, time, previous, period, conversions, reset_end):
+    """Differential error of each reset node in phase 1 of conversion k, fitted to the residue of k - 1
+    (previous, one a conversion).
 
     Both halves of a node reset to one shared level, so the node's own difference is its error. Fitting
     a slope at each instant leaves out every error that does not follow the previous residue, such as
     clock feedthrough, so vy's time constant comes from the slope on the wrdata grid.
     """
     starts = [index * period for index in conversions]
-    previous = [at(time, residue, start - period + end) for start in starts]
     steps = int(round(reset_end / PHASE1_STEP))
     instants = [PHASE1_STEP * step for step in range(1, steps)] + [reset_end]
     results = {}
@@ -287,8 +287,8 @@ def figures(columns, period, sample, reference_time, end, conversions, settle_co
         print(f"stage_figures: {error}; the coded figures of vy are not printed", file=sys.stderr)
     if steps:
         results["step_error_mv"] = max(steps) * 1000
-    difference = [p - n for p, n in zip(voutp, voutn)]
-    results.update(reset_figures(columns, time, difference, period, end, conversions, reset_end))
+    previous = [part[2] for part in parts]
+    results.update(reset_figures(columns, time, previous, period, conversions, reset_end))
     return rows, results
 
 
