@@ -37,6 +37,9 @@ Each level of the thermometer is corrected to the majority of itself and its two
 below t0, a zero above t5), so a single bubble moves the code by at most one, and d is the number of
 corrected levels set. d and valid clear at once when rst_n falls. d keeps its reset value until
 valid rises, because the first p1 edge after reset can come before any comparator has decided.
+The first conversion after the clocks start begins with the summing nodes, top plates and outputs at
+unknown levels, and its residue is not valid. rst_n must therefore be released only after the clocks
+have run for at least one period, so that valid never marks the code of that conversion.
 
 ## Timing at 10 MS/s
 
