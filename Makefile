@@ -8,7 +8,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout stage unit test trim char reports crossings model logic flow plots clean
+.PHONY: all netlists layout stage unit test trim char reports crossings model logic flow plots sndr-spread clean
 
 all: netlists stage
 
@@ -113,3 +113,13 @@ build/crossings/%.log:
 	signoff sim crossings/pelmdac.toml $(crossing_bench) --corner $(word 2,$(subst ., ,$*)) \
 	  $(if $(filter schematic,$(crossing_netlist)),--schematic) -j 1 --out build/crossings/$* >> $@ 2>&1 \
 	  || echo "exit $$?" >> $@
+
+# the model's SNDR over more mismatch samples than sign-off runs, outside CI, tabled in doc/sndr_spread.md
+# signoff sim exits non-zero on a missed row, and the table must still be written
+SPREAD_SAMPLES ?= 30
+SPREAD_JOBS ?= 8
+sndr-spread: netlists layout
+	rm -rf build/spread
+	-signoff sim $(CONFIG) model_sndr --corner typical,slow_cold,fast_hot --samples $(SPREAD_SAMPLES) \
+	  -j $(SPREAD_JOBS) --out build/spread > build/spread.log 2>&1
+	$(PYTHON) tools/spread_table.py build/spread $(SPREAD_SAMPLES) doc/sndr_spread.md
