@@ -30,7 +30,9 @@ def read_sample(text, corner, sample):
         raise SpreadError(f"{corner} sample {sample}: {error}")
     missing = [name for name, _, _ in COLUMNS if name not in figures]
     if missing:
-        raise SpreadError(f"{corner} sample {sample}: no {', '.join(missing)}")
+        stops = [line for line in text.splitlines() if line.startswith("model_bench:")]
+        cause = f" ({stops[-1]})" if stops else ""
+        raise SpreadError(f"{corner} sample {sample}: no {', '.join(missing)}{cause}")
     return {name: figures[name] for name, _, _ in COLUMNS}
 
 

@@ -63,6 +63,12 @@ def test_log_without_sndr_fails():
                                  "typical", 4)
 
 
+def test_failed_run_names_its_cause():
+    text = "model at test conditions, code 0: gain 4.03\nmodel_bench: ngspice failed on chords; see chords.log\n"
+    with pytest.raises(spread_table.SpreadError, match=r"\(model_bench: ngspice failed on chords; see chords.log\)"):
+        spread_table.read_sample(text, "slow_cold", 27)
+
+
 def test_garbled_figure_fails():
     with pytest.raises(spread_table.SpreadError, match="not a number"):
         spread_table.read_sample(LOG.format(code=16, sndr="68.3.1"), "typical", 1)
