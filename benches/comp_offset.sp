@@ -23,9 +23,9 @@ cclk clk 0 20f
 
 xdut vdd 0 vinp vinn tap13 tap3 clk q qb comparator
 
-* sw_dac gate load
-cq q 0 20f
-cqb qb 0 20f
+* gates of four sw_dac cells and their wiring
+cq q 0 40f
+cqb qb 0 40f
 
 .control
 save v(q) v(qb)

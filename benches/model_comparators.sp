@@ -22,8 +22,8 @@ rinp0 inp0 vinp0 100
 vinn0 inn0 0 0.9
 rinn0 inn0 vinn0 100
 xcmp0 vdd 0 vinp0 vinn0 tap3 tap13 clk q0 qb0 comparator
-cq0 q0 0 20f
-cqb0 qb0 0 20f
+cq0 q0 0 40f
+cqb0 qb0 0 40f
 
 * comparator 1
 vinp1 inp1 0 0.9
@@ -31,8 +31,8 @@ rinp1 inp1 vinp1 100
 vinn1 inn1 0 0.9
 rinn1 inn1 vinn1 100
 xcmp1 vdd 0 vinp1 vinn1 tap5 tap11 clk q1 qb1 comparator
-cq1 q1 0 20f
-cqb1 qb1 0 20f
+cq1 q1 0 40f
+cqb1 qb1 0 40f
 
 * comparator 2
 vinp2 inp2 0 0.9
@@ -40,8 +40,8 @@ rinp2 inp2 vinp2 100
 vinn2 inn2 0 0.9
 rinn2 inn2 vinn2 100
 xcmp2 vdd 0 vinp2 vinn2 tap7 tap9 clk q2 qb2 comparator
-cq2 q2 0 20f
-cqb2 qb2 0 20f
+cq2 q2 0 40f
+cqb2 qb2 0 40f
 
 * comparator 3
 vinp3 inp3 0 0.9
@@ -49,8 +49,8 @@ rinp3 inp3 vinp3 100
 vinn3 inn3 0 0.9
 rinn3 inn3 vinn3 100
 xcmp3 vdd 0 vinp3 vinn3 tap9 tap7 clk q3 qb3 comparator
-cq3 q3 0 20f
-cqb3 qb3 0 20f
+cq3 q3 0 40f
+cqb3 qb3 0 40f
 
 * comparator 4
 vinp4 inp4 0 0.9
@@ -58,8 +58,8 @@ rinp4 inp4 vinp4 100
 vinn4 inn4 0 0.9
 rinn4 inn4 vinn4 100
 xcmp4 vdd 0 vinp4 vinn4 tap11 tap5 clk q4 qb4 comparator
-cq4 q4 0 20f
-cqb4 qb4 0 20f
+cq4 q4 0 40f
+cqb4 qb4 0 40f
 
 * comparator 5
 vinp5 inp5 0 0.9
@@ -67,8 +67,8 @@ rinp5 inp5 vinp5 100
 vinn5 inn5 0 0.9
 rinn5 inn5 vinn5 100
 xcmp5 vdd 0 vinp5 vinn5 tap13 tap3 clk q5 qb5 comparator
-cq5 q5 0 20f
-cqb5 qb5 0 20f
+cq5 q5 0 40f
+cqb5 qb5 0 40f
 
 .control
 save q0 qb0 q1 qb1 q2 qb2 q3 qb3 q4 qb4 q5 qb5

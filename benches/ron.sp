@@ -5,18 +5,21 @@ vss vss 0 0
 vsig sig 0 0.9
 vrefp refp 0 1.3
 vrefn refn 0 0.5
+vvcm vcm 0 0.9
 
 * static gate levels through 100 ohm
 rhi hi vdd 100
 rlo lo vss 100
 
 * sw_dac: input path, then each reference path
-xdin vdd vss sig refp refn bdin lo hi lo lo hi sw_dac
+xdin vdd vss sig refp refn vcm bdin lo lo hi hi hi lo lo sw_dac
 idin vss bdin 10u
-xdp vdd vss sig refp refn bdp hi lo hi hi lo sw_dac
+xdp vdd vss sig refp refn vcm bdp hi hi lo lo lo hi hi sw_dac
 idp vss bdp 10u
-xdn vdd vss sig refp refn bdn lo lo hi hi lo sw_dac
+xdn vdd vss sig refp refn vcm bdn lo lo hi hi lo hi hi sw_dac
 idn vss bdn 10u
+xdc vdd vss sig refp refn vcm bdc hi lo lo hi lo hi hi sw_dac
+idc vss bdc 10u
 
 * sw_fb: input path, then feedback path
 xfin vdd vss sig vss bfin hi lo lo hi sw_fb
@@ -36,7 +39,7 @@ itbr vss vtbp 10u
 
 .control
 set num_threads=1
-save sig bdin bdp bdn bfin bfout btop tbp0 tbp1 vtbp
+save sig bdin bdp bdn bdc bfin bfout btop tbp0 tbp1 vtbp
 dc vsig 0.5 1.3 0.1
 
 let ron_din = (v(bdin) - v(sig)) / 10u
@@ -50,8 +53,9 @@ let ron_reset = (v(vtbp) - v(sig)) / 10u
 * reference devices only ever see their own level
 let ron_dp = (v(bdp) - 1.3) / 10u
 let ron_dn = (v(bdn) - 0.5) / 10u
+let ron_dc = (v(bdc) - 0.9) / 10u
 
-print v(sig) ron_din ron_fin ron_fout ron_top ron_tbout ron_tbcm ron_reset ron_dp ron_dn
+print v(sig) ron_din ron_fin ron_fout ron_top ron_tbout ron_tbcm ron_reset ron_dp ron_dn ron_dc
 
 let m = vecmax(ron_din)
 echo "ron_sw_dac_vin_max_ohm = $&m"
@@ -59,6 +63,8 @@ let m = vecmax(ron_dp)
 echo "ron_sw_dac_refp_max_ohm = $&m"
 let m = vecmax(ron_dn)
 echo "ron_sw_dac_refn_max_ohm = $&m"
+let m = vecmax(ron_dc)
+echo "ron_sw_dac_vcm_max_ohm = $&m"
 let m = vecmax(ron_fin)
 echo "ron_sw_fb_vin_max_ohm = $&m"
 let m = vecmax(ron_fout)

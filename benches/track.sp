@@ -18,12 +18,12 @@ rhi hi vdd 100
 rlo lo vss 100
 
 * side p: dac units, flip part, slice, top plate
-xdp1 vdd vss vinp refp refn bp1 lo hi lo lo hi sw_dac
-xdp2 vdd vss vinp refp refn bp2 lo hi lo lo hi sw_dac
-xdp3 vdd vss vinp refp refn bp3 lo hi lo lo hi sw_dac
-xdp4 vdd vss vinp refp refn bp4 lo hi lo lo hi sw_dac
-xdp5 vdd vss vinp refp refn bp5 lo hi lo lo hi sw_dac
-xdp6 vdd vss vinp refp refn bp6 lo hi lo lo hi sw_dac
+xdp1 vdd vss vinp refp refn cm bp1 lo lo hi hi hi lo lo sw_dac
+xdp2 vdd vss vinp refp refn cm bp2 lo lo hi hi hi lo lo sw_dac
+xdp3 vdd vss vinp refp refn cm bp3 lo lo hi hi hi lo lo sw_dac
+xdp4 vdd vss vinp refp refn cm bp4 lo lo hi hi hi lo lo sw_dac
+xdp5 vdd vss vinp refp refn cm bp5 lo lo hi hi hi lo lo sw_dac
+xdp6 vdd vss vinp refp refn cm bp6 lo lo hi hi hi lo lo sw_dac
 xfp vdd vss vinp cm bfp hi lo lo hi sw_fb
 xxp vdd vss vinp cm bxp hi lo lo hi sw_fb
 xtp vdd vss vxp cmi hi lo sw_top
@@ -40,12 +40,12 @@ xcxp vx2p bxp sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 mf=1 m=1
 xt2p vdd vss vx2p cmi hi lo sw_top
 
 * side n: dac units, flip part, slice, top plate
-xdn1 vdd vss vinn refp refn bn1 lo hi lo lo hi sw_dac
-xdn2 vdd vss vinn refp refn bn2 lo hi lo lo hi sw_dac
-xdn3 vdd vss vinn refp refn bn3 lo hi lo lo hi sw_dac
-xdn4 vdd vss vinn refp refn bn4 lo hi lo lo hi sw_dac
-xdn5 vdd vss vinn refp refn bn5 lo hi lo lo hi sw_dac
-xdn6 vdd vss vinn refp refn bn6 lo hi lo lo hi sw_dac
+xdn1 vdd vss vinn refp refn cm bn1 lo lo hi hi hi lo lo sw_dac
+xdn2 vdd vss vinn refp refn cm bn2 lo lo hi hi hi lo lo sw_dac
+xdn3 vdd vss vinn refp refn cm bn3 lo lo hi hi hi lo lo sw_dac
+xdn4 vdd vss vinn refp refn cm bn4 lo lo hi hi hi lo lo sw_dac
+xdn5 vdd vss vinn refp refn cm bn5 lo lo hi hi hi lo lo sw_dac
+xdn6 vdd vss vinn refp refn cm bn6 lo lo hi hi hi lo lo sw_dac
 xfn vdd vss vinn cm bfn hi lo lo hi sw_fb
 xxn vdd vss vinn cm bxn hi lo lo hi sw_fb
 xtn vdd vss vxn cmi hi lo sw_top

@@ -236,12 +236,15 @@ module pelmdac_model (
   real settled;
   real start_time;
 
+  // dac plates k and 5 - k go to refp when both of their comparators are high, to refn when both are
+  // low and to vcm otherwise (p side; the n side is mirrored)
   function automatic real plate_step(input int side, input int plate, input real out);
     real reference;
-    bit  high;
+    int  high;
     if (plate < BF) begin
-      high = side == 0 ? t[plate] : !t[plate];
-      reference = high ? refp - vcm : refn - vcm;
+      high = int'(t[plate]) + int'(t[5 - plate]);
+      if (side == 1) high = 2 - high;
+      reference = high == 2 ? refp - vcm : (high == 0 ? refn - vcm : 0.0);
       return reference - sampled[side];
     end
     if (plate == BF) return out - sampled[side];

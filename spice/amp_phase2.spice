@@ -49,23 +49,23 @@ vobrkn voutn voutna dc 0 ac 0
 iobrkp 0 voutp dc 0 ac 0
 iobrkn 0 voutn dc 0 ac 0
 
-* code d = 0: three dac plates at refp and three at refn, the n side opposite
+* code d = 0: every dac plate on vcm
 vs1 shi 0 {vdd}
 rs1 shi sel_hi 100
 vs0 slo 0 0
 rs0 slo sel_lo 100
-xdacp1 vdds vss vinp refp refn bp1 sel_hi p1b p1b_n p2b p2b_n sw_dac
-xdacp2 vdds vss vinp refp refn bp2 sel_hi p1b p1b_n p2b p2b_n sw_dac
-xdacp3 vdds vss vinp refp refn bp3 sel_hi p1b p1b_n p2b p2b_n sw_dac
-xdacp4 vdds vss vinp refp refn bp4 sel_lo p1b p1b_n p2b p2b_n sw_dac
-xdacp5 vdds vss vinp refp refn bp5 sel_lo p1b p1b_n p2b p2b_n sw_dac
-xdacp6 vdds vss vinp refp refn bp6 sel_lo p1b p1b_n p2b p2b_n sw_dac
-xdacn1 vdds vss vinn refp refn bn1 sel_lo p1b p1b_n p2b p2b_n sw_dac
-xdacn2 vdds vss vinn refp refn bn2 sel_lo p1b p1b_n p2b p2b_n sw_dac
-xdacn3 vdds vss vinn refp refn bn3 sel_lo p1b p1b_n p2b p2b_n sw_dac
-xdacn4 vdds vss vinn refp refn bn4 sel_hi p1b p1b_n p2b p2b_n sw_dac
-xdacn5 vdds vss vinn refp refn bn5 sel_hi p1b p1b_n p2b p2b_n sw_dac
-xdacn6 vdds vss vinn refp refn bn6 sel_hi p1b p1b_n p2b p2b_n sw_dac
+xdacp1 vdds vss vinp refp refn vcm bp1 sel_hi sel_lo sel_lo sel_hi p1b p1b_n p2b sw_dac
+xdacp2 vdds vss vinp refp refn vcm bp2 sel_hi sel_lo sel_lo sel_hi p1b p1b_n p2b sw_dac
+xdacp3 vdds vss vinp refp refn vcm bp3 sel_hi sel_lo sel_lo sel_hi p1b p1b_n p2b sw_dac
+xdacp4 vdds vss vinp refp refn vcm bp4 sel_hi sel_lo sel_lo sel_hi p1b p1b_n p2b sw_dac
+xdacp5 vdds vss vinp refp refn vcm bp5 sel_hi sel_lo sel_lo sel_hi p1b p1b_n p2b sw_dac
+xdacp6 vdds vss vinp refp refn vcm bp6 sel_hi sel_lo sel_lo sel_hi p1b p1b_n p2b sw_dac
+xdacn1 vdds vss vinn refp refn vcm bn1 sel_hi sel_lo sel_lo sel_hi p1b p1b_n p2b sw_dac
+xdacn2 vdds vss vinn refp refn vcm bn2 sel_hi sel_lo sel_lo sel_hi p1b p1b_n p2b sw_dac
+xdacn3 vdds vss vinn refp refn vcm bn3 sel_hi sel_lo sel_lo sel_hi p1b p1b_n p2b sw_dac
+xdacn4 vdds vss vinn refp refn vcm bn4 sel_hi sel_lo sel_lo sel_hi p1b p1b_n p2b sw_dac
+xdacn5 vdds vss vinn refp refn vcm bn5 sel_hi sel_lo sel_lo sel_hi p1b p1b_n p2b sw_dac
+xdacn6 vdds vss vinn refp refn vcm bn6 sel_hi sel_lo sel_lo sel_hi p1b p1b_n p2b sw_dac
 
 * feedback and slice plates
 xfbp vdds vss vinp voutp bfp p1b p1b_n p2b p2b_n sw_fb

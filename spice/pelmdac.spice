@@ -5,19 +5,20 @@
 + trim0 trim1 trim2 trim3 trim4 t0 t1 t2 t3 t4 t5 t0_n t1_n t2_n t3_n t4_n t5_n
 + p1b p1b_n p1eb p1eb_n p2b p2b_n
 
-* dac bottom-plate switches, p side to refp when t is high
-xdacp1 vdd vss vinp refp refn bp1 t0 p1b p1b_n p2b p2b_n sw_dac
-xdacp2 vdd vss vinp refp refn bp2 t1 p1b p1b_n p2b p2b_n sw_dac
-xdacp3 vdd vss vinp refp refn bp3 t2 p1b p1b_n p2b p2b_n sw_dac
-xdacp4 vdd vss vinp refp refn bp4 t3 p1b p1b_n p2b p2b_n sw_dac
-xdacp5 vdd vss vinp refp refn bp5 t4 p1b p1b_n p2b p2b_n sw_dac
-xdacp6 vdd vss vinp refp refn bp6 t5 p1b p1b_n p2b p2b_n sw_dac
-xdacn1 vdd vss vinn refp refn bn1 t0_n p1b p1b_n p2b p2b_n sw_dac
-xdacn2 vdd vss vinn refp refn bn2 t1_n p1b p1b_n p2b p2b_n sw_dac
-xdacn3 vdd vss vinn refp refn bn3 t2_n p1b p1b_n p2b p2b_n sw_dac
-xdacn4 vdd vss vinn refp refn bn4 t3_n p1b p1b_n p2b p2b_n sw_dac
-xdacn5 vdd vss vinn refp refn bn5 t4_n p1b p1b_n p2b p2b_n sw_dac
-xdacn6 vdd vss vinn refp refn bn6 t5_n p1b p1b_n p2b p2b_n sw_dac
+* dac bottom-plate switches: plates k and 7 - k follow comparators k - 1 and 6 - k together,
+* to refp when both are high, refn when both are low and vcm between (p side; the n side is mirrored)
+xdacp1 vdd vss vinp refp refn vcm bp1 t0 t5 t0_n t5_n p1b p1b_n p2b sw_dac
+xdacp2 vdd vss vinp refp refn vcm bp2 t1 t4 t1_n t4_n p1b p1b_n p2b sw_dac
+xdacp3 vdd vss vinp refp refn vcm bp3 t2 t3 t2_n t3_n p1b p1b_n p2b sw_dac
+xdacp4 vdd vss vinp refp refn vcm bp4 t3 t2 t3_n t2_n p1b p1b_n p2b sw_dac
+xdacp5 vdd vss vinp refp refn vcm bp5 t4 t1 t4_n t1_n p1b p1b_n p2b sw_dac
+xdacp6 vdd vss vinp refp refn vcm bp6 t5 t0 t5_n t0_n p1b p1b_n p2b sw_dac
+xdacn1 vdd vss vinn refp refn vcm bn1 t0_n t5_n t0 t5 p1b p1b_n p2b sw_dac
+xdacn2 vdd vss vinn refp refn vcm bn2 t1_n t4_n t1 t4 p1b p1b_n p2b sw_dac
+xdacn3 vdd vss vinn refp refn vcm bn3 t2_n t3_n t2 t3 p1b p1b_n p2b sw_dac
+xdacn4 vdd vss vinn refp refn vcm bn4 t3_n t2_n t3 t2 p1b p1b_n p2b sw_dac
+xdacn5 vdd vss vinn refp refn vcm bn5 t4_n t1_n t4 t1 p1b p1b_n p2b sw_dac
+xdacn6 vdd vss vinn refp refn vcm bn6 t5_n t0_n t5 t0 p1b p1b_n p2b sw_dac
 
 * feedback plates and the input-only plates
 xfbp vdd vss vinp voutp bfp p1b p1b_n p2b p2b_n sw_fb
