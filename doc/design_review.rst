@@ -488,3 +488,8 @@ another run is named.
      - A3 beta', delta and A2 come from the vy-held opening at 1 kHz; parallel_loop_pm and the
        crossover are the worse of the two openings, and the deck names which.
      - loop_parallel at every corner
+   * - 46
+     - Five mismatch samples missed the capacitor-mismatch tail: thirty read 67.71 dB at fast_hot.
+     - blocks sndr
+     - Tri-level DAC: plate pairs sit on vcm between refp and refn.
+     - sndr_spread, make sndr-spread

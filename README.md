@@ -11,7 +11,7 @@ first stage can be double-cascoded within a 1.8 V supply. doc/datasheet.md descr
  vinp/vinn ──┬─────────────► ladder + 6 comparators + SR latches ──► t[5:0]
              │                                       │
              ▼                                       ▼
-   sw_dac, sw_fb (p1: vin; p2: refp/refn by t, vout) ──► bottom plates b1..b6, bf, bx
+   sw_dac, sw_fb (p1: vin; p2: refp/vcm/refn by t, vout) ──► bottom plates b1..b6, bf, bx
              │                                │
    mdac_array 1 pF/side               parallel array 0.25 pF/side (in rpge_amp)
    6 Cu + Cf + slice + trim bank      C2' + 6 units + 1 input unit

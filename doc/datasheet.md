@@ -10,6 +10,12 @@ for Switched-Capacitor Circuits", section II).
 
 The residue is Vres = 4 Vin - D VR, with D = (comparators high) - 3 and VR = refp - refn.
 
+Each side has six DAC plates in three pairs. In phase 2 plates k and 7 - k follow comparators k - 1
+and 6 - k together: both high put the pair on refp, both low on refn, and one of each on vcm (the n
+side is mirrored). A code D moves |D| pairs off vcm, and every pattern of t, bubbles included, adds
+exactly (comparators high) - 3. A pair left on vcm adds none of its capacitor mismatch to the
+residue, and each code step carries the mismatch of one pair.
+
 ## Pins
 
 | pin | direction | function |
@@ -48,7 +54,7 @@ have run for at least one period, so that valid never marks the code of that con
 | 0 | p1 and p1e rise: bottom plates on vin, top plates on vcmi, every amplifier node on its reset level; the logic registers the previous conversion's t as d |
 | 47.5 | p1e falls: sampling instant, comparators decide; the top plates and the resets of vx2, vy and the output PMOS gates open |
 | 48 | p1 falls |
-| 49 | p2 rises: DAC plates to refp or refn, Cf and C2' to the outputs |
+| 49 | p2 rises: DAC plate pairs to refp, refn or vcm, Cf and C2' to the outputs |
 | 97 | p2 falls: end of the amplify phase |
 
 ## Performance
@@ -228,7 +234,7 @@ following switches turn effects off:
 | tracking error | a delay that moves with the signal, (a1 v + a2 v^2) dv/dt, fitted to the second and third harmonics of a 1 MHz, 1.6 Vppd sine | benches/track.sp |
 | kT/C | Gaussian, kT over the capacitance that samples the input, each side | the capacitance table, the corner's temperature |
 | comparators | thresholds (2k - 5) VR/8 plus each comparator's trip-point offset | benches/model_comparators.sp (bisection of all six with the ladder) |
-| residue | charge moved in phase 2 onto the summing node x and the trim bridge node of each side, by every plate's coupling to both, with the trim bits at the pin code | benches/model_caps.sp (ac couplings of mdac_array with sw_trim and sw_top) |
+| residue | charge moved in phase 2 onto the summing node x and the trim bridge node of each side, by every plate's coupling to both, with each DAC pair on refp, refn or vcm by its two comparators and the trim bits at the pin code | benches/model_caps.sp (ac couplings of mdac_array with sw_trim and sw_top) |
 | finite gain | residue divided by 1 + 1/(A beta), A interpolated at the output level | A from benches/model_chords.sp (three chords), beta from benches/loop_main.sp |
 | settling | slewing at the measured rate, then the closed-loop time constant 1/(2 pi fc), from zero at the rise of p2 | slew from benches/model_chords.sp, fc from benches/loop_main.sp |
 | amplifier noise | Gaussian, the integrated differential output noise of the phase-2 network | benches/model_noise.sp |
@@ -307,6 +313,21 @@ capacitors of 1.40 pF, tried on the schematic, gained at most 0.2 dB and cost th
 slow_cold (doc/failures.md, section Amplifier core), so the sndr row keeps 0.23 dB of margin and
 sndr_margin stands in signoff/pending.
 
+### SNDR over mismatch
+
+`make sndr-spread` runs model_sndr at mismatch samples 1 to 30 of every corner and tables them in
+doc/sndr_spread.md. The run of commit 93d4a04, in SNDR from the model:
+
+| corner | least (dB) | at sample | median (dB) | median static error (uV) | largest static error (uV) |
+|---|---|---|---|---|---|
+| typical | 68.328 | 11 | 68.582 | 29 | 56 |
+| slow_cold | 68.673 | 9 | 69.279 | 31 | 73 |
+| fast_hot | 68.136 | 25 | 68.434 | 33 | 53 |
+
+The static error is the quantisation-only record's rms error less 112.8 uV of 12-bit quantisation,
+in power. It comes from the DAC's capacitor mismatch and the gain left after trim. The own
+row sndr_spread holds 68 dB over samples 1 to 16 at typical and fast_hot in sign-off.
+
 ## Logic and its routed block
 
 rtl/pelmdac_logic.sv is tested in Icarus by tb/run_logic.sh. tb/pelmdac_logic_tb.sv checks every
@@ -349,7 +370,7 @@ No GDS, waveform or extraction is kept in the repository. The plots in this data
 | ladder | 16 res_high_po segments from refp to refn |
 | clkbuf | true and complement drivers for p1, p1e and p2 |
 | mdac_array | 6 Cu of 125 fF, Cf of 2 Cu with its 2 fF slice, bridged 5-bit trim bank, one instance per unit |
-| sw_dac, sw_fb, sw_top, sw_trim | lvt transmission gates at L 0.35 um, local DAC gating |
+| sw_dac, sw_fb, sw_top, sw_trim | lvt transmission gates at L 0.35 um; sw_dac decodes its pair's two comparators into refp, refn or vcm, gated by p2 |
 
 ## Trim
 
@@ -369,6 +390,7 @@ Worst on-resistance over 0.5 to 1.3 V (references at their own level), in ohms, 
 | sw_dac and sw_fb, b to vin | 54 / 95 / 43 |
 | sw_dac, b to refp | 138 / 146 / 135 |
 | sw_dac, b to refn | 139 / 139 / 146 |
+| sw_dac, b to vcm (ron bench at commit 93d4a04) | 80 / 145 / 63 |
 | sw_fb, b to vout | 175 / 303 / 140 |
 | sw_top, after its resize to 20/30 um (ron bench at commit 7a77307) | 261 / 424 / 211 |
 | sw_trim, bit to vout or vcm | 1456 / 2618 / 1136 |

@@ -161,6 +161,10 @@ The last is kept, with mop as eight 15 um fingers and the output bias copies as 
 
 **Cu off from the hand calculation.** The kit's area and perimeter constants gave Cu 0.3% high. W was set from simulation (7.755 um).
 
+**SNDR missed for ordinary capacitor mismatch.** `make sndr-spread` at commit e96e42f (its table is in commit 72b582f; doc/sndr_spread.md now holds the run of commit 93d4a04) read 67.894 and 67.931 dB at typical samples 16 and 28 and 67.820, 67.710 and 67.892 dB at fast_hot samples 16, 28 and 30, against at least 68 dB. The sign-off rows ran samples 1 to 5, whose static errors stayed small. Each of the six DAC units went to refp or refn in every code, so the mismatch of all six (sigma about 0.06% for a 125 fF unit in the kit's model) set every code level, and the failing samples carried 80 to 90 uV rms of static error at the input, which the gain trim cannot remove. The fix is a tri-level DAC: plates k and 7 - k follow comparators k - 1 and 6 - k together and sit on vcm between refp and refn, so a code moves only its own pairs. The same run at commit 93d4a04 read at least 68.328, 68.673 and 68.136 dB at typical, slow_cold and fast_hot over 30 samples each, and the median static error fell from 47 to 29 uV at typical. The own row sndr_spread holds 68 dB over samples 1 to 16 at typical and fast_hot.
+
+**A chord beyond the transient's resolution stopped a model sample.** In the run of commit e96e42f, slow_cold sample 27 stopped in benches/model_chords.sp, which divided by a zero step of vx at a chord of about 129 dB, so that sample has no SNDR. The same sample ran at commit 93d4a04. The deck still has no guard for a step below the transient's resolution; it stands in signoff/pending.
+
 ## Drawn core (rpge_amp layout)
 
 **Latch-up tap distance.** The supply tap columns at 15.3 um either side of the axis left the middle of the cascode rows just over 15 um from a tap (LU.2, LU.3). The columns above the tail rows moved in to 14.0 um beside the narrower rows.
