@@ -60,27 +60,27 @@ have run for at least one period, so that valid never marks the code of that con
 ## Performance
 
 Every figure below is the worst over the corners and mismatch samples that its row names, from the
-`signoff run` that `.ci/run` made on a clean clone of commit 1ecf2c6 (started 2026-12-21, 3134 s). "Extracted
+`signoff run` that `.ci/run` made on a clean clone of commit a86ceda (started 2026-12-22, 2480 s). "Extracted
 core" means rpge_amp from its layout's extraction (capacitance only) with every other cell from its
 schematic.
 
 | row | limit | figure | worst at | source |
 |---|---|---|---|---|
-| settling_error | at most 0.05 % FS | 0.0042 % FS | fast_hot (0.0002 at typical, 0.0031 at slow_cold) | extracted core |
-| gain_error_trimmed | at most 0.1 % | 0.033 % | slow_cold sample 3, 5 samples a corner | extracted core |
-| gain_error_untrimmed (printed) | none | 0.114 % | fast_hot sample 1 | extracted core |
-| dc_gain | at least 90 dB | 111.7 dB | fast_hot (131.4 at typical, 132.2 at slow_cold) | extracted core |
-| main_loop_pm | at least 55 deg | 68.7 deg | fast_hot (71.5 at typical, 73.7 at slow_cold) | extracted core |
+| settling_error | at most 0.05 % FS | 0.0022 % FS | typical (0.0003 at slow_cold, 0.0021 at fast_hot) | extracted core |
+| gain_error_trimmed | at most 0.1 % | 0.032 % | typical sample 1, 5 samples a corner | extracted core |
+| gain_error_untrimmed (printed) | none | 0.111 % | fast_hot sample 4 | extracted core |
+| dc_gain | at least 90 dB | 111.7 dB | fast_hot (131.4 at typical, 132.6 at slow_cold) | extracted core |
+| main_loop_pm | at least 55 deg | 68.6 deg | fast_hot (71.4 at typical, 73.7 at slow_cold) | extracted core |
 | parallel_loop_pm | at least 45 deg | 102.9 deg | slow_cold, gates held | extracted core |
 | cmfb_loop_pm | at least 45 deg | 61.8 deg | fast_hot | extracted core |
 | bias_startup | at most 10 us | 2.17 us | slow_cold | extracted core |
 | comparator_offset | sigma at most 12 mV | 6.24 mV | slow_cold, 30 samples | schematic |
-| power | at most 2.5 mW | 2.01 mW | typical | extracted core |
-| function_typical | at most 1 LSB | 0.17 LSB | typical | extracted core |
+| power | at most 2.5 mW | 2.04 mW | typical | extracted core |
+| function_typical | at most 1 LSB | 0.13 LSB | typical | extracted core |
 | function_corners | at most 2 LSB | 0.48 LSB | fast_hot | extracted core |
-| vy_swing (stretch) | at most 5 mV | 12.98 mV, missed | fast_hot (3.20 at typical, 2.96 at slow_cold) | extracted core |
-| sndr | at least 68 dB | 68.21 dB | fast_hot sample 5 (68.36 at typical, up to 69.28 at slow_cold) | model |
-| model_agreement | at most 0.03 % | 0.0057 % | typical (model 4.000738, transistors 4.000510) | model and extracted core |
+| vy_swing (stretch) | at most 5 mV | 12.99 mV, missed | fast_hot (3.24 at typical, 2.15 at slow_cold) | extracted core |
+| sndr | at least 68 dB | 68.27 dB | fast_hot sample 5 (68.46 at typical, up to 69.29 at slow_cold) | model |
+| model_agreement | at most 0.03 % | 0.0067 % | typical (model 4.0007, transistors 4.0005) | model and extracted core |
 | logic_failures | 0 | 0 | | logic in Icarus |
 | logic_unknowns | 0 | 0 | | logic in Icarus |
 | flow_setup_slow, flow_setup_fast | at least 0 ns | 4.83, 4.90 ns | | routed logic |
@@ -88,9 +88,10 @@ schematic.
 | flow_violations | 0 | 0 | | routed logic |
 | dc_gain_fast_hot_1v71 (own row) | at least 90 dB | 99.9 dB | fast_hot at 1.71 V | extracted core |
 | parallel_delta (own row) | magnitude at most 0.1 | 0.083 | slow_cold (0.043 at typical, 0.068 at fast_hot) | extracted core |
-| rpge_enhancement (own row) | at least 20 dB | 21.5 dB | fast_hot (31.1 at typical, 26.9 at slow_cold) | extracted core |
-| sndr_typical (own row) | at least 68 dB | 68.36 dB | typical, on the sndr row's runs | model |
-| sndr_margin (own row) | at least 69.5 dB | 68.21 dB, not met | fast_hot sample 5, on the sndr row's runs | model |
+| rpge_enhancement (own row) | at least 20 dB | 21.5 dB | fast_hot (31.1 at typical, 27.4 at slow_cold) | extracted core |
+| sndr_typical (own row) | at least 68 dB | 68.46 dB | typical sample 3, on the sndr row's runs | model |
+| sndr_margin (own row) | at least 69.5 dB | 68.27 dB, not met | fast_hot sample 5, on the sndr row's runs | model |
+| sndr_spread (own row) | at least 68 dB | 68.19 dB | fast_hot sample 9 of 16 (68.33 at typical sample 11) | model |
 
 Every stage-1 and output device stays saturated at +0.8 and -0.8 V of residue at the end of phase
 2. The headroom bench (benches/headroom.sp, schematic) reads a least Vds - Vdsat of 30.2 to 53.5 mV
@@ -102,8 +103,8 @@ drops that follow the NMOS Vdsat.
 
 The main loop crosses over at 24.3 MHz at slow_cold, below the 40 MHz that "pelmdac architecture"
 (section Budgets) planned for settling, because the Miller capacitors were raised to 1.05 pF to
-lower the amplifier's noise. The settling error still stays 16 times under its limit at slow_cold
-and 12 times at fast_hot. The stage draws 2.01 mW at typical and 2.97 mW at fast_hot.
+lower the amplifier's noise. The settling error still stays 23 times under its limit at typical
+and fast_hot. The stage draws 2.04 mW at typical and 3.03 mW at fast_hot.
 
 ![residue against input for the stage bench's conversions](stage_transfer.png)
 
@@ -115,7 +116,7 @@ and 12 times at fast_hot. The stage draws 2.01 mW at typical and 2.97 mW at fast
 
 The plots are made by `make plots` (tools/plot_datasheet.py, tools/plot_loop.py,
 tools/plot_spectrum.py). The ones above were drawn from the stage, loop_main and model_sndr runs
-that `make plots` made at commit 30e8088, whose circuit is the one of commit 20a95c2.
+that `make plots` made at commit a86ceda.
 
 ## Parallel loop
 
@@ -169,17 +170,17 @@ those in codes -3 and +3 span 0.4 to 0.8 V in magnitude, so the table sets each 
 
 | corner | codes -2 to +2: least difference (dB) | -20 log\|delta\| at 0 V (dB) | codes -3 and +3: least difference (dB) | -20 log\|delta\| at 0.4 / 0.8 V (dB) |
 |---|---|---|---|---|
-| typical | 54.1 (bound) | 27.3 | 31.1 | 28.6 / 48.2 |
-| slow_cold | 26.9 (bound) | 21.7 | 38.9 (bound) | 22.2 / 27.0 |
+| typical | 52.7 (bound) | 27.3 | 31.1 | 28.6 / 48.2 |
+| slow_cold | 27.4 | 21.7 | 39.8 (bound) | 22.2 / 27.0 |
 | fast_hot | 25.5 | 38.9 | 21.5 | 34.3 / 23.3 |
 
-The figures are from the CI run of commit 1ecf2c6 (ramp and loop_parallel, extracted core).
+The figures are from the CI run of commit a86ceda (ramp and loop_parallel, extracted core).
 "bound" marks a chord whose vx step is so small with the parallel loop working that the deck's read
 error moves its gain by more than 0.5 dB, so the lower bound of the gain is taken. With vx2 held the
 ramp reads 100.3, 105.0 and 90.1 dB at typical, slow_cold and fast_hot, the plain two-stage gain.
 The least enhancement is close to the loop bench's where |delta| is largest (fast_hot at 0.8 V, 21.5
 against 23.3 dB). Elsewhere the two differ by up to 27 dB in either direction (codes -2 to +2 read
-54.1 dB at typical against 27.3 dB, and 25.5 dB at fast_hot against 38.9 dB). The small-signal
+52.7 dB at typical against 27.3 dB, and 25.5 dB at fast_hot against 38.9 dB). The small-signal
 delta at three output levels is not the static error over a chord's span, and this difference was
 not traced.
 
@@ -281,26 +282,26 @@ benches/model_chords.sp runs the multiplying DAC (pelmdac_mdac in spice/pelmdac.
 sub-ADC: the bench sets each conversion's thermometer code through 100 ohm with 200 ps edges, in
 phase 1, where the DAC switches ignore it. The comparators' clock load on p1e is then absent.
 
-The model's figures in the CI run of commit 811b4d5, over the five samples of each corner:
+The model's figures in the CI run of commit a86ceda, over the five samples of each corner:
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR (dB) | 68.36 to 68.58 | 68.87 to 69.30 | 68.23 to 68.43 |
-| SNDR with noise only (dB) | 69.02 to 69.49 | 69.77 to 70.38 | 68.31 to 68.69 |
-| SNDR with distortion only (dB) | 70.85 to 71.41 | 71.02 to 71.91 | 72.11 to 72.92 |
-| amplifier output noise, differential (uV) | 374 to 381 | 334 to 341 | 430 to 437 |
-| trim code chosen on the model | 15 to 16 | 13 to 14 | 17 to 18 |
+| SNDR (dB) | 68.46 to 68.60 | 69.11 to 69.29 | 68.27 to 68.44 |
+| SNDR with noise only (dB) | 69.26 to 69.52 | 69.91 to 70.36 | 68.41 to 68.72 |
+| SNDR with distortion only (dB) | 71.08 to 71.45 | 71.28 to 71.86 | 72.32 to 72.90 |
+| amplifier output noise, differential (uV) | 379 to 382 | 338 to 342 | 436 to 438 |
+| trim code chosen on the model | 15 to 16 | 13 to 15 | 17 to 18 |
 
 The noise budget as run, in uV rms at the stage input (the records of the same samples):
 
 | error | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| quantisation and static errors | 115 to 126 | 113 to 128 | 114 to 128 |
-| kT/C | 95 to 103 | 79 to 87 | 114 to 118 |
-| amplifier noise | 88 to 94 | 79 to 88 | 103 to 112 |
-| tracking of the input switches | 85 to 87 | 70 to 77 | 35 to 40 |
-| gain droop over the output range | 0 to 2 | 0 to 15 | 0 |
-| total | 199 to 204 | 183 to 192 | 202 to 207 |
+| quantisation and static errors | 115 to 121 | 113 to 124 | 114 to 123 |
+| kT/C | 97 to 103 | 79 to 86 | 114 to 118 |
+| amplifier noise | 90 to 96 | 83 to 87 | 107 to 112 |
+| tracking of the input switches | 85 to 87 | 72 to 78 | 37 to 41 |
+| gain droop over the output range | 0 to 0.2 | 0 to 8 | 0 to 3 |
+| total | 198 to 202 | 183 to 187 | 202 to 206 |
 
 At -0.5 dBFS the sndr limit of 68 dB allows 213 uV in all, and 69.5 dB (own row sndr_margin)
 179 uV. Quantisation with the static errors and kT/C alone take about 155 uV at typical and 167 uV
@@ -310,7 +311,7 @@ twice the 50 uV that the plan's budget allowed ("pelmdac architecture", section 
 .noise breakdown of the circuit before the output cascode (doc/failures.md) the input pair gave 62%
 of it, the output NMOS 15% and the stage-1 loads 10%; it was not broken down again. Wider input pairs and Miller
 capacitors of 1.40 pF, tried on the schematic, gained at most 0.2 dB and cost the settling at
-slow_cold (doc/failures.md, section Amplifier core), so the sndr row keeps 0.23 dB of margin and
+slow_cold (doc/failures.md, section Amplifier core), so the sndr row keeps 0.27 dB of margin and
 sndr_margin stands in signoff/pending.
 
 ### SNDR over mismatch
@@ -340,7 +341,7 @@ kit) and a 5% derate, then times the routed block at each corner alone in OpenST
 
 The logic bench reported no failure over 1,423 checks and no unknown output after reset. The routed
 block has 0 routing violations, and setup and hold slack of 4.83 and 0.86 ns at the slow corner and
-4.90 and 0.22 ns at the fast corner (CI run of commit 811b4d5, the same as in the run of commit 3c64d57). Setup is set by the 5 ns bound on the
+4.90 and 0.22 ns at the fast corner (CI run of commit a86ceda, the same as in the runs of commits 811b4d5 and 3c64d57). Setup is set by the 5 ns bound on the
 release of rst_n; the paths from t have about 46 ns of slack.
 
 ## Views
@@ -377,7 +378,7 @@ No GDS, waveform or extraction is kept in the repository. The plots in this data
 `make trim` at commit 811b4d5 (benches/ramp_codes.sp, extracted core) measured a residue gain of
 4.03268 at code 0, 4.00052 at code 16 and 3.97083 at code 31 at typical, so one LSB is about 0.050% of gain and code 16
 is written to trim/typical.spice. The trim bench of sign-off finds each sample's own code at 1.8 V and 27 C and
-chose codes 15 to 19 over the 15 samples of the CI run of commit 811b4d5. On the model the same
+chose codes 14 to 19 over the 15 samples of the CI run of commit a86ceda. On the model the same
 search chose codes 13 to 18 (section Model).
 
 ## Switches
